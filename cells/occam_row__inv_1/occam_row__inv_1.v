@@ -1,0 +1,16 @@
+// occam_row__inv_1: inverter, drive 1. Y = !A.
+`timescale 1ns / 1ps
+`default_nettype none
+module occam_row__inv_1 (
+`ifdef USE_POWER_PINS
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+`endif
+    input  wire A,
+    output wire Y
+);
+    assign Y = ~A;
+endmodule
+`default_nettype wire

@@ -1,0 +1,115 @@
+# row.tcl -- occam::row: the row-form template, as sky130_fd_sc_hd has it.
+#
+# The template values below are the row's geometry choices (the kit's cell
+# height, site, rail and well lines), not design rules; design rules come
+# from occam::rules. Everything is returned in internal units.
+
+namespace eval occam::row {
+    namespace path {::tcl::mathop ::tcl::mathfunc ::occam}
+    # microns: the sky130_fd_sc_hd template (LEF SITE unithd, 2.72 um rows)
+    variable spec {
+        height     2.72
+        site       0.46
+        rail       0.48
+        nwell_y1   1.305
+        nwell_y2   2.91
+        well_ovh   0.19
+        nsdm       {-0.19 1.015}
+        psdm       {1.355 2.91}
+        hvtp       {1.25 2.72}
+        track_x    {0.23 0.46}
+        track_y    {0.17 0.34}
+        ndiff_y1   0.235
+        pdiff_y2   2.485
+    }
+    variable width 0
+}
+
+#----------------------------------------------------------------------
+# occam::row::T -- a template value in internal units (lists map u)
+#----------------------------------------------------------------------
+proc occam::row::T {key} {
+    variable spec
+    set v {}
+    foreach x [dict get $spec $key] { lappend v [u $x] }
+    return $v
+}
+
+#----------------------------------------------------------------------
+# occam::row::frame -- rails, wells, implant hints, boundary and LEF
+# properties of a row cell nsites wide. Must be the first call of a cell
+# script. Declares the VPWR, VGND, VPB and VNB pins.
+#----------------------------------------------------------------------
+proc occam::row::frame {nsites} {
+    variable width
+    set cell [cellname list window]
+    if {![string is integer -strict $nsites] || $nsites < 1} {
+        fail $cell template "width must be a whole number of sites, got '$nsites'"
+    }
+    set H [T height]
+    set W [* $nsites [T site]]
+    set width $W
+    set hr [/ [T rail] 2]
+    set ovh [T well_ovh]
+    # met1 rails centred on the cell edges
+    rect m1 0 [- $hr] $W $hr
+    rect m1 0 [- $H $hr] $W [+ $H $hr]
+    # li1 rails with an mcon on every li1 track of the site grid
+    set hl [/ [R li.w] 2]
+    rect li 0 [- $hl] $W $hl
+    rect li 0 [- $H $hl] $W [+ $H $hl]
+    set hc [/ [R mcon.w] 2]
+    lassign [T track_x] tx0 tdx
+    for {set x $tx0} {$x < $W} {incr x $tdx} {
+        foreach y [list 0 $H] {
+            rect mcon [- $x $hc] [- $y $hc] [+ $x $hc] [+ $y $hc]
+        }
+    }
+    # n-well over the top part, overhanging the boundary as the kit's does
+    rect nwell [- $ovh] [T nwell_y1] [+ $W $ovh] [T nwell_y2]
+    # VNB: the kit's small p-well mark under the VGND rail carries the label
+    rect pwell [- $tx0 $hc] [- $hc] [+ $tx0 $hc] $hc
+    # full-width implant extents, so that abutted and mirrored rows merge
+    lassign [T nsdm] n1 n2 ; lassign [T psdm] p1 p2 ; lassign [T hvtp] h1 h2
+    property MASKHINTS_NSDM {*}[list 0 $n1 $W $n2]
+    property MASKHINTS_PSDM {*}[list 0 $p1 $W $p2]
+    property MASKHINTS_HVTP {*}[list 0 $h1 $W $h2]
+    property FIXED_BBOX [list 0 0 $W $H]
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+    pin VPWR m1 0 [- $H $hr] $W [+ $H $hr]
+    pin VGND m1 0 [- $hr] $W $hr
+    pin VPB nwell [- $tx0 $hc] [- $H $hc] [+ $tx0 $hc] [+ $H $hc]
+    pin VNB pwell [- $tx0 $hc] [- $hc] [+ $tx0 $hc] $hc
+    return $W
+}
+
+#----------------------------------------------------------------------
+# occam::row::width -- the width of the frame drawn last
+#----------------------------------------------------------------------
+proc occam::row::width {} {
+    variable width
+    return $width
+}
+
+#----------------------------------------------------------------------
+# occam::row::cwin -- the window where diffusion contacts may go in
+# the n (below the middle) and p (above it) halves: their li1 must clear
+# the li1 rails by li.3, with li.5's overlap.
+#----------------------------------------------------------------------
+proc occam::row::cwin {kind} {
+    set edge [+ [/ [R li.w] 2] [R li.s] [R li.licon]]       ;# li.1/2 + li.3 + li.5
+    if {$kind eq "n"} {
+        return [list $edge [T height]]
+    }
+    return [list 0 [- [T height] $edge]]
+}
+
+#----------------------------------------------------------------------
+# occam::row::track -- centre of li1 routing track i along axis x or y
+#----------------------------------------------------------------------
+proc occam::row::track {axis i} {
+    lassign [T track_$axis] t0 dt
+    return [+ $t0 [* $i $dt]]
+}

@@ -1,0 +1,302 @@
+# rules.tcl -- occam::rules: the design rules the cells need, asked of Magic.
+#
+# Every value comes from the sky130A tech file through Magic, in one of two
+# ways, and from nowhere else:
+#   query  Magic's own rule lookup: `tech drc width|spacing|surround|direc ...`.
+#   probe  Magic's DRC engine: a small pattern is painted in a scratch cell at
+#          distance d and the smallest d that draws no error of the named rule
+#          is the rule (bisection; the rules are monotone in d).
+# Magic's lookup answers 0, or the wrong rule, for contacts and for overhang
+# rules (for example `tech drc spacing scnfet ndc` returns the diffusion
+# spacing, not licon.11), so those keys are probed. tests/10_rules proves each
+# value: the rule's pattern is clean at the value and fails one grid step below.
+#
+# Values are cached per session in internal units. A rule can be overridden
+# for a run with occam::rules::override, or from the environment:
+#   OCCAM_RULE_OVERRIDE="li.s=0.175 poly.s=0.215"   (microns)
+# Overrides are for experiments (the compactor's monotonicity test); the cells
+# are always signed off with the tech file's own DRC.
+
+namespace eval occam::rules {
+    namespace path {::tcl::mathop ::tcl::mathfunc ::occam}
+    variable value
+    array set value {}
+    variable overrides
+    array set overrides {}
+    variable envread 0
+    # key  rule-name-in-tech-file  how-to-ask   (no values: those come from Magic)
+    variable spec {
+        poly.w       poly.1a     {query width poly}
+        poly.s       poly.2      {query spacing poly poly}
+        poly.diff    poly.4      {query spacing poly ndiff}
+        poly.endcap  poly.8      {probe}
+        diff.w       diff/tap.1  {query width ndiff}
+        diff.s       diff/tap.3  {query spacing ndiff ndiff}
+        diff.ext     poly.7      {probe}
+        gate.wsc     diff/tap.2  {probe}
+        nwell.w      nwell.1     {query width nwell}
+        nwell.pdiff  diff/tap.8  {query surround pdiff nwell}
+        nwell.ndiff  diff/tap.9  {query spacing ndiff nwell}
+        licon.w      licon.1     {probe}
+        licon.s      licon.2     {query spacing ndc ndc}
+        licon.gate   licon.11    {probe}
+        licon.diff   licon.5a    {query surround ndc ndiff}
+        licon.diffd  licon.5c    {probe}
+        licon.poly   licon.8     {query surround pc poly}
+        licon.polyd  licon.8a    {probe}
+        pc.ndiff     licon.14    {query spacing ndiff pc}
+        pc.pdiff     licon.9     {query spacing pdiff pc}
+        li.w         li.1        {query width li}
+        li.s         li.3        {query spacing li li}
+        li.licon     li.5        {query direc ndc li}
+        li.len       li.6        {probe}
+        mcon.w       mcon.1      {query width mcon}
+        mcon.s       mcon.2      {probe}
+        m1.mcon      met1.4      {query surround mcon m1}
+        m1.mcond     met1.5      {probe}
+        m1.w         met1.1      {query width m1}
+        m1.s         met1.2      {query spacing m1 m1}
+        m1.len       met1.6      {probe}
+    }
+}
+
+#----------------------------------------------------------------------
+# occam::rules::keys -- every rule key, in spec order
+#----------------------------------------------------------------------
+proc occam::rules::keys {} {
+    variable spec
+    set k {}
+    foreach {key name how} $spec { lappend k $key }
+    return $k
+}
+
+#----------------------------------------------------------------------
+# occam::rules::name -- the tech file's name for a rule (li.1, poly.2 ...)
+#----------------------------------------------------------------------
+proc occam::rules::name {key} {
+    return [lindex [entry $key] 0]
+}
+
+proc occam::rules::entry {key} {
+    variable spec
+    foreach {k name how} $spec {
+        if {$k eq $key} { return [list $name $how] }
+    }
+    error "occam: unknown rule key '$key' (known: [keys])"
+}
+
+#----------------------------------------------------------------------
+# occam::rules::get -- a rule in internal units (override, cache, Magic)
+#----------------------------------------------------------------------
+proc occam::rules::get {key} {
+    variable value
+    variable overrides
+    readenv
+    if {[info exists overrides($key)]} { return $overrides($key) }
+    if {![info exists value($key)]} {
+        set value($key) [ask $key]
+    }
+    return $value($key)
+}
+
+#----------------------------------------------------------------------
+# occam::rules::source -- "query" or "probe": how a key is asked
+#----------------------------------------------------------------------
+proc occam::rules::source {key} {
+    return [lindex [entry $key] 1 0]
+}
+
+#----------------------------------------------------------------------
+# occam::rules::override -- set (or with "" clear) a rule for this run
+#----------------------------------------------------------------------
+proc occam::rules::override {key {um ""}} {
+    variable overrides
+    entry $key
+    if {$um eq ""} {
+        unset -nocomplain overrides($key)
+    } else {
+        set overrides($key) [u $um]
+    }
+}
+
+proc occam::rules::readenv {} {
+    variable envread
+    if {$envread} return
+    set envread 1
+    if {![info exists ::env(OCCAM_RULE_OVERRIDE)]} return
+    foreach item $::env(OCCAM_RULE_OVERRIDE) {
+        lassign [split $item =] key um
+        override $key $um
+    }
+}
+
+#----------------------------------------------------------------------
+# occam::rules::ask -- ask Magic for one rule, fail loudly on no answer
+#----------------------------------------------------------------------
+proc occam::rules::ask {key} {
+    lassign [entry $key] name how
+    if {[lindex $how 0] eq "query"} {
+        set v [tech drc {*}[lrange $how 1 end]]
+    } else {
+        set v [probe $key]
+    }
+    if {![string is integer -strict $v] || $v <= 0} {
+        error "occam: rule $name ($key): Magic gave no value ($how -> '$v')"
+    }
+    return $v
+}
+
+#----------------------------------------------------------------------
+# occam::rules::errors -- DRC errors of rule $key when its pattern is
+# painted at distance d in the scratch cell
+#----------------------------------------------------------------------
+proc occam::rules::errors {key d} {
+    set name [name $key]
+    set prev [cellname list window]
+    load occam_rule_probe -silent
+    box values -5000 -5000 5000 5000
+    erase *
+    pattern $key $d
+    box values -5000 -5000 5000 5000
+    drc check
+    drc catchup
+    set n 0
+    foreach {why rects} [drc listall why] {
+        if {[string first "($name)" $why] >= 0 || [string first "($name " $why] >= 0} {
+            incr n [llength $rects]
+        }
+    }
+    if {$prev ne "" && $prev ne "occam_rule_probe"} { load $prev -silent }
+    return $n
+}
+
+#----------------------------------------------------------------------
+# occam::rules::probe -- the rule value: bisection between the first
+# distance that fails and 1000 units, which must pass. (Some rules do not
+# fire on a pattern far below the rule, where another rule takes over,
+# so the search starts at the first failing distance, not at 1.)
+#----------------------------------------------------------------------
+proc occam::rules::probe {key} {
+    set hi 1000
+    if {[errors $key $hi] > 0} {
+        error "occam: rule [name $key] ($key): probe pattern still fails at $hi units"
+    }
+    set lo 1
+    while {[errors $key $lo] == 0} {
+        incr lo
+        if {$lo >= 100} {
+            error "occam: rule [name $key] ($key): probe pattern never fails below 100 units"
+        }
+    }
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[errors $key $mid] > 0} { set lo [expr {$mid + 1}] } else { set hi $mid }
+    }
+    return $lo
+}
+
+#----------------------------------------------------------------------
+# occam::rules::pattern -- paint the probe pattern of a rule at distance d.
+# Patterns are what the rule is about and nothing more; other rules may fail
+# in them, only the named rule is counted.
+#----------------------------------------------------------------------
+proc occam::rules::pattern {key d} {
+    switch -- $key {
+        poly.w      { r poly 0 0 $d 400 }
+        poly.s      { r poly 0 0 100 400 ; r poly [+ 100 $d] 0 [+ 200 $d] 400 }
+        poly.diff   { r poly 0 0 100 400 ; r ndiff [+ 100 $d] 0 [+ 300 $d] 400 }
+        diff.w      { r ndiff 0 0 $d 400 }
+        diff.s      { r ndiff 0 0 200 400 ; r ndiff [+ 200 $d] 0 [+ 400 $d] 400 }
+        nwell.w     { r nwell 0 0 $d 1000 }
+        nwell.pdiff { r nwell [- 300 $d] [- 300 $d] [+ 500 $d] [+ 500 $d] ; r pdiff 300 300 500 500 }
+        nwell.ndiff { r nwell 0 0 400 400 ; r ndiff [+ 400 $d] 0 [+ 600 $d] 400 }
+        poly.endcap { gate 0 0 30 84 100 100 $d }
+        diff.ext    { gate 0 0 30 84 100 $d 40 }
+        gate.wsc    { gate 0 0 30 $d 100 100 40 }
+        licon.w     { r ndiff 0 0 300 300 ; r ndc 100 100 [+ 100 $d] [+ 100 $d]
+                      r li 80 80 [+ 120 $d] [+ 120 $d] }
+        licon.s     { set w [get licon.w]
+                      r ndiff 0 0 [+ 200 $w $w $d] 200
+                      r ndc 100 80 [+ 100 $w] [+ 80 $w]
+                      r ndc [+ 100 $w $d] 80 [+ 100 $w $w $d] [+ 80 $w]
+                      r li 100 60 [+ 100 $w $w $d] [+ 100 $w] }
+        licon.gate  { gate 0 0 30 84 100 100 40
+                      set w [get licon.w]
+                      r ndc [+ 30 $d] 25 [+ 30 $d $w] [+ 25 $w]
+                      r li [+ 30 $d] 9 [+ 30 $d $w] [+ 41 $w] }
+        licon.diff  { set w [get licon.w]
+                      r ndiff [- 100 $d] 70 [+ 100 $w $d] [+ 130 $w]
+                      r ndc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 80 [+ 100 $w] [+ 120 $w] }
+        licon.diffd { set w [get licon.w] ; set s [get licon.diff]
+                      r ndiff [- 100 $s] [- 100 $d] [+ 100 $w $s] [+ 100 $w $d]
+                      r ndc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 80 [+ 100 $w] [+ 120 $w] }
+        licon.poly  { set w [get licon.w]
+                      r poly [- 100 $d] 70 [+ 100 $w $d] [+ 130 $w]
+                      r pc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 80 [+ 100 $w] [+ 120 $w] }
+        licon.polyd { set w [get licon.w] ; set s [get licon.poly]
+                      r poly [- 100 $s] [- 100 $d] [+ 100 $w $s] [+ 100 $w $d]
+                      r pc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 80 [+ 100 $w] [+ 120 $w] }
+        pc.ndiff -
+        pc.pdiff    { set w [get licon.w]
+                      set t [expr {$key eq "pc.ndiff" ? "ndiff" : "pdiff"}]
+                      r poly 70 60 [+ 130 $w] [+ 140 $w]
+                      r pc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 80 [+ 100 $w] [+ 120 $w]
+                      r $t [+ 100 $w $d] 0 [+ 300 $w $d] 300 }
+        li.w        { r li 0 0 $d 1000 }
+        li.s        { r li 0 0 100 400 ; r li [+ 100 $d] 0 [+ 200 $d] 400 }
+        li.licon    { set w [get licon.w]
+                      r ndiff 60 60 [+ 140 $w] [+ 140 $w]
+                      r ndc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 [- 100 $d] [+ 100 $w] [+ 100 $w $d] }
+        li.len      { r li 0 0 [get li.w] $d }
+        mcon.w      { r li 0 0 200 200 ; r m1 0 0 200 200 ; r mcon 80 80 [+ 80 $d] [+ 80 $d] }
+        mcon.s      { set w [get mcon.w]
+                      r li 0 0 [+ 200 $w $w $d] 200 ; r m1 0 0 [+ 200 $w $w $d] 200
+                      r mcon 100 80 [+ 100 $w] [+ 80 $w]
+                      r mcon [+ 100 $w $d] 80 [+ 100 $w $w $d] [+ 80 $w] }
+        m1.mcon     { set w [get mcon.w]
+                      r li 50 50 [+ 150 $w] [+ 150 $w]
+                      r m1 [- 100 $d] [- 100 $d] [+ 100 $w $d] [+ 100 $w $d]
+                      r mcon 100 100 [+ 100 $w] [+ 100 $w] }
+        m1.mcond    { set w [get mcon.w] ; set s [get m1.mcon]
+                      r li 50 50 [+ 150 $w] [+ 150 $w]
+                      r m1 [- 100 $s] [- 100 $d] [+ 100 $w $s] [+ 100 $w $d]
+                      r mcon 100 100 [+ 100 $w] [+ 100 $w] }
+        m1.w        { r m1 0 0 $d 1000 }
+        m1.s        { r m1 0 0 100 400 ; r m1 [+ 100 $d] 0 [+ 200 $d] 400 }
+        m1.len      { r m1 0 0 [get m1.w] $d }
+        default     { error "occam: no probe pattern for rule key '$key'" }
+    }
+}
+
+# r -- paint one rectangle (internal units)
+proc occam::rules::r {type x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $type
+}
+
+# gate -- a standard-cell nfet: gate x0..x0+l, y0..y0+w, with left and right
+# diffusion of the given widths and poly end caps of length cap
+proc occam::rules::gate {x0 y0 l w left right cap} {
+    r scnfet $x0 $y0 [+ $x0 $l] [+ $y0 $w]
+    r ndiff [- $x0 $left] $y0 $x0 [+ $y0 $w]
+    r ndiff [+ $x0 $l] $y0 [+ $x0 $l $right] [+ $y0 $w]
+    r poly $x0 [- $y0 $cap] [+ $x0 $l] $y0
+    r poly $x0 [+ $y0 $w] [+ $x0 $l] [+ $y0 $w $cap]
+}
+
+#----------------------------------------------------------------------
+# occam::rules::table -- every rule: key, name, um, source (for reports)
+#----------------------------------------------------------------------
+proc occam::rules::table {} {
+    set t {}
+    foreach key [keys] {
+        lappend t [list $key [name $key] [um [get $key]] [source $key]]
+    }
+    return $t
+}
