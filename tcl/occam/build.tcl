@@ -9,7 +9,7 @@
 #        row form), which draws rails, wells, implant hints, boundary and
 #        LEF properties and declares the VPWR, VGND, VPB and VNB pins;
 #     2. paints devices and wiring with occam's helpers (occam::strip,
-#        occam::pcon, occam::mcon, occam::wire, occam::rect); every size a
+#        occam::pcon, occam::mcon, occam::run, occam::rect); every size a
 #        rule fixes comes from occam::R <key>, with the rule named in a
 #        comment; template positions come from occam::row::T;
 #     3. declares each signal pin of its CDL with occam::pin on li1;

@@ -65,4 +65,14 @@ proc occam::session {} {
     foreach t {scnfet scpfethvt} {
         tech unlock $t
     }
+    # Cell scripts reach occam's helpers through `namespace path`, which a
+    # global command of the same name would shadow (Magic has `wire`).
+    foreach ns {::occam ::occam::row} {
+        foreach cmd [info commands ${ns}::*] {
+            set name [namespace tail $cmd]
+            if {[llength [info commands ::$name]]} {
+                error "occam: helper ${ns}::$name is shadowed by Magic's global command $name"
+            }
+        }
+    }
 }

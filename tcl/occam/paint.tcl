@@ -24,11 +24,11 @@ proc occam::rect {type x1 y1 x2 y2} {
 }
 
 #----------------------------------------------------------------------
-# occam::wire -- a Manhattan path of width w through the points
+# occam::run -- a Manhattan path of width w through the points
 # {x1 y1 x2 y2 ...}; each segment is extended by w/2 at both ends so
 # corners are filled. w defaults to the layer's minimum width.
 #----------------------------------------------------------------------
-proc occam::wire {type pts {w ""}} {
+proc occam::run {type pts {w ""}} {
     if {$w eq ""} {
         set w [R [dict get {li li.w locali li.w m1 m1.w metal1 m1.w poly poly.w} $type]]
     }
@@ -93,7 +93,8 @@ proc occam::overlaps {dir small big} {
 #   seq    node gate node gate ... node; a node named with a trailing ~
 #          is an uncontacted series node
 #   cwin   {ylo yhi}: where contacts may go (default: the diffusion inset
-#          by licon.5c); the strip fits as many contacts as the window holds
+#          by licon.5c), or one such window per node; each node gets as many
+#          contacts as its window holds
 #   l      gate length (default poly.1a)
 # Paints diffusion, gates (with poly.8 end caps), contacts and their li1
 # (li.5 in y). Returns a dict: g<i> gate centre x, n<i> node centre x,
@@ -116,14 +117,11 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
     }
     if {[llength $seq] % 2 != 1} { error "occam: strip sequence must be node gate ... node: $seq" }
     if {$cwin eq ""} { set cwin [list [+ $y0 $cy] [- [+ $y0 $w] $cy]] }
-    lassign $cwin cy1 cy2
-    set cy1 [max $cy1 [+ $y0 $cy]]
-    set cy2 [min $cy2 [- [+ $y0 $w] $cy]]
-    set ncut [expr {($cy2 - $cy1 + [R licon.s]) / ($c + [R licon.s])}]   ;# licon.2
+    set nn [expr {([llength $seq] + 1) / 2}]
+    if {[llength [lindex $cwin 0]] == 1} { set cwin [lrepeat $nn $cwin] }
     set y1 $y0 ; set y2 [+ $y0 $w]
     set out [dict create y1 $y1 y2 $y2 x1 $x0]
     set x $x0
-    set nn [expr {([llength $seq] + 1) / 2}]
     for {set i 0} {$i < [llength $seq]} {incr i} {
         set tok [lindex $seq $i]
         if {$i % 2 == 1} {
@@ -137,6 +135,10 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
             continue
         }
         set k [/ $i 2]
+        lassign [lindex $cwin $k] cy1 cy2
+        set cy1 [max $cy1 [+ $y0 $cy]]
+        set cy2 [min $cy2 [- [+ $y0 $w] $cy]]
+        set ncut [expr {($cy2 - $cy1 + [R licon.s]) / ($c + [R licon.s])}]   ;# licon.2
         set end [expr {$i == 0 || $i == [llength $seq] - 1}]
         if {[string index $tok end] eq "~"} {
             if {$end} { error "occam: strip end node '$tok' must be contacted" }

@@ -1,0 +1,631 @@
+# sim.tcl -- simulate extracted netlists (with parasitic R and C) against
+# the cells' Verilog models, one corner per invocation.
+#
+# Usage:
+#   tclsh scripts/sim.tcl -corner tt_025C_1v80 -build build -out build/results
+#         -cells "c1 c2 ..." [-as "x=y ..."] [-keep 1] [-timeout 1800]
+#
+# Contract:
+#   - Corner names are <model>_<temp>C_<V>v<mV>, e.g. tt_025C_1v80 (tt, 25 C,
+#     1.80 V) or ss_100C_1v60; a leading 'n' on the temperature is minus.
+#   - Per cell c (base cell b = c unless -as maps c=b):
+#       netlist  <build>/cells/c/c_rc.spice, holding `.subckt c <pins>` with
+#                the pins in the order of b's CDL .subckt line;
+#       CDL      cells/b/b.cdl  (pin order; *.PININFO directions);
+#       model    cells/b/b.v    (compiled without USE_POWER_PINS);
+#       vectors  tests/cases/vectors/b.vec (format below).
+#     VPWR and VPB go to the supply, VGND and VNB to ground (node 0).
+#   - Icarus runs the model on the vectors (one run per cell) for the
+#     expected outputs; an output that the model leaves x or z at a vector
+#     is not compared there. One ngspice process runs one deck with a bench
+#     for every cell, all in one transient; Tcl samples the waveforms.
+#   - Result: <out>/c.sim_<corner>; first line `PASS <summary>` or
+#     `FAIL <summary>`, then one line per mismatch:
+#       mismatch vector <k> output <pin> expected <0|1> got <volts> V
+#     A cell with zero comparisons FAILs. A missing or malformed netlist,
+#     CDL, model or vector file FAILs that cell only; an ngspice failure
+#     FAILs every cell that was in the deck.
+#   - Exit status 0 whenever the results were written (cells may FAIL);
+#     1 on usage errors.
+#   - Work files (deck, .spiceinit, testbenches, ngspice log, waveform data)
+#     go to <build>/sim/<corner>_<pid>/, removed at the end unless -keep 1 or
+#     ngspice failed.
+#
+# Vector file format (line oriented, '#' starts a comment, blank lines
+# ignored; numbers take SPICE suffixes f p n u m k meg g, trailing unit
+# letters are ignored: 2n, 2ns, 5fF, 10k):
+#   period 2n            time per vector
+#   slew 100p            input ramp time, 0-100 % (linear PWL ramp; its
+#                        10-90 % time is 0.8 of this); must be < period/2
+#   sample 0.95          optional: sampling point as a fraction of the
+#                        period (default 0.95: sampled at (k+0.95)*period)
+#   load 5f              capacitance to ground on every output
+#   load Y 10f           per-output override
+#   rload HI 10k VGND    optional resistor from an output to a rail
+#                        (VGND/VNB = ground, VPWR/VPB = supply)
+#   swing Q 0.1 0.9      optional: output Q's thresholds as fractions of VDD
+#                        ('0' must be < 0.1*VDD, '1' must be > 0.9*VDD;
+#                        these are also the defaults for every output)
+#   inputs A B           every non-power input pin of the CDL, in the order
+#                        the vector lines give their values
+#   outputs Y            every output pin of the CDL
+#   then one line per vector: the input values 0/1, either separated by
+#   blanks ("0 1") or run together ("01"). A cell with no inputs writes '-'
+#   for each vector; with no vector lines at all it gets one vector.
+#
+# Timing: vector k is applied at t = k*period (inputs ramp from k*period to
+# k*period+slew; the model sees the change at k*period) and every output is
+# sampled at t = (k+sample)*period in both simulators. Vector 0 holds from
+# t = 0 (the operating point is computed with it). The transient stops at
+# n*period of the longest vector set; the waveform is linearly interpolated
+# between ngspice's time points at the sampling instants (the time step is
+# capped at period/50 so the plateau before each sample is resolved).
+
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set power_sup {VPWR VPB}
+set power_gnd {VGND VNB}
+
+#-----------------------------------------------------------------------
+# usage -- print the usage line and exit 1
+#-----------------------------------------------------------------------
+proc usage {{msg ""}} {
+    if {$msg ne ""} { puts stderr "sim.tcl: $msg" }
+    puts stderr "usage: tclsh scripts/sim.tcl -corner <tt_025C_1v80|...> -build <dir>\
+        -out <dir> -cells \"c1 c2 ...\" \[-as \"x=y ...\"\] \[-keep 0|1\] \[-timeout s\]"
+    exit 1
+}
+
+#-----------------------------------------------------------------------
+# spice_num -- parse a number with an optional SPICE scale suffix
+#-----------------------------------------------------------------------
+proc spice_num {s} {
+    set s [string tolower [string trim $s]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} \
+            $s -> mant suf]} {
+        error "bad number '$s'"
+    }
+    set mul [dict get {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} $suf]
+    return [* [double $mant] $mul]
+}
+
+#-----------------------------------------------------------------------
+# parse_corner -- corner name to dict {lib temp vdd}
+#-----------------------------------------------------------------------
+proc parse_corner {name} {
+    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
+        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
+    }
+    set temp [scan $t %d]
+    if {$neg eq "n"} { set temp [- $temp] }
+    set vdd [double "[scan $vi %d].$vf"]
+    return [dict create lib $lib temp $temp vdd $vdd]
+}
+
+#-----------------------------------------------------------------------
+# read_cdl -- pin order and directions of cell's .subckt in a CDL file
+#-----------------------------------------------------------------------
+proc read_cdl {file cell} {
+    if {![file readable $file]} { error "CDL $file missing" }
+    set f [open $file]; set text [read $f]; close $f
+    # join continuation lines
+    regsub -all {\n\+} $text " " text
+    set pins {}; set dir [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> rest]} {
+            foreach tok $rest {
+                if {[regexp {^(.+):([IOB])$} $tok -> p d]} { dict set dir $p $d }
+            }
+        } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            if {$name eq $cell} {
+                set pins [lsearch -all -inline -not -regexp $rest {=}]
+            }
+        }
+    }
+    if {![llength $pins]} { error "CDL $file has no .subckt $cell" }
+    return [dict create pins $pins dir $dir]
+}
+
+#-----------------------------------------------------------------------
+# read_vec -- parse a vector file into a dict (format in the header)
+#-----------------------------------------------------------------------
+proc read_vec {file} {
+    if {![file readable $file]} { error "vector file $file missing" }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set v [dict create period {} slew {} sample 0.95 load 0.0 loads {} \
+        rloads {} swing {} inputs {} outputs {} vectors {}]
+    set seen_in 0; set seen_out 0; set ln 0
+    foreach line $lines {
+        incr ln
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        set w [regexp -all -inline {\S+} $line]
+        set key [lindex $w 0]
+        if {[catch {
+            switch -- $key {
+                period - slew - sample {
+                    if {[llength $w] != 2} { error "$key takes one value" }
+                    dict set v $key [spice_num [lindex $w 1]]
+                }
+                load {
+                    switch [llength $w] {
+                        2 { dict set v load [spice_num [lindex $w 1]] }
+                        3 { dict set v loads [lindex $w 1] [spice_num [lindex $w 2]] }
+                        default { error "load takes <value> or <pin> <value>" }
+                    }
+                }
+                rload {
+                    if {[llength $w] != 4} { error "rload takes <pin> <ohms> <rail>" }
+                    set rail [lindex $w 3]
+                    if {$rail ni {VPWR VPB VGND VNB}} { error "rload rail '$rail' unknown" }
+                    dict lappend v rloads [list [lindex $w 1] [spice_num [lindex $w 2]] $rail]
+                }
+                swing {
+                    if {[llength $w] != 4} { error "swing takes <pin> <lo> <hi>" }
+                    set lo [double [lindex $w 2]]; set hi [double [lindex $w 3]]
+                    if {!($lo > 0 && $lo < $hi && $hi < 1)} { error "swing needs 0 < lo < hi < 1" }
+                    dict set v swing [lindex $w 1] [list $lo $hi]
+                }
+                inputs  { dict set v inputs [lrange $w 1 end]; set seen_in 1 }
+                outputs { dict set v outputs [lrange $w 1 end]; set seen_out 1 }
+                default {
+                    if {!$seen_in} { error "vector line before 'inputs'" }
+                    set n [llength [dict get $v inputs]]
+                    if {$line eq "-"} {
+                        set bits {}
+                    } elseif {[llength $w] == 1 && $n > 1} {
+                        set bits [split $key ""]
+                    } else {
+                        set bits $w
+                    }
+                    if {[llength $bits] != $n} { error "vector has [llength $bits] values, expected $n" }
+                    foreach b $bits { if {$b ni {0 1}} { error "vector value '$b' is not 0 or 1" } }
+                    dict lappend v vectors $bits
+                }
+            }
+        } msg]} {
+            error "$file:$ln: $msg"
+        }
+    }
+    foreach k {period slew} {
+        if {[dict get $v $k] eq ""} { error "$file: no '$k'" }
+    }
+    if {!$seen_out || ![llength [dict get $v outputs]]} { error "$file: no outputs" }
+    if {[dict get $v slew] <= 0 || [dict get $v slew] >= [dict get $v period]/2.0} {
+        error "$file: slew must be > 0 and < period/2"
+    }
+    set s [dict get $v sample]
+    if {!($s > 0.5 && $s < 1.0)} { error "$file: sample must lie in (0.5, 1)" }
+    if {![llength [dict get $v vectors]]} {
+        if {[llength [dict get $v inputs]]} { error "$file: no vectors" }
+        dict set v vectors [list {}]
+    }
+    foreach p [concat [dict keys [dict get $v loads]] [dict keys [dict get $v swing]]] {
+        if {$p ni [dict get $v outputs]} { error "$file: '$p' is not an output" }
+    }
+    foreach r [dict get $v rloads] {
+        if {[lindex $r 0] ni [dict get $v outputs]} { error "$file: rload on '[lindex $r 0]', not an output" }
+    }
+    return $v
+}
+
+#-----------------------------------------------------------------------
+# check_pins -- vector inputs/outputs must match the CDL's signal pins
+#-----------------------------------------------------------------------
+proc check_pins {cdl vec} {
+    global power_sup power_gnd
+    set pins [dict get $cdl pins]
+    set dir [dict get $cdl dir]
+    set sig [lsearch -all -inline -not -regexp $pins "^([join [concat $power_sup $power_gnd] |])\$"]
+    set ins {}; set outs {}
+    foreach p $sig {
+        if {![dict exists $dir $p]} { error "CDL: pin $p has no PININFO direction" }
+        if {[dict get $dir $p] eq "O"} { lappend outs $p } else { lappend ins $p }
+    }
+    foreach p [dict get $vec inputs] {
+        if {$p ni $ins} { error "vectors: '$p' is not an input pin of the CDL" }
+    }
+    foreach p $ins {
+        if {$p ni [dict get $vec inputs]} { error "vectors: input pin $p is not driven" }
+    }
+    foreach p [dict get $vec outputs] {
+        if {$p ni $outs} { error "vectors: '$p' is not an output pin of the CDL" }
+    }
+    foreach p $outs {
+        if {$p ni [dict get $vec outputs]} { error "vectors: output pin $p is not checked" }
+    }
+}
+
+#-----------------------------------------------------------------------
+# check_netlist -- the extracted netlist must define subckt name with
+#                  the CDL's pins in the CDL's order
+#-----------------------------------------------------------------------
+proc check_netlist {file name pins} {
+    if {![file readable $file]} { error "netlist $file missing" }
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
+            set got [lsearch -all -inline -not -regexp $rest {=}]
+            if {$got ne $pins} { error "netlist $file: .subckt $name pins '$got', CDL order is '$pins'" }
+            return
+        }
+    }
+    error "netlist $file: no .subckt $name"
+}
+
+#-----------------------------------------------------------------------
+# run_model -- Icarus testbench from the vectors; returns a list, one
+#              element per vector, of output values (0/1/x/z) in the
+#              order of the vector file's outputs
+#-----------------------------------------------------------------------
+proc run_model {cell vfile vec work} {
+    set P [dict get $vec period]
+    set ins [dict get $vec inputs]
+    set outs [dict get $vec outputs]
+    set tb [file join $work tb_$cell.v]
+    set f [open $tb w]
+    puts $f "`timescale 1ps / 1ps"
+    puts $f "module tb;"
+    foreach p $ins { puts $f "  reg $p;" }
+    foreach p $outs { puts $f "  wire $p;" }
+    set conn {}
+    foreach p [concat $ins $outs] { lappend conn ".$p\($p\)" }
+    puts $f "  $cell dut ([join $conn {, }]);"
+    puts $f "  initial begin"
+    set now 0
+    set k 0
+    set fmt [join [lrepeat [llength $outs] %b] " "]
+    set args [join $outs ", "]
+    foreach bits [dict get $vec vectors] {
+        set tin [round [* $k $P 1e12]]
+        set ts [round [* [+ $k [dict get $vec sample]] $P 1e12]]
+        if {$tin > $now} { puts $f "    #[- $tin $now];"; set now $tin }
+        foreach p $ins b $bits { puts $f "    $p = 1'b$b;" }
+        puts $f "    #[- $ts $now] \$display(\"V $k $fmt\", $args);"
+        set now $ts
+        incr k
+    }
+    puts $f "    \$finish;"
+    puts $f "  end"
+    puts $f "endmodule"
+    close $f
+    set exe [file join $work tb_$cell.vvp]
+    if {[catch {exec iverilog -g2012 -s tb -o $exe $tb $vfile 2>@1} msg]} {
+        error "iverilog: [string trim $msg]"
+    }
+    if {[catch {exec vvp -n $exe 2>@1} out]} {
+        error "vvp: [string trim $out]"
+    }
+    set exp {}
+    foreach line [split $out \n] {
+        if {[regexp {^V (\d+) (.*)$} $line -> k vals]} {
+            if {$k != [llength $exp]} { error "vvp: vectors out of order" }
+            lappend exp [string tolower $vals]
+        }
+    }
+    if {[llength $exp] != [llength [dict get $vec vectors]]} {
+        error "vvp printed [llength $exp] of [llength [dict get $vec vectors]] vectors"
+    }
+    return $exp
+}
+
+#-----------------------------------------------------------------------
+# pwl -- PWL source text for one input: levels from a list of 0/1 bits
+#-----------------------------------------------------------------------
+proc pwl {bits P slew vdd} {
+    set pts [list 0 [* [lindex $bits 0] $vdd]]
+    for {set k 1} {$k < [llength $bits]} {incr k} {
+        set a [lindex $bits $k-1]; set b [lindex $bits $k]
+        if {$a != $b} {
+            set t [* $k $P]
+            lappend pts [format %.6g $t] [* $a $vdd] [format %.6g [+ $t $slew]] [* $b $vdd]
+        }
+    }
+    return "PWL([join $pts { }])"
+}
+
+#-----------------------------------------------------------------------
+# write_deck -- one ngspice deck: a bench per cell, one transient,
+#               wrdata of every output; returns {stop column-list}
+#-----------------------------------------------------------------------
+proc write_deck {deck corner cfg benches datafile} {
+    global env power_sup power_gnd
+    set vdd [dict get $cfg vdd]
+    set f [open $deck w]
+    puts $f "* sim.tcl deck, corner $corner ([llength $benches] benches)"
+    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
+    puts $f ".param mc_mm_switch=0"
+    puts $f ".temp [dict get $cfg temp]"
+    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    set stop 0.0; set tmax 1.0
+    set cols {}
+    set i 0
+    foreach b $benches {
+        incr i
+        dict with b {}
+        set P [dict get $vec period]; set slew [dict get $vec slew]
+        set stop [max $stop [* [llength [dict get $vec vectors]] $P]]
+        set tmax [min $tmax [/ $P 50.0]]
+        set n "b$i"
+        puts $f ""
+        puts $f "* bench $i: $name (vectors of $base)"
+        puts $f ".include [file normalize $netlist]"
+        puts $f "V${n}_vdd ${n}_vdd 0 $vdd"
+        set conn {}
+        foreach p $pins {
+            if {$p in $power_sup} { lappend conn ${n}_vdd
+            } elseif {$p in $power_gnd} { lappend conn 0
+            } else { lappend conn ${n}_$p }
+        }
+        puts $f "X$n [join $conn { }] $name"
+        set k 0
+        foreach p [dict get $vec inputs] {
+            set bits {}
+            foreach v [dict get $vec vectors] { lappend bits [lindex $v $k] }
+            puts $f "V${n}_$p ${n}_$p 0 [pwl $bits $P $slew $vdd]"
+            incr k
+        }
+        foreach p [dict get $vec outputs] {
+            set c [dict get $vec load]
+            if {[dict exists $vec loads $p]} { set c [dict get $vec loads $p] }
+            if {$c > 0} { puts $f "C${n}_$p ${n}_$p 0 [format %.6g $c]" }
+            lappend cols "v(${n}_$p)"
+        }
+        set r 0
+        foreach rl [dict get $vec rloads] {
+            lassign $rl p ohms rail
+            set node [expr {$rail in $power_sup ? "${n}_vdd" : "0"}]
+            puts $f "R${n}_load[incr r] ${n}_$p $node [format %.6g $ohms]"
+        }
+    }
+    set step [format %.4g [/ $tmax 5.0]]
+    puts $f ""
+    puts $f ".control"
+    puts $f "set wr_singlescale"
+    puts $f "set wr_vecnames"
+    puts $f "option numdgt=7"
+    puts $f "tran $step [format %.6g $stop] 0 [format %.4g $tmax]"
+    puts $f "wrdata [file normalize $datafile] [join $cols { }]"
+    puts $f "quit"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return [list $stop $cols]
+}
+
+#-----------------------------------------------------------------------
+# read_data -- read wrdata output (one time column, then the vectors)
+#              into a dict: time -> list, col -> list
+#-----------------------------------------------------------------------
+proc read_data {file ncols} {
+    if {![file exists $file]} { error "ngspice wrote no data ($file)" }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set t {}; set cols [lrepeat $ncols {}]
+    set first 1
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        if {$first} { set first 0; if {![string is double [lindex $w 0]]} continue }
+        if {[llength $w] != $ncols + 1} { error "data line has [llength $w] fields, expected [+ $ncols 1]" }
+        lappend t [lindex $w 0]
+        for {set c 0} {$c < $ncols} {incr c} { lset cols $c end+1 [lindex $w $c+1] }
+    }
+    if {[llength $t] < 2} { error "ngspice data has [llength $t] time points" }
+    return [list $t $cols]
+}
+
+#-----------------------------------------------------------------------
+# sample_at -- linear interpolation of wave (times t) at time ts
+#-----------------------------------------------------------------------
+proc sample_at {t wave ts} {
+    set lo 0; set hi [- [llength $t] 1]
+    if {$ts >= [lindex $t $hi]} { return [lindex $wave $hi] }
+    while {$hi - $lo > 1} {
+        set mid [/ [+ $lo $hi] 2]
+        if {[lindex $t $mid] <= $ts} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
+    set v0 [lindex $wave $lo]; set v1 [lindex $wave $hi]
+    if {$t1 == $t0} { return $v1 }
+    return [+ $v0 [* [- $v1 $v0] [/ [- $ts $t0] [- $t1 $t0]]]]
+}
+
+#-----------------------------------------------------------------------
+# log_error -- first error line of the ngspice log, shortened, with the
+#              bench it names (xb<i>) translated to the cell
+#-----------------------------------------------------------------------
+proc log_error {log benches} {
+    if {[catch {open $log} f]} { return "" }
+    set line ""
+    while {[gets $f l] >= 0} {
+        if {[regexp -nocase {error} $l]} { set line [string trim $l]; break }
+    }
+    close $f
+    if {[string length $line] > 160} { set line "[string range $line 0 159]..." }
+    if {[regexp -nocase {\mx?b([0-9]+)[._]} $line -> i] && $i >= 1 && $i <= [llength $benches]} {
+        append line " (bench b$i = [dict get [lindex $benches $i-1] name])"
+    }
+    return $line
+}
+
+#-----------------------------------------------------------------------
+# write_result -- write <out>/<cell>.sim_<corner>
+#-----------------------------------------------------------------------
+proc write_result {out cell corner status summary {details {}}} {
+    set f [open [file join $out $cell.sim_$corner] w]
+    puts $f "$status $summary"
+    foreach d $details { puts $f $d }
+    close $f
+}
+
+#-----------------------------------------------------------------------
+# compare -- compare one bench's sampled outputs with the model;
+#            returns {status summary details}
+#-----------------------------------------------------------------------
+proc compare {b t cols colbase vdd} {
+    set vec [dict get $b vec]
+    set exp [dict get $b expected]
+    set P [dict get $vec period]
+    set n 0; set bad 0; set skipped 0
+    set low1 ""; set high0 ""
+    set details {}
+    set j 0
+    foreach p [dict get $vec outputs] {
+        set wave [lindex $cols [+ $colbase $j]]
+        lassign {0.1 0.9} lo hi
+        if {[dict exists $vec swing $p]} { lassign [dict get $vec swing $p] lo hi }
+        set k 0
+        foreach e $exp {
+            set want [lindex $e $j]
+            if {$want ni {0 1}} { incr skipped; incr k; continue }
+            set ts [* [+ $k [dict get $vec sample]] $P]
+            set v [sample_at $t $wave $ts]
+            incr n
+            if {$want == 1} {
+                set low1 [expr {$low1 eq "" ? $v : min($low1, $v)}]
+                set ok [> $v [* $hi $vdd]]
+            } else {
+                set high0 [expr {$high0 eq "" ? $v : max($high0, $v)}]
+                set ok [< $v [* $lo $vdd]]
+            }
+            if {!$ok} {
+                incr bad
+                lappend details [format "mismatch vector %d output %s expected %s got %.4f V" $k $p $want $v]
+            }
+            incr k
+        }
+        incr j
+    }
+    set fv {x {if {$x eq ""} { return - }; format %.4f $x}}
+    set summary [format "%d samples compared, %d mismatches, %d not compared (model x/z), lowest '1' %s V, highest '0' %s V (VDD %.2f V)" \
+        $n $bad $skipped [apply $fv $low1] [apply $fv $high0] $vdd]
+    if {$n == 0} {
+        return [list FAIL "no samples compared: $summary" $details]
+    }
+    return [list [expr {$bad ? "FAIL" : "PASS"}] $summary $details]
+}
+
+#-----------------------------------------------------------------------
+# main -- parse options, build benches, run ngspice, write results
+#-----------------------------------------------------------------------
+proc main {argv} {
+    global root env
+    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800]
+    if {[llength $argv] % 2} { usage "odd number of arguments" }
+    foreach {k v} $argv {
+        if {![dict exists $opt $k]} { usage "unknown option $k" }
+        dict set opt $k $v
+    }
+    foreach k {-corner -build -out} {
+        if {[dict get $opt $k] eq ""} { usage "$k is required" }
+    }
+    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    set corner [dict get $opt -corner]
+    set cfg [parse_corner $corner]
+    set build [file normalize [dict get $opt -build]]
+    set out [file normalize [dict get $opt -out]]
+    set as [dict create]
+    foreach m [dict get $opt -as] {
+        if {![regexp {^([^=]+)=([^=]+)$} $m -> x y]} { usage "bad -as entry '$m'" }
+        dict set as $x $y
+    }
+    set cells {}
+    foreach c [concat [dict get $opt -cells] [dict keys $as]] {
+        if {$c ni $cells} { lappend cells $c }
+    }
+    if {![llength $cells]} { usage "no cells" }
+    file mkdir $out
+    set work [file join $build sim ${corner}_[pid]]
+    file delete -force $work
+    file mkdir $work
+    set vdd [dict get $cfg vdd]
+    set t0 [clock milliseconds]
+    puts "sim $corner: [dict get $cfg lib] models, [dict get $cfg temp] C, $vdd V;\
+        [llength $cells] cells; work $work"
+
+    # 1. per cell: inputs, model run
+    set benches {}
+    set ncell [llength $cells]
+    set i 0
+    foreach c $cells {
+        incr i
+        set base [expr {[dict exists $as $c] ? [dict get $as $c] : $c}]
+        set tag "cell $i of $ncell $c[expr {$base ne $c ? " (as $base)" : ""}]"
+        if {[catch {
+            set cdl [read_cdl [file join $root cells $base $base.cdl] $base]
+            set vec [read_vec [file join $root tests cases vectors $base.vec]]
+            check_pins $cdl $vec
+            set netlist [file join $build cells $c ${c}_rc.spice]
+            check_netlist $netlist $c [dict get $cdl pins]
+            set vfile [file join $root cells $base $base.v]
+            if {![file readable $vfile]} { error "model $vfile missing" }
+            set exp [run_model $base $vfile $vec $work]
+        } msg]} {
+            puts "$tag: FAIL ($msg)"
+            write_result $out $c $corner FAIL $msg
+            continue
+        }
+        puts "$tag: model ok, [llength $exp] vectors"
+        lappend benches [dict create name $c base $base pins [dict get $cdl pins] \
+            vec $vec netlist $netlist expected $exp]
+    }
+    if {![llength $benches]} {
+        puts "sim $corner: no cell left to simulate"
+        if {![dict get $opt -keep]} { file delete -force $work }
+        return
+    }
+
+    # 2. one deck, one ngspice process
+    set deck [file join $work sim_$corner.spice]
+    set data [file join $work sim_$corner.data]
+    set log [file join $work sim_$corner.log]
+    lassign [write_deck $deck $corner $cfg $benches $data] stop cols
+    set f [open [file join $work .spiceinit] w]
+    puts $f "* written by sim.tcl: the kit's recommended ngspice settings"
+    puts $f "set ngbehavior=hsa"
+    puts $f "set ng_nomodcheck"
+    close $f
+    puts "sim $corner: ngspice, [llength $benches] benches, [llength $cols] outputs,\
+        tran to [format %.3g $stop] s ..."
+    set ts [clock milliseconds]
+    set err ""
+    set here [pwd]
+    cd $work
+    if {[catch {exec timeout [dict get $opt -timeout] ngspice -b -o $log $deck >@stdout 2>@1} msg]} {
+        # ngspice may exit non-zero on warnings; the data file decides
+        set err "ngspice: [string trim $msg]"
+    }
+    cd $here
+    puts "sim $corner: ngspice took [format %.1f [/ [- [clock milliseconds] $ts] 1000.0]] s"
+    if {[catch {read_data $data [llength $cols]} res]} {
+        set reason "ngspice failed: $res[expr {$err ne "" ? "; $err" : ""}]"
+        set first [log_error $log $benches]
+        if {$first ne ""} { append reason "; first error: $first" }
+        append reason "; see $log"
+        puts "sim $corner: $reason"
+        foreach b $benches {
+            write_result $out [dict get $b name] $corner FAIL $reason
+        }
+        puts "sim $corner: work files kept in $work"
+        return
+    }
+    lassign $res t waves
+
+    # 3. compare
+    set colbase 0
+    set i 0
+    foreach b $benches {
+        incr i
+        lassign [compare $b $t $waves $colbase $vdd] status summary details
+        write_result $out [dict get $b name] $corner $status $summary $details
+        puts "result $i of [llength $benches] [dict get $b name]: $status $summary"
+        incr colbase [llength [dict get $b vec outputs]]
+    }
+    if {![dict get $opt -keep]} { file delete -force $work }
+    puts "sim $corner: done in [format %.1f [/ [- [clock milliseconds] $t0] 1000.0]] s"
+}
+
+main $argv
+exit 0
