@@ -11,14 +11,14 @@ set lw [R li.w] ; set hw [/ $lw 2]
 set ll [R li.licon] ; set ls [R li.s]
 
 # -- the contact row: poly contacts on li1 track y3
-set yc [track y 3]
+set yc [pcrow]
 set pc1 [- $yc $hc] ; set pc2 [+ $yc $hc]
 set padlo [- $pc1 $ll] ; set padhi [+ $pc2 $ll]        ;# li.5 in y over the cuts
-set ntop [- $pc1 [R pc.ndiff]]                           ;# licon.14
-set pbot [+ $pc2 [R pc.pdiff]]                           ;# licon.9
+set ntop [ntop]
+set pbot [pbot]
 # contacts beside a poly-contact pad keep li.3 from it
 set nlow [list 0 [- $padlo $ls $ll]]
-set phigh [list [+ $padhi $ls $ll] [T height]]
+set phigh [list [+ $padhi $ls $ll] [lindex [cwin p] 1]]
 
 # -- input A's contact: as far left as half of poly.2 from the boundary allows
 set ax [+ [/ [R poly.s] 2] [R licon.poly] $hc 14]       ;# poly.2, licon.8
@@ -27,7 +27,7 @@ set aright [+ $ax $hc]
 # -- transistors: the n1 contact keeps li.3 from A's pad
 set x0 [- [+ $aright $ls] [R licon.diff]]               ;# li.3, licon.5a
 set seq {N1 A VGND N1 X}
-set n [strip n $x0 [T ndiff_y1] [- [min $ntop 177] [T ndiff_y1]] $seq \
+set n [strip n $x0 [T ndiff_y1] [- $ntop [T ndiff_y1]] $seq \
           [list [cwin n] [cwin n] $nlow]]
 set p [strip p $x0 $pbot [- [T pdiff_y2] $pbot] $seq \
           [list [cwin p] [cwin p] $phigh]]

@@ -10,14 +10,14 @@ set hc [/ $c 2]
 
 # -- input contact on li1 track (x0, y3), its cut as far right as the
 #    poly-to-boundary margin (half of poly.2) allows
-set ya [track y 3]
+set ya [pcrow]
 set pcx [+ [/ [R poly.s] 2] [R licon.poly] $hc 14]        ;# poly.2, licon.8
 # -- transistors: diffusion tops and bottoms keep licon.14 / licon.9 from the cut
-set ntop [- $ya $hc [R pc.ndiff]]                          ;# licon.14
-set pbot [+ $ya $hc [R pc.pdiff]]                          ;# licon.9
+set ntop [ntop]
+set pbot [pbot]
 set x0 [+ $pcx $hc [R licon.poly] [R poly.diff]]           ;# gate column right of the pad
 set x0 [- $x0 [R licon.diff] $c [R licon.gate] -16]
-set n [strip n $x0 [T ndiff_y1] [- [min $ntop 177] [T ndiff_y1]] {VGND A Y} [cwin n]]
+set n [strip n $x0 [T ndiff_y1] [- $ntop [T ndiff_y1]] {VGND A Y} [cwin n]]
 set p [strip p $x0 $pbot [- [T pdiff_y2] $pbot] {VPWR A Y} [cwin p]]
 set g [dict get $n g0]
 set hl [/ [R poly.w] 2]

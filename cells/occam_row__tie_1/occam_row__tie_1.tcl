@@ -11,21 +11,21 @@ set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set ll [R li.licon] ; set ls [R li.s]
 
 # -- contact row on track y3
-set yc [track y 3]
+set yc [pcrow]
 set pc1 [- $yc $hc] ; set pc2 [+ $yc $hc]
 
 # -- transistors: n strip from the left margin (half of diff/tap.3),
 #    p strip ending at the right margin
 set m [/ [R diff.s] 2]
 # (VGND's contacts stay li.3 below HI's pad; VPWR's above LO's)
-set ntop [- $pc1 [R pc.ndiff]]                           ;# licon.14
-set pbot [+ $pc2 [R pc.pdiff]]                           ;# licon.9
+set ntop [ntop]
+set pbot [pbot]
 set padlo [- $pc1 $ll] ; set padhi [+ $pc2 $ll]
 set n [strip n $m [T ndiff_y1] [- $ntop [T ndiff_y1]] {VGND HI LO} \
           [list [list 0 [- $padlo $ls $ll]] [cwin n]]]
 set pw [- [dict get $n x2] $m]
 set p [strip p [- $W $m $pw] $pbot [- [T pdiff_y2] $pbot] {HI LO VPWR} \
-          [list [cwin p] [list [+ $padhi $ls $ll] [T height]]]]
+          [list [cwin p] [list [+ $padhi $ls $ll] [lindex [cwin p] 1]]]]
 
 # -- gate contacts: HI's left of the n gate (half poly.2 from the edge),
 #    LO's on the p gate

@@ -21,6 +21,9 @@
 
 namespace eval occam {
     namespace path {::tcl::mathop ::tcl::mathfunc}
+    # set by the form's frame: the command that completes the cell after
+    # its script (for the row form, the p-implant hint around poly contacts)
+    variable finisher {}
 }
 
 #----------------------------------------------------------------------
@@ -122,8 +125,12 @@ proc occam::applyfeatures {} {
 proc occam::build {cell script cdlfile outdir} {
     variable pins
     variable features
+    variable pcs
+    variable finisher
     set pins {}
     set features {}
+    set pcs {}
+    set finisher {}
     if {![file readable $script]} { fail $cell script "no paint script: $script" }
     set cdl [cdl $cdlfile $cell]
     file mkdir $outdir
@@ -135,6 +142,7 @@ proc occam::build {cell script cdlfile outdir} {
         if {[string match "occam: *" $msg]} { return -options $opts $msg }
         fail $cell script "$msg"
     }
+    if {$finisher ne ""} { {*}$finisher $cell }
     makeports $cell $cdl
     applyfeatures
     select top cell

@@ -6,6 +6,7 @@ namespace eval occam {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     variable pins {}
     variable features {}
+    variable pcs {}
 }
 
 #----------------------------------------------------------------------
@@ -60,6 +61,8 @@ proc occam::pcon {x y {pdir y} {ldir x}} {
     lassign [overlaps $ldir 0 [R li.licon]] lx ly                       ;# li.5
     rect li [- $x1 $lx] [- $y1 $ly] [+ $x2 $lx] [+ $y2 $ly]
     rect pc $x1 $y1 $x2 $y2
+    variable pcs
+    lappend pcs [list $x1 $y1 $x2 $y2]
     return [list [- $x1 $lx] [- $y1 $ly] [+ $x2 $lx] [+ $y2 $ly]]
 }
 
@@ -91,15 +94,16 @@ proc occam::overlaps {dir small big} {
 #   x0     left edge of the diffusion
 #   y0, w  bottom of the diffusion and the transistor width
 #   seq    node gate node gate ... node; a node named with a trailing ~
-#          is an uncontacted series node
+#          is an uncontacted series node; one ending in /x gets its li1
+#          overlap (li.5) left and right instead of above and below
 #   cwin   {ylo yhi}: where contacts may go (default: the diffusion inset
 #          by licon.5c), or one such window per node; each node gets as many
 #          contacts as its window holds
 #   l      gate length (default poly.1a)
 # Paints diffusion, gates (with poly.8 end caps), contacts and their li1
-# (li.5 in y). Returns a dict: g<i> gate centre x, n<i> node centre x,
-# c<i> {x1 y1 x2 y2} li1 over node i's contacts, x1 x2 the diffusion extent,
-# y1 y2 the diffusion bottom and top.
+# (li.5). Returns a dict: g<i> gate centre x, n<i> node centre x,
+# c<i> {x1 y1 x2 y2} li1 over node i's contacts, k<i> the list of node i's
+# contact cuts, x1 x2 the diffusion extent, y1 y2 its bottom and top.
 #----------------------------------------------------------------------
 proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
     if {$l eq ""} { set l [R poly.w] }
@@ -135,6 +139,8 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
             continue
         }
         set k [/ $i 2]
+        set lix [string match */x $tok]
+        set tok [string map {/x {}} $tok]
         lassign [lindex $cwin $k] cy1 cy2
         set cy1 [max $cy1 [+ $y0 $cy]]
         set cy2 [min $cy2 [- [+ $y0 $w] $cy]]
@@ -159,14 +165,23 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
         set top [+ $cy1 [* $ncut $c] [* [- $ncut 1] [R licon.s]]]
         # centre the contact column in the window
         set off [/ [- $cy2 $top] 2]
+        set cuts {}
         for {set j 0} {$j < $ncut} {incr j} {
             set yy [+ $cy1 $off [* $j [+ $c [R licon.s]]]]
             rect $ctype $cx $yy [+ $cx $c] [+ $yy $c]
+            lappend cuts [list $cx $yy [+ $cx $c] [+ $yy $c]]
         }
-        set ly1 [- [+ $cy1 $off] [R li.licon]]                ;# li.5
-        set ly2 [+ $cy1 $off [* $ncut $c] [* [- $ncut 1] [R licon.s]] [R li.licon]]
-        rect li $cx $ly1 [+ $cx $c] $ly2
-        dict set out c$k [list $cx $ly1 [+ $cx $c] $ly2]
+        set ly1 [+ $cy1 $off]
+        set ly2 [+ $cy1 $off [* $ncut $c] [* [- $ncut 1] [R licon.s]]]
+        set lx1 $cx ; set lx2 [+ $cx $c]
+        if {$lix} {                                             ;# li.5
+            set lx1 [- $lx1 [R li.licon]] ; set lx2 [+ $lx2 [R li.licon]]
+        } else {
+            set ly1 [- $ly1 [R li.licon]] ; set ly2 [+ $ly2 [R li.licon]]
+        }
+        rect li $lx1 $ly1 $lx2 $ly2
+        dict set out c$k [list $lx1 $ly1 $lx2 $ly2]
+        dict set out k$k $cuts
         dict set out n$k [+ $cx [/ $c 2]]
         set x [+ $x $dx]
     }

@@ -72,7 +72,7 @@ proc occam::row::frame {nsites} {
     # full-width implant extents, so that abutted and mirrored rows merge
     lassign [T nsdm] n1 n2 ; lassign [T psdm] p1 p2 ; lassign [T hvtp] h1 h2
     property MASKHINTS_NSDM {*}[list 0 $n1 $W $n2]
-    property MASKHINTS_PSDM {*}[list 0 $p1 $W $p2]
+    # MASKHINTS_PSDM is written by occam::row::finish, around poly contacts
     property MASKHINTS_HVTP {*}[list 0 $h1 $W $h2]
     property FIXED_BBOX [list 0 0 $W $H]
     property LEFclass CORE
@@ -82,7 +82,63 @@ proc occam::row::frame {nsites} {
     pin VGND m1 0 [- $hr] $W $hr
     pin VPB nwell [- $tx0 $hc] [- $H $hc] [+ $tx0 $hc] [+ $H $hc]
     pin VNB pwell [- $tx0 $hc] [- $hc] [+ $tx0 $hc] $hc
+    set ::occam::finisher ::occam::row::finish
     return $W
+}
+
+#----------------------------------------------------------------------
+# occam::row::finish -- the p-implant hint: the full-width band of the
+# template with a notch under every poly contact that reaches into it.
+# Magic's rules cannot see mask hints, so the notch keeps licon.9's
+# distance from cut to p-implant: Magic's licon.9 (cut to p-diffusion) less
+# the p-implant Magic draws around p-diffusion (psdm.5a). Notches
+# open from the band's lower edge (no sliver below), close ones merge, and
+# each must leave the band full at the cell's sides so neighbours abut.
+#----------------------------------------------------------------------
+proc occam::row::finish {cell} {
+    variable width
+    set W $width
+    lassign [T psdm] p1 p2
+    set s [- [R pc.pdiff] [R psdm.pdiff]]                ;# licon.9 - psdm.5a
+    # implant left between notches, and beside the cell sides: at least
+    # twice licon.9's cut-to-p-diffusion distance (wider than the implant
+    # width rules, which the KLayout deck checks)
+    set m [* 2 [R pc.pdiff]]
+    set holes {}
+    foreach cut $::occam::pcs {
+        lassign $cut x1 y1 x2 y2
+        if {[+ $y2 $s] <= $p1} continue
+        lappend holes [list [- $x1 $s] [+ $y2 $s]]
+        lappend holes [list [+ $x2 $s] [+ $y2 $s]]
+    }
+    # merge into notches {x1 x2 top}, sorted; closer than 2*s -> one notch
+    set notches {}
+    foreach {a b} $holes {
+        lappend notches [list [lindex $a 0] [lindex $b 0] [lindex $a 1]]
+    }
+    set notches [lsort -integer -index 0 $notches]
+    set merged {}
+    foreach n $notches {
+        lassign $n x1 x2 top
+        if {[llength $merged] && $x1 - [lindex $merged end 1] < $m} {
+            lassign [lindex $merged end] mx1 mx2 mtop
+            lset merged end [list $mx1 [max $mx2 $x2] [max $mtop $top]]
+        } else {
+            lappend merged [list $x1 $x2 $top]
+        }
+    }
+    set rects {}
+    set x 0
+    foreach n $merged {
+        lassign $n x1 x2 top
+        if {$x1 < $m || $x2 > $W - $m} {
+            fail $cell licon.9 "poly contact near x=[um [/ [+ $x1 $x2] 2]] um notches the p-implant band within [um $m] um of the cell side"
+        }
+        lappend rects $x $p1 $x1 $p2 $x1 $top $x2 $p2
+        set x $x2
+    }
+    lappend rects $x $p1 $W $p2
+    property MASKHINTS_PSDM {*}$rects
 }
 
 #----------------------------------------------------------------------
@@ -112,4 +168,27 @@ proc occam::row::cwin {kind} {
 proc occam::row::track {axis i} {
     lassign [T track_$axis] t0 dt
     return [+ $t0 [* $i $dt]]
+}
+
+#----------------------------------------------------------------------
+# occam::row::pcrow -- centre line of the highest row of poly contacts
+# that stays clear of the p-implant band (licon.9 less psdm.5a)
+#----------------------------------------------------------------------
+proc occam::row::pcrow {} {
+    lassign [T psdm] p1
+    return [- $p1 [- [R pc.pdiff] [R psdm.pdiff]] [/ [R licon.w] 2]]
+}
+
+#----------------------------------------------------------------------
+# occam::row::ntop, occam::row::pbot -- the highest n-diffusion top and
+# the lowest p-diffusion bottom that the n-well line and the poly-contact
+# row allow (diff/tap.9, diff/tap.8, licon.14, licon.9)
+#----------------------------------------------------------------------
+proc occam::row::ntop {} {
+    set hc [/ [R licon.w] 2]
+    return [min [- [T nwell_y1] [R nwell.ndiff]] [- [pcrow] $hc [R pc.ndiff]]]
+}
+proc occam::row::pbot {} {
+    set hc [/ [R licon.w] 2]
+    return [max [+ [T nwell_y1] [R nwell.pdiff]] [+ [pcrow] $hc [R pc.pdiff]]]
 }

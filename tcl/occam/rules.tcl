@@ -3,6 +3,9 @@
 # Every value comes from the sky130A tech file through Magic, in one of two
 # ways, and from nowhere else:
 #   query  Magic's own rule lookup: `tech drc width|spacing|surround|direc ...`.
+#   cif    Magic's mask generation: a shape is painted, `cif see <layer>`
+#          shows the mask layer Magic writes for it, and the rule is how far
+#          the mask reaches beyond the shape (implant enclosures).
 #   probe  Magic's DRC engine: a small pattern is painted in a scratch cell at
 #          distance d and the smallest d that draws no error of the named rule
 #          is the rule (bisection; the rules are monotone in d).
@@ -46,6 +49,7 @@ namespace eval occam::rules {
         licon.polyd  licon.8a    {probe}
         pc.ndiff     licon.14    {query spacing ndiff pc}
         pc.pdiff     licon.9     {query spacing pdiff pc}
+        psdm.pdiff   psdm.5a     {cif PSDM pdiff}
         li.w         li.1        {query width li}
         li.s         li.3        {query spacing li li}
         li.licon     li.5        {query direc ndc li}
@@ -135,15 +139,40 @@ proc occam::rules::readenv {} {
 #----------------------------------------------------------------------
 proc occam::rules::ask {key} {
     lassign [entry $key] name how
-    if {[lindex $how 0] eq "query"} {
-        set v [tech drc {*}[lrange $how 1 end]]
-    } else {
-        set v [probe $key]
+    switch -- [lindex $how 0] {
+        query { set v [tech drc {*}[lrange $how 1 end]] }
+        cif   { set v [cifgrow {*}[lrange $how 1 end]] }
+        default { set v [probe $key] }
     }
     if {![string is integer -strict $v] || $v <= 0} {
         error "occam: rule $name ($key): Magic gave no value ($how -> '$v')"
     }
     return $v
+}
+
+#----------------------------------------------------------------------
+# occam::rules::cifgrow -- how far mask layer `layer` reaches beyond a
+# square of `type` (the same on all four sides, or an error)
+#----------------------------------------------------------------------
+proc occam::rules::cifgrow {layer type} {
+    set prev [cellname list window]
+    load occam_rule_probe -silent
+    box values -5000 -5000 5000 5000
+    erase *
+    r $type 0 0 200 200
+    box values -5000 -5000 5000 5000
+    cif see $layer
+    set n [feedback count]
+    if {$n != 1} { error "occam: cif layer $layer over $type gave $n shapes" }
+    feedback find 1
+    lassign [box values] x1 y1 x2 y2
+    feedback clear
+    if {$prev ne "" && $prev ne "occam_rule_probe"} { load $prev -silent }
+    set g [- $x1]
+    if {$y1 != -$g || $x2 != 200 + $g || $y2 != 200 + $g} {
+        error "occam: cif layer $layer over $type is not a uniform grow: $x1 $y1 $x2 $y2"
+    }
+    return $g
 }
 
 #----------------------------------------------------------------------
