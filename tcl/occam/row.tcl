@@ -192,3 +192,38 @@ proc occam::row::pbot {} {
     set hc [/ [R licon.w] 2]
     return [max [+ [T nwell_y1] [R nwell.pdiff]] [+ [pcrow] $hc [R pc.pdiff]]]
 }
+
+#----------------------------------------------------------------------
+# occam::row::pinpad -- widen a li1 pad {x1 y1 x2 y2} over the li1 track
+# crossing nearest its centre (a router's via lands there); returns the
+# widened pad, which is painted
+#----------------------------------------------------------------------
+proc occam::row::pinpad {box} {
+    lassign $box x1 y1 x2 y2
+    set h [/ [R li.w] 2]
+    set b {}
+    foreach axis {x y} lo [list $x1 $y1] hi [list $x2 $y2] {
+        lassign [T track_$axis] t0 dt
+        set i [expr {round(double(($lo + $hi) / 2 - $t0) / $dt)}]
+        set t [+ $t0 [* $i $dt]]
+        lappend b [min $lo [- $t $h]] [max $hi [+ $t $h]]
+    }
+    lassign $b bx1 bx2 by1 by2
+    rect li $bx1 $by1 $bx2 $by2
+    return [list $bx1 $by1 $bx2 $by2]
+}
+
+#----------------------------------------------------------------------
+# occam::row::cutrail -- free the li1 under the VGND (bottom) or VPWR (top)
+# met1 rail from x1 to x2, with its mcons, for the cell's own li1 wiring
+# (the met1 rail stays whole)
+#----------------------------------------------------------------------
+proc occam::row::cutrail {which x1 x2} {
+    variable width
+    set hr [/ [T rail] 2]
+    set y [expr {$which eq "VGND" ? 0 : [T height]}]
+    box values $x1 [- $y $hr] $x2 [+ $y $hr]
+    erase mcon
+    erase li
+    rect m1 0 [- $y $hr] $width [+ $y $hr]
+}
