@@ -1,7 +1,10 @@
 * occam_row__tie_1: tie cell, constant high (HI) and low (LO) outputs
-* (hand-written schematic). Each output drives the other's gate.
+* (hand-written schematic). A diode-connected pfet holds P1 near VPWR; the
+* nfet it gates pulls LO to VGND; LO turns on the pfet that pulls HI to VPWR.
+* No node can latch the wrong way: P1 has no pull-down.
 *.PININFO HI:O LO:O VGND:I VNB:I VPB:I VPWR:I
 .subckt occam_row__tie_1 HI LO VGND VNB VPB VPWR
-XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMD P1 P1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN LO P1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

@@ -1,65 +1,59 @@
 # occam_row__tie_1 -- tie cell, row form, 3 sites. HI = 1, LO = 0.
-# nfet (gate HI) pulls LO down; pfet (gate LO) pulls HI up.
-#   n: VGND |HI| LO      p: HI |LO| VPWR   (p strip offset to the right,
-# so the two gates' poly contacts sit side by side in the contact row).
-# Steps: frame, contact row, transistors, gate contacts, HI, LO, rails, pins.
+# A diode-connected pfet (gate on its own drain P1) keeps P1 near VPWR;
+# P1 gates the nfet that pulls LO down; LO gates the pfet that pulls HI up.
+#   p: P1 |P1| VPWR |LO| HI      n: VGND |P1| LO
+# Gate P1 is one poly column through both strips; gate LO is p only.
+# Steps: frame, transistors, gate contacts, P1, LO, HI, rails, pins.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
 # -- frame
 set W [frame 3]
+set H [T height]
 set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set ll [R li.licon] ; set ls [R li.s]
-
-# -- contact row on track y3
 set yc [pcrow]
 set pc1 [- $yc $hc] ; set pc2 [+ $yc $hc]
+set padlo [- $pc1 $ll] ; set padhi [+ $pc2 $ll]          ;# li.5 in y
 
-# -- transistors: n strip from the left margin (half of diff/tap.3),
-#    p strip ending at the right margin
+# -- transistors: the p strip from the left margin (half of diff/tap.3);
+#    the n strip under its first gate. The VGND contact stays li.3 below
+#    P1's contact pad; p contacts li.3 above LO's jog.
 set m [/ [R diff.s] 2]
-# (VGND's contacts stay li.3 below HI's pad; VPWR's above LO's)
-set ntop [ntop]
-set pbot [pbot]
-set padlo [- $pc1 $ll] ; set padhi [+ $pc2 $ll]
-set n [strip n $m [T ndiff_y1] [- $ntop [T ndiff_y1]] {VGND HI LO} \
+set p [strip p $m [pbot] [- [T pdiff_y2] [pbot]] {P1 P1 VPWR LO HI} \
+          [list [+ $pc2 $ls $ll] [lindex [cwin p] 1]]]
+set nx0 [- [dict get $p g0] [/ [R poly.w] 2] [R licon.gate] $c [R licon.diff]]
+set n [strip n $nx0 [T ndiff_y1] [- [ntop] [T ndiff_y1]] {VGND P1 LO} \
           [list [list 0 [- $padlo $ls $ll]] [cwin n]]]
-set pw [- [dict get $n x2] $m]
-set p [strip p [- $W $m $pw] $pbot [- [T pdiff_y2] $pbot] {HI LO VPWR} \
-          [list [cwin p] [list [+ $padhi $ls $ll] [lindex [cwin p] 1]]]]
+set ga [dict get $p g0] ; set gb [dict get $p g1]
+run poly [list $ga [dict get $n y2] $ga [dict get $p y1]]
 
-# -- gate contacts: HI's left of the n gate (half poly.2 from the edge),
-#    LO's on the p gate
-set hx [+ [/ [R poly.s] 2] [R licon.poly] $hc]           ;# poly.2, licon.8
-set lx [dict get $p g0]
-pcon $hx $yc y y
-pcon $lx $yc y x
-set gn [dict get $n g0]
-run poly [list $gn [dict get $n y2] $gn [+ $pc2 [R licon.polyd]]]
-rect poly $hx [- $pc1 [R licon.polyd]] $gn [+ $pc2 [R licon.polyd]]
-run poly [list $lx [dict get $p y1] $lx $pc1]
+# -- gate contacts: P1's under the P1 drain (its pad meets column P1),
+#    LO's on column LO
+set ax [dict get $p n0]
+pcon $ax $yc y y
+rect poly $ax [- $pc1 [R licon.polyd]] $ga [+ $pc2 [R licon.polyd]]
+pcon $gb $yc y x
+run poly [list $gb $yc $gb [dict get $p y1]]
 
-# -- HI: the p drain's strap comes down over the p half, crosses left
-#    above the contact row (li.3 over LO's pad) and drops onto HI's contact
-set tx0 [track x 0]
-set hl [- $tx0 [/ $lw 2]]
-lassign [dict get $p c0] hx1 hy1 hx2 hy2
-set jog1 [+ $pc2 $ls]
-set jog2 [+ $jog1 $lw]
-rect li $hx1 $jog1 $hx2 $hy2
-rect li $hl $jog1 $hx2 $jog2
-rect li $hl [- $pc1 $ll] [+ $hx $hc] $jog2
+# -- P1: the diode's drain comes down onto its gate contact
+lassign [dict get $p c0] x1 y1 x2 y2
+rect li $x1 $padlo $x2 $y2
 
-# -- LO: the n drain's strap rises to the contact row and meets LO's pad
+# -- LO: the n drain rises to the contact row and runs right onto LO's
+#    contact
 lassign [dict get $n c1] lx1 ly1 lx2 ly2
-set tx1 [track x 1]
-set lr [max $lx2 [+ $tx1 [/ $lw 2]]]
-rect li $lx1 $ly1 $lr $pc2
-rect li $lx1 $pc1 [+ $lx $hc $ll] $pc2
+rect li $lx1 $ly1 $lx2 $pc2
+rect li $lx1 $pc1 [+ $gb $hc $ll] $pc2
+
+# -- HI: the p drain, widened right over li1 track x2
+lassign [dict get $p c2] hx1 hy1 hx2 hy2
+set hr [max $hx2 [+ [track x 2] [/ $lw 2]]]
+rect li $hx1 $hy1 $hr $hy2
 
 # -- rails
 lassign [dict get $n c0] x1 y1 x2 y2 ; rect li $x1 0 $x2 $y2
-lassign [dict get $p c1] x1 y1 x2 y2 ; rect li $x1 $y1 $x2 [T height]
+lassign [dict get $p c1] x1 y1 x2 y2 ; rect li $x1 $y1 $x2 $H
 
 # -- pins
-pin HI li $hl [- $pc1 $ll] [+ $hx $hc] $jog2
-pin LO li $lx1 $ly1 $lr $pc2
+pin HI li $hx1 $hy1 $hr $hy2
+pin LO li $lx1 $ly1 $lx2 $pc2
