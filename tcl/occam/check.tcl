@@ -13,6 +13,8 @@ namespace eval occam {
 proc occam::place {cell x y {orient N}} {
     box values $x $y $x $y
     set orientarg [dict get {N {} FN h S 180 FS v} $orient]
+    # (Magic places the abutment box's lower-left corner at the box for
+    # every orientation)
     # getcell puts the corner of the abutment box (FIXED_BBOX) at the box
     return [getcell $cell {*}$orientarg]
 }
@@ -99,4 +101,78 @@ proc occam::extract_rc {cell} {
     ext2spice extresist on
     ext2spice -o ${cell}_rc.spice
     ext2spice extresist off
+}
+
+#----------------------------------------------------------------------
+# occam::abutseq -- a sequence of the cells in which every ordered pair
+# (including a cell with itself) stands side by side once: an Euler
+# circuit of the complete directed graph with loops (Hierholzer)
+#----------------------------------------------------------------------
+proc occam::abutseq {cells} {
+    set n [llength $cells]
+    for {set v 0} {$v < $n} {incr v} { set next($v) 0 }
+    set stack {0}
+    set circuit {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {$next($v) < $n} {
+            lappend stack $next($v)
+            incr next($v)
+        } else {
+            lappend circuit $v
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    set seq {}
+    foreach v [lreverse $circuit] { lappend seq [lindex $cells $v] }
+    return $seq
+}
+
+#----------------------------------------------------------------------
+# occam::abutarray -- the abutment array <top>: the sequence cut into rows of
+# at most `maxw` units between two kit taps (consecutive rows share their
+# boundary cell, so every pair abuts somewhere), rows alternately mirrored
+# in y so that they share rails; the whole set twice, the second time with
+# every cell mirrored in x. Returns the top cell's name.
+#----------------------------------------------------------------------
+proc occam::abutarray {top cells maxw} {
+    variable tap
+    lassign [abutbox $tap] - - tw th
+    foreach c $cells { set cw($c) [lindex [abutbox $c] 2] }
+    set seq [abutseq $cells]
+    # rows
+    set rows {}
+    set row [list [lindex $seq 0]]
+    set w $cw([lindex $seq 0])
+    foreach c [lrange $seq 1 end] {
+        if {$w + $cw($c) > $maxw && [llength $row] > 1} {
+            lappend rows $row
+            set row [list [lindex $row end]]
+            set w $cw([lindex $row 0])
+        }
+        lappend row $c
+        incr w $cw($c)
+    }
+    lappend rows $row
+    load $top -silent
+    box values -100000 -100000 100000 100000
+    erase *
+    set r 0
+    set xmax 0
+    foreach xflip {0 1} {
+        foreach row $rows {
+            set yflip [expr {$r % 2}]
+            set o [dict get {00 N 01 FS 10 FN 11 S} $xflip$yflip]
+            set x 0
+            foreach c [list $tap {*}$row $tap] {
+                set wc [expr {$c eq $tap ? $tw : $cw($c)}]
+                place $c $x [* $r $th] $o
+                incr x $wc
+            }
+            set xmax [max $xmax $x]
+            incr r
+        }
+    }
+    property FIXED_BBOX [list 0 0 $xmax [* $r $th]]
+    return [list $top [llength $rows] $r]
 }

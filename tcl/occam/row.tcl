@@ -91,9 +91,13 @@ proc occam::row::frame {nsites} {
 # template with a notch under every poly contact that reaches into it.
 # Magic's rules cannot see mask hints, so the notch keeps licon.9's
 # distance from cut to p-implant: Magic's licon.9 (cut to p-diffusion) less
-# the p-implant Magic draws around p-diffusion (psdm.5a). Notches
-# open from the band's lower edge (no sliver below), close ones merge, and
-# each must leave the band full at the cell's sides so neighbours abut.
+# the p-implant Magic draws around p-diffusion (psdm.5a). Notches open from
+# the band's lower edge (no sliver below); notches closer together than m,
+# and notches closer than m to a cell side, merge (with each other, or out
+# to the side), so no implant sliver narrower than m is left (m is twice
+# licon.9's cut-to-p-diffusion distance, wider than the implant width rules,
+# which the KLayout deck checks). A notch at a side is a step in the band's
+# edge there, as kit cells have where their implant edges differ.
 #----------------------------------------------------------------------
 proc occam::row::finish {cell} {
     variable width
@@ -131,13 +135,16 @@ proc occam::row::finish {cell} {
     set x 0
     foreach n $merged {
         lassign $n x1 x2 top
-        if {$x1 < $m || $x2 > $W - $m} {
-            fail $cell licon.9 "poly contact near x=[um [/ [+ $x1 $x2] 2]] um notches the p-implant band within [um $m] um of the cell side"
+        if {$x1 < $m} { set x1 0 }
+        if {$x2 > $W - $m} { set x2 $W }
+        if {$top >= $p2} {
+            fail $cell licon.9 "poly contact near x=[um [/ [+ $x1 $x2] 2]] um cuts the p-implant band through"
         }
-        lappend rects $x $p1 $x1 $p2 $x1 $top $x2 $p2
+        if {$x1 > $x} { lappend rects $x $p1 $x1 $p2 }
+        lappend rects $x1 $top $x2 $p2
         set x $x2
     }
-    lappend rects $x $p1 $W $p2
+    if {$x < $W} { lappend rects $x $p1 $W $p2 }
     property MASKHINTS_PSDM {*}$rects
 }
 
@@ -213,17 +220,3 @@ proc occam::row::pinpad {box} {
     return [list $bx1 $by1 $bx2 $by2]
 }
 
-#----------------------------------------------------------------------
-# occam::row::cutrail -- free the li1 under the VGND (bottom) or VPWR (top)
-# met1 rail from x1 to x2, with its mcons, for the cell's own li1 wiring
-# (the met1 rail stays whole)
-#----------------------------------------------------------------------
-proc occam::row::cutrail {which x1 x2} {
-    variable width
-    set hr [/ [T rail] 2]
-    set y [expr {$which eq "VGND" ? 0 : [T height]}]
-    box values $x1 [- $y $hr] $x2 [+ $y $hr]
-    erase mcon
-    erase li
-    rect m1 0 [- $y $hr] $width [+ $y $hr]
-}
