@@ -25,7 +25,7 @@ if {[catch {
     set why [list "error: $msg" {}]
 }
 set f [open $res w]
-puts $f "[expr {$n == 0 ? "PASS" : "FAIL"}] $n"
+puts $f "[expr {$n == 0 ? "PASS" : $n > 0 ? "FAIL" : "ERROR"}] $n"
 foreach {w rects} $why { puts $f "  [llength $rects]x $w  at [lrange $rects 0 3]" }
 close $f
 puts "drc_magic $top: $n errors"

@@ -19,7 +19,7 @@ if {[file exists $db]} {
     set xml [read $f]
     close $f
     set n 0
-    foreach {- cat} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} $xml] {
+    foreach {- cat} [regexp -all -inline {<item>\s*<tags[^>]*>(?:[^<]*</tags>)?\s*<category>([^<]*)</category>} $xml] {
         dict incr cats [string trim $cat "'"]
     }
     set n [regexp -all {<item>} $xml]
@@ -28,7 +28,7 @@ set f [open $res w]
 if {$n == 0} {
     puts $f "PASS 0"
 } elseif {$n < 0} {
-    puts $f "FAIL -1 KLayout did not write a report"
+    puts $f "ERROR KLayout did not write a report"
     puts $f [string range $log end-2000 end]
 } else {
     puts $f "FAIL $n"

@@ -1,12 +1,14 @@
 # lvs.tcl -- netgen LVS of a Magic-extracted netlist against a hand CDL with
 # the kit's sky130A_setup.tcl. PASS needs a unique match and no property
-# errors (a wrong device width still "matches uniquely").
+# errors (a wrong device width still "matches uniquely"). A check that could
+# not run (no netlist, no report) is ERROR, not FAIL.
 #   tclsh scripts/lvs.tcl <layout.spice> <layout-cell> <schematic.cdl> <cell> <result-file>
 lassign $argv lay laycell sch cell res
 set res [file normalize $res]
 set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 set out [file rootname $res].txt
 set why ""
+set ran 0
 if {![file readable $lay]} {
     set why "no extracted netlist $lay"
 } elseif {![file readable $sch]} {
@@ -16,6 +18,7 @@ if {![file readable $lay]} {
     if {![file exists $out]} {
         set why "netgen wrote no report: [string range $log end-500 end]"
     } else {
+        set ran 1
         set f [open $out]
         set txt [read $f]
         close $f
@@ -31,8 +34,10 @@ if {![file readable $lay]} {
 set f [open $res w]
 if {$why eq ""} {
     puts $f "PASS match uniquely"
-} else {
+} elseif {$ran} {
     puts $f "FAIL $why"
+} else {
+    puts $f "ERROR $why"
 }
 close $f
 puts "lvs $laycell: [expr {$why eq "" ? "match" : $why}]"

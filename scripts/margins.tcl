@@ -450,8 +450,8 @@ proc main {argv} {
                 if {$p ni $pins} { error "pin $p missing: not a pulsed latch" }
             }
         } msg]} {
-            puts "latch $i of $ncell $c: FAIL ($msg)"
-            write_result $out $c $corner FAIL $msg
+            puts "latch $i of $ncell $c: ERROR ($msg)"
+            write_result $out $c $corner ERROR $msg
             continue
         }
         lappend lat [dict create name $c pins $pins netlist $netlist]
@@ -635,7 +635,7 @@ proc main {argv} {
     if {$failed ne ""} {
         puts "margins $corner: $failed; work files kept in $work"
         foreach l $lat {
-            write_result $out [dict get $l name] $corner FAIL "ngspice failed: $failed; see $work/ngspice.log"
+            write_result $out [dict get $l name] $corner ERROR "ngspice failed: $failed; see $work/ngspice.log"
         }
         return
     }

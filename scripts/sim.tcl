@@ -4,12 +4,13 @@
 # Usage:
 #   tclsh scripts/sim.tcl -corner tt_025C_1v80 -build build -out build/results
 #         -cells "c1 c2 ..." [-as "x=y ..."] [-keep 1] [-timeout 1800]
+#         [-netlists <dir>]   (default <build>/cells)
 #
 # Contract:
 #   - Corner names are <model>_<temp>C_<V>v<mV>, e.g. tt_025C_1v80 (tt, 25 C,
 #     1.80 V) or ss_100C_1v60; a leading 'n' on the temperature is minus.
 #   - Per cell c (base cell b = c unless -as maps c=b):
-#       netlist  <build>/cells/c/c_rc.spice, holding `.subckt c <pins>` with
+#       netlist  <netlists>/c/c_rc.spice, holding `.subckt c <pins>` with
 #                the pins in the order of b's CDL .subckt line;
 #       CDL      cells/b/b.cdl  (pin order; *.PININFO directions);
 #       model    cells/b/b.v    (compiled without USE_POWER_PINS);
@@ -22,9 +23,10 @@
 #   - Result: <out>/c.sim_<corner>; first line `PASS <summary>` or
 #     `FAIL <summary>`, then one line per mismatch:
 #       mismatch vector <k> output <pin> expected <0|1> got <volts> V
-#     A cell with zero comparisons FAILs. A missing or malformed netlist,
-#     CDL, model or vector file FAILs that cell only; an ngspice failure
-#     FAILs every cell that was in the deck.
+#     A cell with zero comparisons is an ERROR (a test must assert
+#     something). A missing or malformed netlist, CDL, model or vector file
+#     is an ERROR for that cell only; an ngspice failure is an ERROR for
+#     every cell that was in the deck (ERROR: the check could not run).
 #   - Exit status 0 whenever the results were written (cells may FAIL);
 #     1 on usage errors.
 #   - Work files (deck, .spiceinit, testbenches, ngspice log, waveform data)
@@ -502,7 +504,7 @@ proc compare {b t cols colbase vdd} {
     set summary [format "%d samples compared, %d mismatches, %d not compared (model x/z), lowest '1' %s V, highest '0' %s V (VDD %.2f V)" \
         $n $bad $skipped [apply $fv $low1] [apply $fv $high0] $vdd]
     if {$n == 0} {
-        return [list FAIL "no samples compared: $summary" $details]
+        return [list ERROR "no samples compared: $summary" $details]
     }
     return [list [expr {$bad ? "FAIL" : "PASS"}] $summary $details]
 }
@@ -512,7 +514,7 @@ proc compare {b t cols colbase vdd} {
 #-----------------------------------------------------------------------
 proc main {argv} {
     global root env
-    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800]
+    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800 -netlists ""]
     if {[llength $argv] % 2} { usage "odd number of arguments" }
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { usage "unknown option $k" }
@@ -525,6 +527,8 @@ proc main {argv} {
     set corner [dict get $opt -corner]
     set cfg [parse_corner $corner]
     set build [file normalize [dict get $opt -build]]
+    set netlists [dict get $opt -netlists]
+    set netlists [file normalize [expr {$netlists eq "" ? [file join $build cells] : $netlists}]]
     set out [file normalize [dict get $opt -out]]
     set as [dict create]
     foreach m [dict get $opt -as] {
@@ -557,14 +561,14 @@ proc main {argv} {
             set cdl [read_cdl [file join $root cells $base $base.cdl] $base]
             set vec [read_vec [file join $root tests cases vectors $base.vec]]
             check_pins $cdl $vec
-            set netlist [file join $build cells $c ${c}_rc.spice]
+            set netlist [file join $netlists $c ${c}_rc.spice]
             check_netlist $netlist $c [dict get $cdl pins]
             set vfile [file join $root cells $base $base.v]
             if {![file readable $vfile]} { error "model $vfile missing" }
             set exp [run_model $base $vfile $vec $work]
         } msg]} {
-            puts "$tag: FAIL ($msg)"
-            write_result $out $c $corner FAIL $msg
+            puts "$tag: ERROR ($msg)"
+            write_result $out $c $corner ERROR $msg
             continue
         }
         puts "$tag: model ok, [llength $exp] vectors"
@@ -606,7 +610,7 @@ proc main {argv} {
         append reason "; see $log"
         puts "sim $corner: $reason"
         foreach b $benches {
-            write_result $out [dict get $b name] $corner FAIL $reason
+            write_result $out [dict get $b name] $corner ERROR $reason
         }
         puts "sim $corner: work files kept in $work"
         return

@@ -1,0 +1,158 @@
+# occam-pack -- build and check the library.
+#   make            build every cell: .mag, GDS, extracted netlists (build/)
+#   make test       every check, then a cell-by-check summary
+#   make help       the targets
+# CELL=<name> limits the per-cell targets to one cell.
+
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+.SECONDEXPANSION:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH := tclsh
+
+B := build
+C := $(B)/cells
+D := $(B)/damage
+R := $(B)/results
+S := $(B)/stamp
+
+ROW := $(shell grep -v '^\#' cells/row.list)
+CORNERS := tt_025C_1v80 ss_100C_1v60
+PKG := $(wildcard tcl/occam/*.tcl)
+
+CELL ?=
+ifneq ($(CELL),)
+  ifeq ($(wildcard cells/$(CELL)/.),)
+    $(error occam: cell $(CELL): no folder cells/$(CELL) (the cells are: $(ROW)))
+  endif
+  CELLS := $(CELL)
+else
+  CELLS := $(ROW)
+endif
+LATCHES := $(filter occam_row__ssaspl%,$(CELLS))
+
+# damage cases: name cell damage checks...
+DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
+DMG_CASES = $(if $(CELL),$(filter $(CELL)__dmg_%,$(DMG_LINES)),$(DMG_LINES))
+
+.PHONY: all help build extract test results check report clean rules drc drc-magic \
+        drc-klayout lvs sim margins array damage summary
+
+help:
+	@echo "make [CELL=name] <target>"
+	@echo "  all / build   build every cell (mag, GDS, extraction) into $(B)/"
+	@echo "  test          every check below, then the summary (N passed, N failed)"
+	@echo "  check         the per-cell checks of CELL (or of every cell)"
+	@echo "  rules         the rules read from Magic, each proven by its DRC pattern"
+	@echo "  drc           Magic full DRC and the kit's KLayout deck, each cell between taps"
+	@echo "  array         both DRCs on the abutment array of all row cells"
+	@echo "  lvs           netgen LVS against the hand CDL"
+	@echo "  sim           extracted netlists against the Verilog models ($(CORNERS))"
+	@echo "  margins       the latches' margin tests; writes reports/margins.md"
+	@echo "  damage        damaged copies, each of which a check must catch"
+	@echo "  report        reports/signoff.md"
+	@echo "  clean         remove $(B)/"
+
+all: build
+build: extract
+extract: $(CELLS:%=$(S)/%.extracted)
+
+$(S) $(R) $(C) $(D):
+	@mkdir -p $@
+
+# ---- build: the paint script and the CDL make the cell -------------------
+$(S)/%.built: $$(wildcard cells/$$*/$$*.tcl cells/$$*/$$*.cdl) $(PKG) scripts/build_cell.tcl | $(S) $(C)
+	@CELLS=$* OUT=$(C) $(MAGIC) scripts/build_cell.tcl > $(S)/$*.build.log 2>&1; \
+	 grep -h "BUILD FAIL\|^build " $(S)/$*.build.log; \
+	 grep -q "^build .*: ok" $(S)/$*.build.log && touch $@
+
+$(S)/%.extracted: $(S)/%.built scripts/extract.tcl
+	@CELLS=$* BUILD=$(C) $(MAGIC) scripts/extract.tcl > $(S)/$*.extract.log 2>&1; \
+	 grep -h "^extract " $(S)/$*.extract.log; \
+	 test -s $(C)/$*/$*_rc.spice && touch $@
+
+# ---- per-cell checks (each writes build/results/<cell>.<check>) --------
+$(R)/%.drc_magic: $(S)/%.built scripts/drc_magic.tcl | $(R)
+	@CELLS=$* BUILD=$(C) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(R)/$*.drc_magic.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "drc_magic $*: `head -1 $@`"
+
+$(R)/%.drc_klayout: $(R)/%.drc_magic scripts/drc_klayout.tcl
+	@$(TCLSH) scripts/drc_klayout.tcl $(C)/$*/$*__tap.gds $*__tap $@ > /dev/null; \
+	 echo "drc_klayout $*: `head -1 $@`"
+
+$(R)/%.lvs: $(S)/%.extracted scripts/lvs.tcl | $(R)
+	@$(TCLSH) scripts/lvs.tcl $(C)/$*/$*.spice $* cells/$*/$*.cdl $* $@ > /dev/null; \
+	 echo "lvs $*: `head -1 $@`"
+
+# simulation and margins: one ngspice session per corner for all cells
+sim: $(CORNERS:%=sim-%)
+sim-%: $(CELLS:%=$(S)/%.extracted) | $(R)
+	@$(TCLSH) scripts/sim.tcl -corner $* -build $(B) -out $(R) -cells "$(CELLS)"
+
+margins: $(CORNERS:%=margins-%)
+	@$(TCLSH) scripts/margins_report.tcl -out $(R) -report reports/margins.md
+margins-%: $(LATCHES:%=$(S)/%.extracted) | $(R)
+	@$(if $(LATCHES),$(TCLSH) scripts/margins.tcl -corner $* -build $(B) -out $(R) -cells "$(LATCHES)",true)
+
+drc-magic: $(CELLS:%=$(R)/%.drc_magic)
+drc-klayout: $(CELLS:%=$(R)/%.drc_klayout)
+drc: drc-magic drc-klayout
+lvs: $(CELLS:%=$(R)/%.lvs)
+check: drc lvs sim $(if $(LATCHES),margins)
+
+# ---- the rules, each proven by its DRC pattern --------------------------
+rules: $(R)/rules.test
+$(R)/rules.test: $(PKG) tests/10_rules.tcl | $(R)
+	@OUT=$@ $(MAGIC) tests/10_rules.tcl > $(R)/rules.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "rules: `head -1 $@`"
+
+# ---- abutment array of all row cells ------------------------------------
+array: $(R)/occam_row_array.drc_magic $(R)/occam_row_array.drc_klayout
+$(R)/occam_row_array.drc_magic: $(ROW:%=$(S)/%.built) scripts/drc_array.tcl | $(R)
+	@CELLS="$(ROW)" BUILD=$(C) OUT=$(R) $(MAGIC) scripts/drc_array.tcl > $(R)/array.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "array drc_magic: `head -1 $@`"
+$(R)/occam_row_array.drc_klayout: $(R)/occam_row_array.drc_magic
+	@$(TCLSH) scripts/drc_klayout.tcl $(C)/occam_row_array/occam_row_array.gds occam_row_array $@ > /dev/null; \
+	 echo "array drc_klayout: `head -1 $@`"
+
+# ---- damage: copies made from the built cells, every listed check must fail
+damage: $(S)/damage.checked
+$(S)/damage.made: $(ROW:%=$(S)/%.built) tests/cases/damage.list scripts/damage.tcl | $(D)
+	@rm -rf $(D)/*; CASES="`cat tests/cases/damage.list`" BUILD=$(C) OUT=$(D) \
+	 $(MAGIC) scripts/damage.tcl > $(S)/damage.log 2>&1; grep -h "^damage " $(S)/damage.log; \
+	 test `grep -c "^damage " $(S)/damage.log` -eq $(words $(DMG_LINES)) && touch $@
+$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/drc_klayout.tcl | $(R)
+	@CELLS="$(DMG_LINES)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(S)/damage.drc.log 2>&1
+	@CELLS="$(DMG_LINES)" BUILD=$(D) $(MAGIC) scripts/extract.tcl > $(S)/damage.extract.log 2>&1
+	@for d in $(DMG_LINES); do base=$${d%__dmg_*}; \
+	   $(TCLSH) scripts/drc_klayout.tcl $(D)/$$d/$${d}__tap.gds $${d}__tap $(R)/$$d.drc_klayout > /dev/null & \
+	   $(TCLSH) scripts/lvs.tcl $(D)/$$d/$$d.spice $$d cells/$$base/$$base.cdl $$base $(R)/$$d.lvs > /dev/null; \
+	 done; wait
+	@as=""; for d in $(DMG_LINES); do as="$$as $$d=$${d%__dmg_*}"; done; \
+	 for k in $(CORNERS); do \
+	   $(TCLSH) scripts/sim.tcl -corner $$k -build $(B) -out $(R) -cells "$(DMG_LINES)" -as "$$as" \
+	     -netlists $(D) > $(S)/damage.sim_$$k.log 2>&1 & \
+	 done; wait
+	@touch $@
+
+# ---- everything -----------------------------------------------------------
+results: rules drc lvs sim margins array damage
+
+test:
+	@$(MAKE) -k --no-print-directory results; \
+	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS)" -corners "$(CORNERS)" \
+	   -latches "$(LATCHES)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+
+summary:
+	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS)" -corners "$(CORNERS)" \
+	   -latches "$(LATCHES)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+
+report: results
+	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \
+	   -report reports/signoff.md
+
+clean:
+	rm -rf $(B)
