@@ -10,6 +10,9 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# ngspice is built with OpenMP; make runs the parallel jobs, so one thread
+# each (several ngspice processes spinning for cores starve each other)
+export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH := tclsh
 
@@ -39,7 +42,7 @@ DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"_
 DMG_CASES = $(if $(CELL),$(filter $(CELL)__dmg_%,$(DMG_LINES)),$(DMG_LINES))
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic \
-        drc-klayout lvs sim margins array damage summary
+        drc-klayout lvs sim margins array damage summary bad-input
 
 help:
 	@echo "make [CELL=name] <target>"
@@ -53,6 +56,7 @@ help:
 	@echo "  sim           extracted netlists against the Verilog models ($(CORNERS))"
 	@echo "  margins       the latches' margin tests; writes reports/margins.md"
 	@echo "  damage        damaged copies, each of which a check must catch"
+	@echo "  bad-input     bad input stops with an error naming the cell; nothing built is lost"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
 
@@ -139,7 +143,13 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules drc lvs sim margins array damage
+results: rules bad-input drc lvs sim margins array damage
+
+# ---- bad input stops with an error naming the cell and the problem -------
+bad-input: $(R)/bad_input.test
+$(R)/bad_input.test: $(PKG) scripts/build_cell.tcl tests/20_bad_input.tcl $(wildcard tests/cases/bad/*/*) | $(R)
+	@$(TCLSH) tests/20_bad_input.tcl $@ > $(R)/bad_input.log 2>&1; \
+	 test -f $@ || echo "ERROR the test did not run" > $@; echo "bad input: `head -1 $@`"
 
 test:
 	@$(MAKE) -k --no-print-directory results; \

@@ -58,7 +58,8 @@ foreach c [dict get $opt -cells] {
 
 # the whole library: rules, abutment array
 if {[dict get $opt -cell] eq ""} {
-    foreach {what file} {rules rules.test array:drc_magic occam_row_array.drc_magic
+    foreach {what file} {rules rules.test bad-input bad_input.test
+                         array:drc_magic occam_row_array.drc_magic
                          array:drc_klayout occam_row_array.drc_klayout} {
         lassign [result [file join $out $file]] st
         tally [expr {$st eq "PASS"}] "$what ($st)"

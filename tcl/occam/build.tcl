@@ -139,8 +139,8 @@ proc occam::build {cell script cdlfile outdir} {
     box values -100000 -100000 100000 100000
     erase *
     if {[catch {uplevel #0 [list source $script]} msg opts]} {
-        if {[string match "occam: *" $msg]} { return -options $opts $msg }
-        fail $cell script "$msg"
+        if {[string match "occam: cell $cell:*" $msg]} { return -options $opts $msg }
+        fail $cell script [regsub {^occam: } $msg {}]
     }
     if {$finisher ne ""} { {*}$finisher $cell }
     makeports $cell $cdl

@@ -1,0 +1,1 @@
+occam::row::frame 0
