@@ -10,9 +10,6 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-# ngspice is built with OpenMP; make runs the parallel jobs, so one thread
-# each (several ngspice processes spinning for cores starve each other)
-export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH := tclsh
 
@@ -39,7 +36,7 @@ LATCHES := $(filter occam_row__ssaspl%,$(CELLS))
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
-DMG_CASES = $(if $(CELL),$(filter $(CELL)__dmg_%,$(DMG_LINES)),$(DMG_LINES))
+DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{print $$2"__dmg_"$$1}')
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic \
         drc-klayout lvs sim margins array damage summary bad-input
@@ -136,9 +133,12 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	   $(TCLSH) scripts/lvs.tcl $(D)/$$d/$$d.spice $$d cells/$$base/$$base.cdl $$base $(R)/$$d.lvs > /dev/null; \
 	 done; wait
 	@as=""; for d in $(DMG_LINES); do as="$$as $$d=$${d%__dmg_*}"; done; \
+	 mas=""; for d in $(DMG_MARGINS); do mas="$$mas $$d=$${d%__dmg_*}"; done; \
 	 for k in $(CORNERS); do \
 	   $(TCLSH) scripts/sim.tcl -corner $$k -build $(B) -out $(R) -cells "$(DMG_LINES)" -as "$$as" \
 	     -netlists $(D) > $(S)/damage.sim_$$k.log 2>&1 & \
+	   $(if $(DMG_MARGINS),$(TCLSH) scripts/margins.tcl -corner $$k -build $(B) -out $(R) \
+	     -cells "$(DMG_MARGINS)" -as "$$mas" -netlists $(D) > $(S)/damage.margins_$$k.log 2>&1 &,) \
 	 done; wait
 	@touch $@
 

@@ -4,6 +4,7 @@
 # Usage:
 #   tclsh scripts/margins.tcl -corner tt_025C_1v80 -build build -out build/results
 #         -cells "c1 c2 ..." [-as "x=y ..."] [-keep 0|1] [-timeout s]
+#         [-netlists <dir>]   (default <build>/cells)
 #
 # Contract:
 #   - Corner names as in sim.tcl: <model>_<temp>C_<V>v<mV> (tt_025C_1v80 is
@@ -401,7 +402,7 @@ proc write_result {out cell corner status summary {kv {}}} {
 
 proc main {argv} {
     global root env C
-    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800]
+    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800 -netlists ""]
     if {[llength $argv] % 2} { usage "odd number of arguments" }
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { usage "unknown option $k" }
@@ -427,6 +428,8 @@ proc main {argv} {
     }
     if {![llength $cells]} { usage "no cells" }
     file mkdir $out
+    set netlists [dict get $opt -netlists]
+    set netlists [file normalize [expr {$netlists eq "" ? [file join $build cells] : $netlists}]]
     set work [file join $build margins ${corner}_[pid]]
     file delete -force $work
     file mkdir $work
@@ -443,7 +446,7 @@ proc main {argv} {
         set base [expr {[dict exists $as $c] ? [dict get $as $c] : $c}]
         if {[catch {
             set pins [read_pins [file join $root cells $base $base.cdl] $base]
-            set netlist [file join $build cells $c ${c}_rc.spice]
+            set netlist [file join $netlists $c ${c}_rc.spice]
             set got [read_pins $netlist $c]
             if {$got ne $pins} { error "netlist $netlist: pins '$got', CDL order is '$pins'" }
             foreach p {CKP D D_N Q Q_N} {
@@ -465,6 +468,9 @@ proc main {argv} {
     set f [open [file join $work .spiceinit] w]
     puts $f "* written by margins.tcl: the kit's recommended ngspice settings"
     puts $f "set ngbehavior=hsa"
+    # one thread: make runs the parallel jobs (ngspice otherwise starts an
+    # OpenMP thread per core it may use, and parallel runs starve each other)
+    puts $f "set num_threads=1"
     puts $f "set ng_nomodcheck"
     close $f
     set ::nglog [open [file join $work ngspice.log] w]

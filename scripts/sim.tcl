@@ -589,6 +589,9 @@ proc main {argv} {
     set f [open [file join $work .spiceinit] w]
     puts $f "* written by sim.tcl: the kit's recommended ngspice settings"
     puts $f "set ngbehavior=hsa"
+    # one thread: make runs the parallel jobs (ngspice otherwise starts an
+    # OpenMP thread per core it may use, and parallel runs starve each other)
+    puts $f "set num_threads=1"
     puts $f "set ng_nomodcheck"
     close $f
     puts "sim $corner: ngspice, [llength $benches] benches, [llength $cols] outputs,\
