@@ -163,6 +163,7 @@ summary:
 report: results
 	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \
 	   -report reports/signoff.md
+	@cp $(R)/rules.md reports/rules.md && echo "report: reports/rules.md"
 
 clean:
 	rm -rf $(B)

@@ -1,0 +1,34 @@
+| rule key | rule | um | asked by |
+|---|---|---|---|
+| poly.w | poly.1a | 0.150 | query |
+| poly.s | poly.2 | 0.210 | query |
+| poly.diff | poly.4 | 0.075 | query |
+| poly.endcap | poly.8 | 0.130 | probe |
+| diff.w | diff/tap.1 | 0.150 | query |
+| diff.s | diff/tap.3 | 0.270 | query |
+| diff.ext | poly.7 | 0.250 | probe |
+| gate.wsc | diff/tap.2 | 0.360 | probe |
+| nwell.w | nwell.1 | 0.840 | query |
+| nwell.pdiff | diff/tap.8 | 0.180 | query |
+| nwell.ndiff | diff/tap.9 | 0.340 | query |
+| licon.w | licon.1 | 0.170 | probe |
+| licon.s | licon.2 | 0.170 | query |
+| licon.gate | licon.11 | 0.050 | probe |
+| licon.diff | licon.5a | 0.040 | query |
+| licon.diffd | licon.5c | 0.060 | probe |
+| licon.poly | licon.8 | 0.050 | query |
+| licon.polyd | licon.8a | 0.080 | probe |
+| pc.ndiff | licon.14 | 0.190 | query |
+| pc.pdiff | licon.9 | 0.235 | query |
+| psdm.pdiff | psdm.5a | 0.125 | cif |
+| li.w | li.1 | 0.170 | query |
+| li.s | li.3 | 0.170 | query |
+| li.licon | li.5 | 0.080 | query |
+| li.len | li.6 | 0.330 | probe |
+| mcon.w | mcon.1 | 0.170 | query |
+| mcon.s | mcon.2 | 0.190 | probe |
+| m1.mcon | met1.4 | 0.030 | query |
+| m1.mcond | met1.5 | 0.060 | probe |
+| m1.w | met1.1 | 0.140 | query |
+| m1.s | met1.2 | 0.140 | query |
+| m1.len | met1.6 | 0.595 | probe |
