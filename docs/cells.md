@@ -1,0 +1,52 @@
+# Drawing a row cell: what the package gives and what the template demands
+
+Read `tcl/occam/build.tcl` (the cell-script contract), then the four cells in
+`cells/` (inv, buf, tie, ssaspl) as worked examples. Units are Magic internal
+units (0.005 um); every rule value comes from `occam::R <key>` (keys in
+`tcl/occam/rules.tcl`, values in `reports/rules.md`), with the rule's name in
+a comment where it is used. Template values come from `occam::row::T <key>`.
+
+## Helpers (tcl/occam/paint.tcl, row.tcl)
+- `frame <sites>`: rails (met1 0.48, li1 with mcons on every track), n-well,
+  implant hints, boundary, LEF properties, VPWR/VGND/VPB/VNB pins. First call.
+- `strip n|p x0 y0 w {node gate node ... node} ?cwin?`: a diffusion strip of
+  transistors (scnfet -> nfet_01v8, scpfethvt -> pfet_01v8_hvt); `node~` is an
+  uncontacted series node, `node/x` puts its li1 overlap left/right. Returns a
+  dict: `g<i>` gate centre x, `n<i>` node centre x, `c<i>` node li1 box,
+  `k<i>` node contact cuts, `x1 x2 y1 y2` extent.
+- `pcon x y ?pdir? ?ldir?`: poly contact with its poly and li1 pads; returns
+  the li1 pad. `mcon x y ?mdir?`: li1-met1 contact; returns the met1 pad.
+- `run layer {x1 y1 x2 y2 ...} ?w?`: Manhattan wire (never call it `wire`:
+  that is Magic's). `rect layer x1 y1 x2 y2`.
+- `pin NAME li x1 y1 x2 y2`: every CDL signal pin, on li1.
+  `pinpad box`: widen a li1 pad over the nearest li1 track crossing (x 0.23 +
+  0.46 i, y 0.17 + 0.34 j) so a router's via lands there; use it for pins.
+- `feature name layer box`: a named spot for the damage tests.
+- `row::pcrow`, `row::ntop`, `row::pbot`, `row::cwin n|p`, `row::track x|y i`.
+
+## Facts the template imposes (learned the hard way)
+- Poly contacts: the contact row `pcrow` (1.16 um) is the highest a contact may
+  sit without notching the p-implant band; contacts above it are allowed: the
+  row template notches the p implant around them (licon.9), and notches near a
+  side open to the side. No poly contact may be within licon.9 of p diffusion.
+- Neighbouring gates at the contacted pitch (0.42 um) cannot both have a poly
+  contact in the same row (their pads break poly.2): alternate rows, or step a
+  contact sideways onto a poly jog.
+- A li1 strap beside a gate with a contact in the same row breaks li.3 at the
+  0.42 um pitch: keep straps out of contact rows, or use met1.
+- The band of the VGND/VPWR rails (within 0.24 um of the cell edge) is shared
+  with the mirrored row: put no li1 there but the template's rail, and keep
+  mcons mcon.2 away from the rail mcons at y = 0 and y = 2.72.
+- nfets narrower than 0.42 um extract as special_nfet_01v8: use 0.42 or more
+  (and name what the width implies in the CDL).
+- Magic's global commands shadow package helpers of the same name;
+  `occam::session` refuses such a helper.
+
+## Per cell
+- `cells/<name>/<name>.tcl`, `.cdl` (hand-written, full sky130_fd_pr__ names,
+  `*.PININFO`, the one source of pin order), `.v` (ports in CDL order, power
+  pins inside `ifdef USE_POWER_PINS`).
+- `tests/cases/vectors/<name>.vec`: the stimulus (format: scripts/sim.tcl).
+- One line in `cells/row.list`; asymmetric cells get a swap case in
+  `tests/cases/damage.list`.
+- `make check CELL=<name>` runs every per-cell check; `make summary CELL=<name>`.
