@@ -40,6 +40,12 @@ namespace eval occam::rules {
         nwell.w      nwell.1     {query width nwell}
         nwell.pdiff  diff/tap.8  {query surround pdiff nwell}
         nwell.ndiff  diff/tap.9  {query spacing ndiff nwell}
+        nwell.s      nwell.2a    {query spacing nwell nwell}
+        nwell.nsd    diff/tap.10 {query surround nsd nwell}
+        psd.nwell    diff/tap.11 {query spacing psd nwell}
+        poly.tap     poly.5      {probe}
+        tap.licon    licon.7     {probe}
+        implant.w    diff/tap.5  {probe}
         licon.w      licon.1     {probe}
         licon.s      licon.2     {query spacing ndc ndc}
         licon.gate   licon.11    {probe}
@@ -240,6 +246,16 @@ proc occam::rules::pattern {key d} {
         nwell.pdiff { r nwell [- 300 $d] [- 300 $d] [+ 500 $d] [+ 500 $d] ; r pdiff 300 300 500 500 }
         nwell.ndiff { r nwell 0 0 400 400 ; r ndiff [+ 400 $d] 0 [+ 600 $d] 400 }
         poly.endcap { gate 0 0 30 84 100 100 $d }
+        nwell.s     { r nwell 0 0 400 400 ; r nwell [+ 400 $d] 0 [+ 800 $d] 400 }
+        nwell.nsd   { r nwell [- 300 $d] [- 300 $d] [+ 500 $d] [+ 500 $d] ; r nsd 300 300 500 500 }
+        psd.nwell   { r nwell 0 0 400 400 ; r psd [+ 400 $d] 0 [+ 600 $d] 400 }
+        poly.tap    { r poly 0 0 100 400 ; r psd [+ 100 $d] 0 [+ 300 $d] 400 }
+        tap.licon   { set w [get licon.w]
+                      r psd 100 [- 100 $d] [+ 100 $w] [+ 100 $w $d]
+                      r psc 100 100 [+ 100 $w] [+ 100 $w]
+                      r li 100 80 [+ 100 $w] [+ 120 $w] }
+        implant.w   { r ndiff 0 0 300 300 ; r psd 300 0 [+ 300 $d] 300
+                      r ndiff [+ 300 $d] 0 [+ 600 $d] 300 }
         diff.ext    { gate 0 0 30 84 100 $d 40 }
         gate.wsc    { gate 0 0 30 $d 100 100 40 }
         licon.w     { r ndiff 0 0 300 300 ; r ndc 100 100 [+ 100 $d] [+ 100 $d]
