@@ -11,6 +11,6 @@ XM2 Q_N D X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XM3 Q D_N X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN1 Q Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN2 Q_N Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP1 Q Q_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2 Q_N Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1 Q Q_N VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+XP2 Q_N Q VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
 .ends

@@ -1,120 +1,131 @@
-# occam_row__ssaspl_1 -- SSASPL pulsed latch, 7T, drive 1, row form, 6 sites.
+# occam_row__ssaspl_1 -- SSASPL pulsed latch, 7T, drive 1, row form, 7 sites.
 #
 # One n strip holds all five nfets on an Euler path of the pull-down:
 #   VGND |CKP| X |D| Q_N |Q| VGND |Q_N| Q |D_N| X
 # (M1, M2, N2, N1, M3); the two weak hvt pfets sit over the cross-coupled
 # gates:   Q_N |Q| VPWR |Q_N| Q.
-# Wiring: Q and Q_N leave their n drains on met1 (mcons just met1.2 above
-# the VGND rail) and run up to their p drains; X joins its two ends on a
-# li1 strap above those mcons; the gate contacts stand in two rows above
-# the strap (row L, row U), alternating so that no two neighbouring gates
-# share a row, in notches of the p implant; the CKP contact steps left of
-# the strap onto the template's contact line; each cross-coupled gate
-# reaches the far drain on met1 along its row.
-# Steps: frame, transistors, rows, gates, X, Q and Q_N, VGND and VPWR,
-# pins, features.
+# The layout is drawn for compaction: one row of gate contacts, so that the
+# slice form can be as low as the devices allow. Gates D, Q, Q_N, D_N stand
+# wide enough apart (node+16) for their contact pads to share the row; the
+# CKP contact steps left over the VGND source.
+# Wiring, from the VGND rail up: X's strap on li1 (li.3 above the rail)
+# joins X's two ends under the other contacts; the middle VGND source
+# reaches the met1 rail through an mcon; Q_N and Q leave their n drains on
+# met1 (mcons over the contacts) and rise to their p drains; the contact of
+# gate Q runs on met1 just above the n contacts to Q's riser, the contact of
+# gate Q_N on met1 above the contact row to Q_N's riser.
+# Steps: frame, transistors, X, contact row, cross-coupling, rails, pins,
+# features.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
 # -- frame
-set W [frame 6]
+set W [frame 7]
 set H [T height]
 set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set hw [/ $lw 2] ; set ls [R li.s]
-set pe [R licon.polyd]
-set hr [/ [T rail] 2]
+set ms [R m1.s] ; set me [R m1.mcon] ; set med [R m1.mcond]
+set hm [/ [R m1.w] 2]
 
-# -- transistors: the n strip centred; its contacts low (one each on the
-#    sources and on Q, Q_N), under X's strap
-set nw [+ [* 2 [+ [R licon.diff] $c [R licon.gate]]] \
-          [* 4 [+ $c [* 2 [R licon.gate]]]] [* 5 [R poly.w]]]   ;# licon.5a, licon.11
-set x0 [/ [- $W $nw] 2]
-set clo [+ [T ndiff_y1] [R licon.diffd]]                  ;# licon.5c
-set low [list $clo [+ $clo $c]]
-set n [strip n $x0 [T ndiff_y1] [- [ntop] [T ndiff_y1]] \
-          {VGND CKP X D Q_N/x Q VGND Q_N Q/x D_N X} \
-          [list $low [cwin n] $low $low $low [cwin n]]]
-# weak pfets (0.42 um) at the top of the row, over the cross-coupled gates;
-# their contacts on li1 track y6 (the output pins)
-set w42 [u 0.42]
-set pbot [- [T pdiff_y2] $w42]
-set yp [track y 6]
-set pcw [list [- $yp $hc] [+ $yp $hc]]
-set px0 [- [dict get $n n2] $hc [R licon.diff]]
-set p [strip p $px0 $pbot $w42 {Q_N/x Q VPWR Q_N Q/x} [list $pcw $pcw $pcw]]
-
-# -- rows. The Q and Q_N mcons sit met1.2 above the VGND rail; X's strap
-#    li.3 above them; row L li.3 above the strap; row U so that the poly
-#    pads (licon.8a in y) of neighbouring gates, one per row, keep poly.2
-set ym [+ $hr [R m1.s] [R m1.mcon] $hc]                   ;# met1.2, met1.4
-set xw1 [+ [max [lindex [dict get $n c3] 3] [+ $ym $hc]] $ls]   ;# li.3
+# -- X's strap: li.3 above the VGND li1 rail
+set xw1 [+ $hw $ls]                                        ;# li.3
 set xw2 [+ $xw1 $lw]
-set yL [max [pcrow] [+ $xw2 $ls $hc]]                     ;# li.3
-set yU [+ $yL [* 2 [+ $hc $pe]] [R poly.s]]               ;# poly.2
-if {[+ $yU $hc [R pc.pdiff]] > [dict get $p y1]} {
-    fail occam_row__ssaspl_1 licon.9 "row U of poly contacts reaches the p strip"
+# -- transistors: n contacts li.3 above X's strap, one on each node
+set clo [+ $xw2 $ls]                                       ;# li.3
+set low [list $clo [+ $clo $c]]
+set wide [- [+ $c [* 2 [R li.licon]] $ls] [+ $c [* 2 [R licon.gate]] [R poly.w]]]   ;# x-ext pads li.3 apart
+set nseq [list VGND CKP X D Q_N+$wide/x Q VGND+$wide/x Q_N Q+$wide/x D_N X]
+set nw [+ [* 2 [+ [R licon.diff] $c [R licon.gate]]] [* 4 [+ $c [* 2 [R licon.gate]]]] \
+          [* 3 $wide] [* 5 [R poly.w]]]
+set x0 [/ [- $W $nw] 2]
+set ntop [+ $clo $c [R licon.diffd]]                       ;# licon.5c
+set wn [u 0.65]
+set n [strip n $x0 [- $ntop $wn] $wn $nseq $low]
+# weak pfets over the cross-coupled gates, 0.36 um (diff/tap.2's least
+# standard-cell width: special_pfet_01v8_hvt), as low as the n-well line
+# allows, their contacts high in the diffusion (li.3 above gate Q_N's li1
+# riser)
+set w42 [R gate.wsc]
+set ymn [+ $clo $hc]
+set yb [+ $ymn $hc $me $ms $hm]                            ;# met1.2 above n mcons
+set y3 [+ $yb $hm $ms $me $hc]                             ;# met1.2
+set yp [+ $y3 $hc $ls [R li.licon] $hc]                    ;# li.3 above gate Q_N's riser
+set pbot [max [pbot] [- [+ $yp $hc [R licon.diffd]] $w42]] ;# licon.5c
+set pseq [list Q_N/x Q VPWR+$wide Q_N Q/x]
+set px0 [- [dict get $n g2] [/ [R poly.w] 2] [R licon.gate] $c [R licon.diff]]
+set p [strip p $px0 $pbot $w42 $pseq [list [- $yp $hc] [+ $yp $hc]]]
+
+# -- X: its two ends drop to the strap
+set xl [lindex [dict get $n c1] 0]
+set xr [lindex [dict get $n c5] 2]
+rect li $xl $xw1 $xr $xw2
+foreach k {k1 k5} {
+    lassign [lindex [dict get $n $k] 0] x1 y1 x2 y2
+    rect li $x1 $xw1 $x2 $y2
 }
 
-# -- gates: Q and D_N contacts in row L, D and Q_N in row U; CKP's steps
-#    left of X's strap (li.3 beside it) onto the template's contact line
+# -- the contact row: poly pads licon.8a in y, li1 pads li.5 in x; CKP's
+#    steps left over VGND
+set yc [pcrow]
 set ny2 [dict get $n y2]
-set xl [lindex [dict get $n c1] 0]
-set ckx [- $xl $ls [R li.licon] $hc]                      ;# li.3, li.5
 set g0 [dict get $n g0]
-set pad(g0) [pcon $ckx [pcrow] y x]
-run poly [list $g0 $ny2 $g0 [pcrow]]
-rect poly $ckx [- [pcrow] $hc $pe] $g0 [+ [pcrow] $hc $pe]
-foreach {g row} {g1 U g2 L g3 U g4 L} {
+set ckx [dict get $n n0]
+set pad(g0) [pcon $ckx $yc y x]
+run poly [list $g0 $ny2 $g0 $yc]
+rect poly $ckx [- $yc $hc [R licon.polyd]] $g0 [+ $yc $hc [R licon.polyd]]
+foreach g {g1 g2 g3 g4} {
     set gx [dict get $n $g]
-    set gy [expr {$row eq "L" ? $yL : $yU}]
-    set pad($g) [pcon $gx $gy y x]
+    set pad($g) [pcon $gx $yc y x]
     if {$g in {g2 g3}} {
         run poly [list $gx $ny2 $gx [dict get $p y1]]
     } else {
-        run poly [list $gx $ny2 $gx $gy]
+        run poly [list $gx $ny2 $gx $yc]
     }
 }
 
-# -- X: both ends rise to the li1 strap
-set xr [lindex [dict get $n c5] 2]
-rect li $xl $xw1 $xr $xw2
-foreach k {c1 c5} {
-    lassign [dict get $n $k] x1 y1 x2 y2
-    rect li $x1 $y1 $x2 $xw2
-}
-
-# -- Q_N and Q on met1: each drain pair (n, p) joined by a vertical, kept
-#    met1.2 clear of the gate contacts' pads; each cross-coupled gate's
-#    contact runs along its row to the far vertical
+# -- Q_N and Q: met1 risers from the n drains (mcons on the contacts) to
+#    the p drains. Pads: an mcon's met1 reaches met1.4 round it and met1.5
+#    along one axis; risers keep met1.2 from the gate contacts' mcons.
 set g2x [dict get $n g2] ; set g3x [dict get $n g3]
-set padhalf [+ $hc [R m1.mcon]]                           ;# met1.4
-set hm [/ [R m1.w] 2]
-set xqn [- $g2x $padhalf [R m1.s] $hm]                    ;# met1.2
-set xq  [+ $g3x $padhalf [R m1.s] $hm]
+set plong [+ $hc $med] ; set pshort [+ $hc $me]           ;# met1.5, met1.4
+# gate Q's mcon pad is long in y, gate Q_N's long in x
+set xqn [- $g2x $pshort $ms $hm]                           ;# met1.2
+set xq  [+ $g3x $plong $ms $hm]
 foreach {node xv} [list n2 $xqn n4 $xq] {
-    set nx [dict get $n $node]
-    mcon $nx $ym x
-    mcon $nx $yp x
-    run m1 [list $xv $ym $xv $yp]
+    mcon [dict get $n $node] $ymn x
+    run m1 [list $xv $ymn $xv $yp]
 }
-mcon $g2x $yL y
-run m1 [list $g2x $yL $xq $yL]
-mcon $g3x $yU y
-run m1 [list $g3x $yU $xqn $yU]
+mcon [dict get $p n0] $yp x
+# Q's p mcon steps right, met1.2 clear of gate Q_N's mcon
+set qpx [+ $g3x $plong $ms $plong]
+lassign [dict get $p c2] x1 y1 x2 y2
+rect li $x1 $y1 [max $x2 [+ $qpx $hc]] $y2
+mcon $qpx $yp x
+run m1 [list $xq $yp $qpx $yp]
+# gate Q: its mcon on the contact, met1 just above the n mcons to Q's riser
+mcon $g2x $yc y
+run m1 [list $g2x $yc $g2x $yb $xq $yb]
+# gate Q_N: its mcon met1.2 above that run; one solid block of met1
+# (all Q_N) from it to Q_N's p mcon, met1.2 above gate Q's mcon
+rect li [- $g3x $hw] [- $yc $hc [R li.licon]] [+ $g3x $hw] [+ $y3 $hc]
+set m3pad [mcon $g3x $y3 x]
+set yq [+ $yc $plong $ms]                                  ;# met1.2 over gate Q's mcon
+rect m1 [- $xqn $hm] $yq [lindex $m3pad 2] [+ $yp $hc $me]
 
-# -- rails: VGND drains down, the VPWR source up
-foreach k {c0 c3} {
-    lassign [dict get $n $k] x1 y1 x2 y2
-    rect li $x1 0 $x2 $y2
-}
+# -- rails: the left VGND source down, the middle one through an mcon
+#    whose met1 joins the rail, the VPWR source up
+lassign [dict get $n c0] x1 y1 x2 y2
+rect li $x1 0 $x2 $y2
+set m3 [mcon [dict get $n n3] $ymn x]
+rect m1 [lindex $m3 0] 0 [lindex $m3 2] [lindex $m3 1]
 lassign [dict get $p c1] x1 y1 x2 y2
 rect li $x1 $y1 $x2 $H
 
-# -- pins: each input pad widened over the nearest li1 track crossing
+# -- pins: input pads and the output drains widened over li1 track crossings
 pin CKP li {*}[pinpad $pad(g0)]
 pin D   li {*}[pinpad $pad(g1)]
 pin D_N li {*}[pinpad $pad(g4)]
-pin Q_N li {*}[dict get $p c0]
-pin Q   li {*}[dict get $p c2]
+pin Q_N li {*}[pinpad [dict get $p c0]]
+pin Q   li {*}[pinpad [dict get $p c2] [expr {[row::width] / [T site] - 2}]]   ;# the track right of Q's drain
 
 # -- features for the damage tests: the clocked nfet's only source
 #    contact; X's strap between its two ends

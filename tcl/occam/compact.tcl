@@ -180,6 +180,10 @@ proc occam::compact::readmag {file} {
 #----------------------------------------------------------------------
 proc occam::compact::classes {type} {
     variable layers
+    # Magic's short names, as the scripts write them
+    set alias {ndc ndiffc pdc pdiffc pc polycont li locali m1 metal1 mcon viali
+               nsc nsubdiffcont psc psubdiffcont}
+    if {[dict exists $alias $type]} { set type [dict get $alias $type] }
     if {![dict exists $layers $type]} {
         return -code error "type $type"
     }
@@ -187,13 +191,14 @@ proc occam::compact::classes {type} {
 }
 
 #----------------------------------------------------------------------
-# occam::compact::intervals -- the cross-sections of one layer class
-# along direction d: a list of {lo hi blo bhi}, lo..hi along d, in the band
-# blo..bhi of the other axis (bands with equal cross-sections merged)
+# occam::compact::intervals -- the cross-sections of one layer class along
+# direction d: a list of {lo hi blo bhi loid hiid}: lo..hi along d (with
+# the variables of the edges that give them), in the band blo..bhi of the
+# other axis (neighbouring bands with equal cross-sections merged). rects
+# are {x1 y1 x2 y2 idlo idhi}, the ids of their edges along d.
 #----------------------------------------------------------------------
 proc occam::compact::intervals {rects d} {
     if {![llength $rects]} { return {} }
-    # rects are {x1 y1 x2 y2}; a = along d, b = across
     set ia [expr {$d eq "x" ? 0 : 1}] ; set ib [expr {$d eq "x" ? 1 : 0}]
     set bs {}
     foreach r $rects {
@@ -207,16 +212,19 @@ proc occam::compact::intervals {rects d} {
         set segs {}
         foreach r $rects {
             if {[lindex $r $ib] <= $b1 && [lindex $r [+ $ib 2]] >= $b2} {
-                lappend segs [list [lindex $r $ia] [lindex $r [+ $ia 2]]]
+                lappend segs [list [lindex $r $ia] [lindex $r [+ $ia 2]] [lindex $r 4] [lindex $r 5]]
             }
         }
         set merged {}
-        foreach s [lsort -integer -index 0 $segs] {
-            lassign $s lo hi
+        foreach g [lsort -integer -index 0 $segs] {
+            lassign $g lo hi il ih
             if {[llength $merged] && $lo <= [lindex $merged end 1]} {
-                lset merged end 1 [max [lindex $merged end 1] $hi]
+                if {$hi > [lindex $merged end 1]} {
+                    lset merged end 1 $hi
+                    lset merged end 3 $ih
+                }
             } else {
-                lappend merged [list $lo $hi]
+                lappend merged [list $lo $hi $il $ih]
             }
         }
         if {$merged eq $prev && $prev ne ""} {
@@ -224,30 +232,41 @@ proc occam::compact::intervals {rects d} {
             continue
         }
         if {$prev ne ""} {
-            foreach m $prev { lappend out [list {*}$m $prevlo $prevhi] }
+            foreach m $prev {
+                lassign $m lo hi il ih
+                lappend out [list $lo $hi $prevlo $prevhi $il $ih]
+            }
         }
         set prev $merged ; set prevlo $b1 ; set prevhi $b2
     }
-    foreach m $prev { lappend out [list {*}$m $prevlo $prevhi] }
+    foreach m $prev {
+        lassign $m lo hi il ih
+        lappend out [list $lo $hi $prevlo $prevhi $il $ih]
+    }
     return $out
 }
 
 #----------------------------------------------------------------------
-# occam::compact::bygroup -- rectangles of each layer class
+# occam::compact::bygroup -- rectangles (with their edge ids along d, when
+# ids are given) of each layer class
 #----------------------------------------------------------------------
-proc occam::compact::bygroup {rects} {
+proc occam::compact::bygroup {rects {ids {}}} {
     set g [dict create]
+    set i 0
     foreach r $rects {
+        set box [lrange $r 1 4]
+        if {[llength $ids]} { lappend box [lindex $ids $i 0] [lindex $ids $i 1] }
         foreach c [classes [lindex $r 0]] {
-            dict lappend g $c [lrange $r 1 4]
+            dict lappend g $c $box
         }
+        incr i
     }
     return $g
 }
 
 #----------------------------------------------------------------------
-# occam::compact::gap -- distance between the bands b1 and b2 (0 if they
-# overlap or touch)
+# occam::compact::bandgap -- distance between the bands a1..a2 and b1..b2
+# (0 if they overlap or touch)
 #----------------------------------------------------------------------
 proc occam::compact::bandgap {a1 a2 b1 b2} {
     if {$b1 >= $a2} { return [- $b1 $a2] }
@@ -256,10 +275,11 @@ proc occam::compact::bandgap {a1 a2 b1 b2} {
 }
 
 #----------------------------------------------------------------------
-# occam::compact::constraints -- the constraint list {i j d why} (coordinate
-# values, not yet variables) of one pass along d
+# occam::compact::constraints -- the constraints {i j w why} (V(j) - V(i)
+# >= w, between edge variables) of one pass along d. ids: per rectangle
+# {idlo idhi}; bnd: {id value} of the cell's two sides.
 #----------------------------------------------------------------------
-proc occam::compact::constraints {geo d bnd dirs} {
+proc occam::compact::constraints {geo d ids bnd dirs} {
     variable fixed
     variable widths
     variable spacings
@@ -267,25 +287,28 @@ proc occam::compact::constraints {geo d bnd dirs} {
     variable connected
     set rects [dict get $geo rects]
     set ia [expr {$d eq "x" ? 1 : 2}]
-    set g [bygroup $rects]
+    set g [bygroup $rects $ids]
     set iv [dict create]
     foreach c [dict keys $g] { dict set iv $c [intervals [dict get $g $c] $d] }
     set cs {}
-    # fixed sizes (contacts, gates) and the frozen rails
+    # fixed sizes (contacts, gates, taps) and the rails' height
+    set k 0
     foreach r $rects {
         set t [lindex $r 0]
-        set lo [lindex $r $ia] ; set hi [lindex $r [+ $ia 2]]
+        lassign [lindex $ids $k] il ih
+        set w [- [lindex $r [+ $ia 2]] [lindex $r $ia]]
         if {$t in $fixed || ($d eq "y" && [railrect $geo $r])} {
-            lappend cs [list $lo $hi [- $hi $lo] "fixed $t"] [list $hi $lo [- $lo $hi] "fixed $t"]
+            lappend cs [list $il $ih $w "fixed $t"] [list $ih $il [- $w] "fixed $t"]
         }
+        incr k
     }
     # widths
     foreach {c key} $widths {
         if {![dict exists $iv $c]} continue
         set w [R $key]
         foreach i [dict get $iv $c] {
-            lassign $i lo hi
-            lappend cs [list $lo $hi [min $w [- $hi $lo]] "width $c ([rules::name $key])"]
+            lassign $i lo hi - - il ih
+            lappend cs [list $il $ih [min $w [- $hi $lo]] "width $c ([rules::name $key])"]
         }
     }
     # spacings: each interval to the nearest facing interval in every band
@@ -297,19 +320,20 @@ proc occam::compact::constraints {geo d bnd dirs} {
         foreach {p q} [list $a $b $b $a] {
             if {$p eq $q && $p ne $a} continue
             foreach i [dict get $iv $p] {
-                lassign $i lo hi b1 b2
+                lassign $i lo hi b1 b2 il ih
                 set near [dict create]
                 foreach j [dict get $iv $q] {
-                    lassign $j jlo jhi c1 c2
+                    lassign $j jlo jhi c1 c2 jl jh
                     if {$jlo <= $hi} continue
                     if {[bandgap $b1 $b2 $c1 $c2] >= $s} continue
                     set key "$c1,$c2"
-                    if {![dict exists $near $key] || $jlo < [dict get $near $key]} {
-                        dict set near $key $jlo
+                    if {![dict exists $near $key] || $jlo < [lindex [dict get $near $key] 0]} {
+                        dict set near $key [list $jlo $jl]
                     }
                 }
-                foreach jlo [dict values $near] {
-                    lappend cs [list $hi $jlo [min $s [- $jlo $hi]] $why]
+                foreach v [dict values $near] {
+                    lassign $v jlo jl
+                    lappend cs [list $ih $jl [min $s [- $jlo $hi]] $why]
                 }
             }
         }
@@ -323,15 +347,15 @@ proc occam::compact::constraints {geo d bnd dirs} {
         foreach k [list $rule $drule] { if {$k ne "-"} { lappend names [rules::name $k] } }
         set why "enclosure $in in $out ([join $names {, }])"
         foreach i [dict get $iv $in] {
-            lassign $i lo hi b1 b2
+            lassign $i lo hi b1 b2 il ih
             set ee $e
             if {$drule ne "-" && [axis $dirs "$in $out" $d $lo $hi $b1 $b2] eq $d} { set ee [max $e $ed] }
             if {$ee == 0} continue
             foreach j [dict get $iv $out] {
-                lassign $j jlo jhi c1 c2
+                lassign $j jlo jhi c1 c2 jl jh
                 if {$jlo > $lo || $jhi < $hi} continue
                 if {[bandgap $b1 $b2 $c1 $c2] >= $ee} continue
-                lappend cs [list $jlo $lo [min $ee [- $lo $jlo]] $why] [list $hi $jhi [min $ee [- $jhi $hi]] $why]
+                lappend cs [list $jl $il [min $ee [- $lo $jlo]] $why] [list $ih $jh [min $ee [- $jhi $hi]] $why]
             }
         }
     }
@@ -342,12 +366,12 @@ proc occam::compact::constraints {geo d bnd dirs} {
         set key [expr {$d eq "x" ? "diff.ext" : "poly.endcap"}]
         set e [R $key]
         foreach i [dict get $iv gate] {
-            lassign $i lo hi b1 b2
+            lassign $i lo hi b1 b2 il ih
             foreach j [dict get $iv $along] {
-                lassign $j jlo jhi c1 c2
+                lassign $j jlo jhi c1 c2 jl jh
                 if {$jlo > $lo || $jhi < $hi || $c1 > $b1 || $c2 < $b2} continue
-                lappend cs [list $jlo $lo [min $e [- $lo $jlo]] "gate in $along ([rules::name $key])"] \
-                           [list $hi $jhi [min $e [- $jhi $hi]] "gate in $along ([rules::name $key])"]
+                lappend cs [list $jl $il [min $e [- $lo $jlo]] "gate in $along ([rules::name $key])"] \
+                           [list $ih $jh [min $e [- $jhi $hi]] "gate in $along ([rules::name $key])"]
             }
         }
     }
@@ -357,27 +381,37 @@ proc occam::compact::constraints {geo d bnd dirs} {
         set w [expr {[dict exists $widths $c] ? [R [dict get $widths $c]] : 1}]
         set all [dict get $iv $c]
         foreach i $all {
-            lassign $i lo hi b1 b2
+            lassign $i lo hi b1 b2 il ih
             foreach j $all {
-                lassign $j jlo jhi c1 c2
+                lassign $j jlo jhi c1 c2 jl jh
                 if {$c1 != $b2} continue
                 set olo [max $lo $jlo] ; set ohi [min $hi $jhi]
                 if {$ohi <= $olo} continue
-                lappend cs [list $olo $ohi [min $w [- $ohi $olo]] "overlap $c"]
+                set vl [expr {$lo >= $jlo ? $il : $jl}]
+                set vh [expr {$hi <= $jhi ? $ih : $jh}]
+                lappend cs [list $vl $vh [min $w [- $ohi $olo]] "overlap $c"]
             }
         }
     }
-    # the cell sides: half the spacing rule, or what the shape had
-    lassign $bnd b0 b1
+    # the cell sides: everything stays between them as it was (overhangs
+    # kept), and shapes keep half the spacing rule from them
+    lassign $bnd b0 v0 b1 v1
+    set k 0
+    foreach r $rects {
+        foreach side {0 1} {
+            set id [lindex $ids $k $side]
+            set v [lindex $r [+ $ia [* 2 $side]]]
+            lappend cs [list $b0 $id [min 0 [- $v $v0]] "inside"] [list $id $b1 [min 0 [- $v1 $v]] "inside"]
+        }
+        incr k
+    }
     foreach {a b rule} $spacings {
         if {$a ne $b || ![dict exists $iv $a]} continue
         set m [expr {([value $rule] + 1) / 2}]
         foreach i [dict get $iv $a] {
-            lassign $i lo hi
-            if {$lo >= $b0} { lappend cs [list $b0 $lo [min $m [- $lo $b0]] "side $a"] } \
-            else { lappend cs [list $lo $b0 [- $b0 $lo] "side $a"] }
-            if {$hi <= $b1} { lappend cs [list $hi $b1 [min $m [- $b1 $hi]] "side $a"] } \
-            else { lappend cs [list $b1 $hi [- $hi $b1] "side $a"] }
+            lassign $i lo hi - - il ih
+            if {$lo >= $v0} { lappend cs [list $b0 $il [min $m [- $lo $v0]] "side $a"] }
+            if {$hi <= $v1} { lappend cs [list $ih $b1 [min $m [- $v1 $hi]] "side $a"] }
         }
     }
     return $cs
@@ -455,28 +489,23 @@ proc occam::compact::covered {rects x1 y1 x2 y2} {
 }
 
 #----------------------------------------------------------------------
-# occam::compact::solve -- least positions for the coordinate values under
-# the constraints {i j d why} (V(j) - V(i) >= d) and their order; returns a
-# dict old -> new, the first coordinate kept where it was. A positive cycle
-# (constraints that cannot all hold) is an error naming its rules.
+# occam::compact::solve -- least positions of the variables under the
+# constraints {i j w why} (V(j) - V(i) >= w), the root held at its value;
+# returns a dict variable -> position. A positive cycle (constraints that
+# cannot all hold) is an error naming its rules. The critical path to the
+# far side is kept in occam::compact::critical (what sets the size).
 #----------------------------------------------------------------------
-proc occam::compact::solve {coords cs cell d} {
-    set coords [lsort -integer -unique $coords]
-    set n [llength $coords]
-    set idx [dict create]
-    for {set k 0} {$k < $n} {incr k} { dict set idx [lindex $coords $k] $k }
-    # adjacency
-    for {set k 0} {$k < $n} {incr k} { set adj($k) {} }
-    for {set k 0} {$k < $n - 1} {incr k} { lappend adj($k) [list [+ $k 1] 0 order] }
+proc occam::compact::solve {vars root rootval far cs cell d {shrink {}}} {
+    variable critical
+    foreach k $vars { set adj($k) {} ; set v($k) -Inf ; set cnt($k) 0 ; set inq($k) 0 ; set from($k) "" }
     foreach c $cs {
         lassign $c i j w why
-        lappend adj([dict get $idx $i]) [list [dict get $idx $j] $w $why]
+        lappend adj($i) [list $j $w $why]
     }
-    # longest path (SPFA); V(0) = first coordinate
-    for {set k 0} {$k < $n} {incr k} { set v($k) -Inf ; set cnt($k) 0 ; set inq($k) 0 ; set from($k) "" }
-    set v(0) [lindex $coords 0]
-    set queue {0}
-    set inq(0) 1
+    set n [llength $vars]
+    set v($root) $rootval
+    set queue [list $root]
+    set inq($root) 1
     set head 0
     while {$head < [llength $queue]} {
         set k [lindex $queue $head]
@@ -496,7 +525,7 @@ proc occam::compact::solve {coords cs cell d} {
                             lappend whys [lindex $from($m) 1]
                             set m [lindex $from($m) 0]
                         }
-                        fail $cell compaction "constraints in $d cannot all hold near [um [lindex $coords $j]] um: [join [lsort -unique $whys] {; }]"
+                        fail $cell compaction "constraints in $d cannot all hold: [join [lsort -unique $whys] {; }]"
                     }
                     lappend queue $j
                     set inq($j) 1
@@ -508,79 +537,380 @@ proc occam::compact::solve {coords cs cell d} {
             set head 0
         }
     }
+    foreach k $vars {
+        if {$v($k) == -Inf} { fail $cell compaction "edge $k in $d is tied to nothing" }
+    }
+    # each shape's low edge that is no other shape's high edge moves up to
+    # where its outgoing constraints allow (right to left): shapes shrink
+    # towards what holds them, nothing else moves, every constraint holds
+    set order {}
+    foreach k $shrink { lappend order [list $k $v($k)] }
+    foreach kv [lsort -integer -decreasing -index 1 $order] {
+        set k [lindex $kv 0]
+        set lim Inf
+        foreach e $adj($k) {
+            lassign $e j w
+            set lim [min $lim [- $v($j) $w]]
+        }
+        if {$lim != Inf && $lim > $v($k)} { set v($k) $lim }
+    }
     set map [dict create]
-    for {set k 0} {$k < $n} {incr k} { dict set map [lindex $coords $k] $v($k) }
+    foreach k $vars { dict set map $k $v($k) }
+    set critical {}
+    set m $far
+    while {$from($m) ne ""} {
+        lassign $from($m) k why
+        lappend critical [list [- $v($m) $v($k)] $why $m $v($m)]
+        set m $k
+    }
+    set critical [lreverse $critical]
     return $map
 }
 
 #----------------------------------------------------------------------
-# occam::compact::remap -- move every coordinate along d through the map
+# occam::compact::interact -- do shapes of these layer classes bear on
+# each other (one layer, poly over diffusion, wells and implants over it)?
 #----------------------------------------------------------------------
-proc occam::compact::remap {geo map d} {
-    set ia [expr {$d eq "x" ? 1 : 2}]
-    set rects {}
-    foreach r [dict get $geo rects] {
-        lset r $ia [dict get $map [lindex $r $ia]]
-        lset r [+ $ia 2] [dict get $map [lindex $r [+ $ia 2]]]
-        lappend rects $r
+proc occam::compact::interact {ca cb} {
+    foreach c $ca { if {$c in $cb} { return 1 } }
+    foreach {a b} {poly active nwell active nsdmh active psdmh active hvtph active nsdmh psdmh} {
+        if {($a in $ca && $b in $cb) || ($b in $ca && $a in $cb)} { return 1 }
     }
-    dict set geo rects $rects
-    set labels {}
+    return 0
+}
+
+#----------------------------------------------------------------------
+# occam::compact::find -- union-find over edge names (the caller's array)
+#----------------------------------------------------------------------
+proc occam::compact::find {upvar x} {
+    upvar 1 $upvar up
+    while {$up($x) ne $x} {
+        set up($x) $up($up($x))
+        set x $up($x)
+    }
+    return $x
+}
+
+#----------------------------------------------------------------------
+# occam::compact::pass -- one compaction pass along d. Every rectangle
+# edge is a variable; edges where two shapes of one layer abut, and label
+# and feature edges lying on a shape's edge, are one variable. `extra`
+# adds constraints over the cell sides "b.0" and "b.1" (the pitch).
+# Returns the new geometry.
+#----------------------------------------------------------------------
+proc occam::compact::pass {geo d cell {extra {}} {frozen {}}} {
+    set ia [expr {$d eq "x" ? 1 : 2}]
+    set ib [expr {$d eq "x" ? 2 : 1}]
+    set rects [dict get $geo rects]
+    set phys {active poly li m1 nwell pwell nsdmh psdmh hvtph licon mcon}
+    # variables and unions
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} {
+        set up(r$i.0) r$i.0 ; set up(r$i.1) r$i.1
+        set r [lindex $rects $i]
+        dict lappend los [lindex $r $ia] $i
+        dict lappend his [lindex $r [+ $ia 2]] $i
+        set cl($i) {}
+        foreach c [classes [lindex $r 0]] { if {$c in $phys} { lappend cl($i) $c } }
+    }
+    foreach v [dict keys $his] {
+        if {![dict exists $los $v]} continue
+        foreach a [dict get $his $v] {
+            set ra [lindex $rects $a]
+            foreach b [dict get $los $v] {
+                set rb [lindex $rects $b]
+                if {[min [lindex $ra [+ $ib 2]] [lindex $rb [+ $ib 2]]] <= [max [lindex $ra $ib] [lindex $rb $ib]]} continue
+                set share 0
+                foreach c $cl($a) { if {$c in $cl($b)} { set share 1 ; break } }
+                if {!$share} continue
+                set up([find up r$a.1]) [find up r$b.0]
+            }
+        }
+    }
+    # a polygon's straight edges stay straight: shapes of one layer that
+    # touch across d keep an edge they share the line of
+    set bys [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set r [lindex $rects $i]
+        dict lappend bys lo[lindex $r $ib] $i
+        dict lappend bys hi[lindex $r [+ $ib 2]] $i
+    }
+    foreach key [dict keys $bys hi*] {
+        set lokey lo[string range $key 2 end]
+        if {![dict exists $bys $lokey]} continue
+        foreach a [dict get $bys $key] {
+            set ra [lindex $rects $a]
+            foreach b [dict get $bys $lokey] {
+                set rb [lindex $rects $b]
+                if {[min [lindex $ra [+ $ia 2]] [lindex $rb [+ $ia 2]]] <= [max [lindex $ra $ia] [lindex $rb $ia]]} continue
+                set share 0
+                foreach c $cl($a) { if {$c in $cl($b)} { set share 1 ; break } }
+                if {!$share} continue
+                foreach s {0 1} {
+                    if {[lindex $ra [+ $ia [* 2 $s]]] == [lindex $rb [+ $ia [* 2 $s]]]} {
+                        set up([find up r$a.$s]) [find up r$b.$s]
+                    }
+                }
+            }
+        }
+    }
+    # labels and features ride on a shape's edges of their layer
+    set tied {}
+    set k 0
     foreach l [dict get $geo labels] {
-        lset l $ia [dict get $map [lindex $l $ia]]
-        lset l [+ $ia 2] [dict get $map [lindex $l [+ $ia 2]]]
+        lappend tied [list l$k [lindex $l 0] [lrange $l 1 4]]
+        incr k
+    }
+    foreach f [dict keys [dict get $geo props] occam_feature_*] {
+        set fv [dict get $geo props $f]
+        lappend tied [list $f [lindex $fv 0] [lrange $fv 1 4]]
+    }
+    set loose {}
+    foreach t $tied {
+        lassign $t name layer box
+        set lcls [expr {[catch {classes $layer} x] ? {} : $x}]
+        set lo [lindex $box [- $ia 1]] ; set hi [lindex $box [+ $ia 1]]
+        set blo [lindex $box [- $ib 1]] ; set bhi [lindex $box [+ $ib 1]]
+        foreach side {0 1} {
+            set up($name.$side) $name.$side
+            set val [expr {$side ? $hi : $lo}]
+            # a shape edge of the layer at that value: first among shapes
+            # under the box, then among any
+            set found 0
+            foreach under {1 0} {
+                for {set i 0} {$i < $n && !$found} {incr i} {
+                    set r [lindex $rects $i]
+                    set over [expr {[lindex $r [+ $ib 2]] > $blo && [lindex $r $ib] < $bhi}]
+                    if {$under && !$over} continue
+                    set share 0
+                    foreach c [classes [lindex $r 0]] { if {$c in $lcls} { set share 1 } }
+                    if {!$share} continue
+                    foreach rs {0 1} {
+                        if {[lindex $r [+ $ia [* 2 $rs]]] == $val} {
+                            set up($name.$side) [find up r$i.$rs]
+                            set found 1
+                            break
+                        }
+                    }
+                }
+                if {$found} break
+            }
+            if {!$found} { lappend loose [list $name $side $lcls $lo $hi $blo $bhi] }
+        }
+    }
+    # the cell sides
+    set bb [dict get $geo props FIXED_BBOX]
+    set v0 [lindex $bb [- $ia 1]] ; set v1 [lindex $bb [+ $ia 1]]
+    set up(b.0) b.0 ; set up(b.1) b.1
+    # constraints on representatives
+    set ids {}
+    for {set i 0} {$i < $n} {incr i} { lappend ids [list [find up r$i.0] [find up r$i.1]] }
+    set dirs [directions $geo]
+    if {[catch {constraints $geo $d $ids [list b.0 $v0 b.1 $v1] $dirs} cs]} {
+        fail $cell compaction "geometry the compactor does not understand: $cs"
+    }
+    # an edge on no shape edge stays inside the shape under its box, the
+    # box keeping its size
+    foreach l $loose {
+        lassign $l name side lcls lo hi blo bhi
+        set id [find up $name.$side]
+        set other [find up $name.[expr {1 - $side}]]
+        set home ""
+        for {set i 0} {$i < $n && $home eq ""} {incr i} {
+            set r [lindex $rects $i]
+            set share 0
+            foreach c [classes [lindex $r 0]] { if {$c in $lcls} { set share 1 } }
+            if {$share && [lindex $r $ia] <= $lo && [lindex $r [+ $ia 2]] >= $hi
+                && [lindex $r $ib] <= $blo && [lindex $r [+ $ib 2]] >= $bhi} { set home $i }
+        }
+        if {$home eq ""} { fail $cell compaction "label or feature $name ([join $lcls ,]) lies on no shape" }
+        lassign [lindex $ids $home] hl hh
+        set l0 [find up $name.0] ; set l1 [find up $name.1]
+        lappend cs [list $hl $l0 0 "inside $name"] [list $l1 $hh 0 "inside $name"] \
+                   [list $l0 $l1 [- $hi $lo] "size $name"] [list $l1 $l0 [- $lo $hi] "size $name"]
+    }
+    # shapes that overlap or touch across d keep the order of their edges
+    # along d (no shape crosses another it meets); shapes apart across d
+    # are free of each other but for the rules above
+    set byb {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [lindex $rects $i]
+        lappend byb [list $i [lindex $r $ib] [lindex $r [+ $ib 2]]]
+    }
+    set byb [lsort -integer -index 1 $byb]
+    set active {}
+    foreach e $byb {
+        lassign $e i b1 b2
+        set keep {}
+        foreach a $active {
+            lassign $a j c1 c2
+            if {$c2 < $b1} continue
+            lappend keep $a
+            if {![interact $cl($i) $cl($j)]} continue
+            set ri [lindex $rects $i] ; set rj [lindex $rects $j]
+            foreach si {0 1} {
+                set vi [lindex $ri [+ $ia [* 2 $si]]]
+                set ii [lindex $ids $i $si]
+                foreach sj {0 1} {
+                    set vj [lindex $rj [+ $ia [* 2 $sj]]]
+                    set jj [lindex $ids $j $sj]
+                    if {$ii eq $jj} continue
+                    if {$vi < $vj} {
+                        lappend cs [list $ii $jj 0 order]
+                    } elseif {$vj < $vi} {
+                        lappend cs [list $jj $ii 0 order]
+                    } else {
+                        lappend cs [list $ii $jj 0 order] [list $jj $ii 0 order]
+                    }
+                }
+            }
+        }
+        lappend keep $e
+        set active $keep
+    }
+    foreach e $extra {
+        lassign $e a b w why
+        lappend cs [list [find up $a] [find up $b] $w $why]
+    }
+    # frozen shapes (where Magic's DRC found the compaction at fault) keep
+    # their size and their distances to each other
+    foreach i $frozen {
+        lassign [lindex $ids $i] il ih
+        set w [- [lindex $rects $i [+ $ia 2]] [lindex $rects $i $ia]]
+        lappend cs [list $il $ih $w frozen] [list $ih $il [- $w] frozen]
+        foreach j $frozen {
+            if {$j == $i} continue
+            foreach si {0 1} {
+                foreach sj {0 1} {
+                    set a [lindex $ids $i $si] ; set b [lindex $ids $j $sj]
+                    set g [- [lindex $rects $j [+ $ia [* 2 $sj]]] [lindex $rects $i [+ $ia [* 2 $si]]]]
+                    if {$g >= 0 && $a ne $b} { lappend cs [list $a $b $g frozen] }
+                }
+            }
+        }
+    }
+    set vars {}
+    foreach k [array names up] { if {$up($k) eq $k} { lappend vars $k } }
+    # low edges that are no high edge (and no side) may shrink their shapes,
+    # unless a shape of the layer touching one across d is thinner than the
+    # layer's width alone (shrinking would leave it a sliver)
+    variable widths
+    set his {}
+    foreach p $ids { dict set his [lindex $p 1] 1 }
+    set noshrink {}
+    foreach key [dict keys $bys hi*] {
+        set lokey lo[string range $key 2 end]
+        if {![dict exists $bys $lokey]} continue
+        foreach a [dict get $bys $key] {
+            foreach b [dict get $bys $lokey] {
+                set ra [lindex $rects $a] ; set rb [lindex $rects $b]
+                if {[min [lindex $ra [+ $ia 2]] [lindex $rb [+ $ia 2]]] <= [max [lindex $ra $ia] [lindex $rb $ia]]} continue
+                foreach c $cl($a) {
+                    if {$c ni $cl($b) || ![dict exists $widths $c]} continue
+                    set w [R [dict get $widths $c]]
+                    foreach {x y} [list $a $b $b $a] {
+                        set rx [lindex $rects $x]
+                        if {[lindex $rx [+ $ib 2]] - [lindex $rx $ib] < $w} { dict set noshrink [lindex $ids $y 0] 1 }
+                    }
+                }
+            }
+        }
+    }
+    set shrink {}
+    foreach p $ids {
+        set l [lindex $p 0]
+        if {![dict exists $his $l] && ![dict exists $noshrink $l] && $l ni {b.0 b.1} && $l ni $shrink} { lappend shrink $l }
+    }
+    if {[info exists ::env(OCCAM_NOSHRINK)]} { set shrink {} }
+    set map [solve $vars b.0 $v0 b.1 $cs $cell $d $shrink]
+    # move every edge
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [lindex $rects $i]
+        lset r $ia [dict get $map [find up r$i.0]]
+        lset r [+ $ia 2] [dict get $map [find up r$i.1]]
+        lappend out $r
+    }
+    dict set geo rects $out
+    set labels {}
+    set k 0
+    foreach l [dict get $geo labels] {
+        lset l $ia [dict get $map [find up l$k.0]]
+        lset l [+ $ia 2] [dict get $map [find up l$k.1]]
         lappend labels $l
+        incr k
     }
     dict set geo labels $labels
     set props [dict get $geo props]
-    foreach k [dict keys $props occam_feature_*] {
-        set f [dict get $props $k]
-        lset f $ia [dict get $map [lindex $f $ia]]
-        lset f [+ $ia 2] [dict get $map [lindex $f [+ $ia 2]]]
-        dict set props $k $f
+    foreach f [dict keys $props occam_feature_*] {
+        set fv [dict get $props $f]
+        lset fv $ia [dict get $map [find up $f.0]]
+        lset fv [+ $ia 2] [dict get $map [find up $f.1]]
+        dict set props $f $fv
     }
-    set bb [dict get $props FIXED_BBOX]
-    set ib [expr {$d eq "x" ? 0 : 1}]
-    lset bb $ib [dict get $map [lindex $bb $ib]]
-    lset bb [+ $ib 2] [dict get $map [lindex $bb [+ $ib 2]]]
+    lset bb [- $ia 1] [dict get $map [find up b.0]]
+    lset bb [+ $ia 1] [dict get $map [find up b.1]]
     dict set props FIXED_BBOX $bb
     dict set geo props $props
     return $geo
 }
 
 #----------------------------------------------------------------------
-# occam::compact::coords -- every coordinate along d in the geometry
+# occam::compact::checked -- a pass whose result Magic's DRC checks: shapes
+# at a DRC error are frozen (kept as drawn, with their distances to each
+# other) and the pass is made again, until it is clean; an error that
+# freezing cannot remove stops with the rules Magic names
 #----------------------------------------------------------------------
-proc occam::compact::coords {geo d} {
-    set ia [expr {$d eq "x" ? 1 : 2}]
-    set ib [expr {$d eq "x" ? 0 : 1}]
-    set cs {}
-    foreach r [dict get $geo rects] { lappend cs [lindex $r $ia] [lindex $r [+ $ia 2]] }
-    foreach l [dict get $geo labels] { lappend cs [lindex $l $ia] [lindex $l [+ $ia 2]] }
-    foreach k [dict keys [dict get $geo props] occam_feature_*] {
-        set f [dict get $geo props $k]
-        lappend cs [lindex $f $ia] [lindex $f [+ $ia 2]]
+proc occam::compact::checked {geo d cell {extra {}}} {
+    set frozen {}
+    for {set it 0} {$it < 8} {incr it} {
+        set out [pass $geo $d $cell $extra $frozen]
+        set errs [drcerrors $out]
+        if {![llength $errs]} { return $out }
+        set add {}
+        set k 0
+        foreach r [dict get $out rects] {
+            lassign $r - x1 y1 x2 y2
+            foreach {why box} $errs {
+                lassign $box ex1 ey1 ex2 ey2
+                if {$x1 <= $ex2 + 1 && $x2 >= $ex1 - 1 && $y1 <= $ey2 + 1 && $y2 >= $ey1 - 1} {
+                    if {$k ni $frozen && $k ni $add} { lappend add $k }
+                }
+            }
+            incr k
+        }
+        if {![llength $add]} { break }
+        lappend frozen {*}$add
     }
-    set bb [dict get $geo props FIXED_BBOX]
-    lappend cs [lindex $bb $ib] [lindex $bb [+ $ib 2]]
-    return $cs
+    set whys {}
+    foreach {why box} $errs { lappend whys $why }
+    fail $cell compaction "Magic's DRC still finds [join [lsort -unique $whys] {; }] after the $d pass"
 }
 
 #----------------------------------------------------------------------
-# occam::compact::pass -- one compaction pass along d; `extra` adds
-# constraints (the pitch); returns the new geometry
+# occam::compact::drcerrors -- Magic's full DRC on a geometry: a flat list
+# {why box why box ...}
 #----------------------------------------------------------------------
-proc occam::compact::pass {geo d cell {extra {}}} {
-    set ib [expr {$d eq "x" ? 0 : 1}]
-    set bb [dict get $geo props FIXED_BBOX]
-    set bnd [list [lindex $bb $ib] [lindex $bb [+ $ib 2]]]
-    set dirs [directions $geo]
-    if {[catch {constraints $geo $d $bnd $dirs} cs]} {
-        fail $cell compaction "geometry the compactor does not understand: $cs"
+proc occam::compact::drcerrors {geo} {
+    variable scratch
+    if {![info exists scratch]} { set scratch 0 }
+    set name occam_compact_check[incr scratch]
+    set dir [file join [pwd] .occam_compact_[pid]]
+    file mkdir $dir
+    set prev [cellname list window]
+    writemag $geo $name [file join $dir $name.mag]
+    addpath $dir
+    load $name -silent
+    select top cell
+    drc check
+    drc catchup
+    set out {}
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes { lappend out $why $b }
     }
-    lappend cs {*}$extra
-    set map [solve [coords $geo $d] $cs $cell $d]
-    return [remap $geo $map $d]
+    if {$prev ne ""} { load $prev -silent }
+    file delete -force [file join $dir $name.mag]
+    return $out
 }
 
 #----------------------------------------------------------------------
@@ -624,6 +954,52 @@ proc occam::compact::addtap {geo} {
     lappend r [list HVTPH $xl $h1 $x0 $h2]
     dict set geo rects [concat [dict get $geo rects] $r]
     dict set geo props FIXED_BBOX [list $xl $y0 $x1 $y1]
+    return $geo
+}
+
+#----------------------------------------------------------------------
+# occam::compact::slimrails -- the slice's met1 rails: as wide as their
+# mcons need (met1.4 round them), still centred on the cell's sides
+#----------------------------------------------------------------------
+proc occam::compact::slimrails {geo} {
+    lassign [dict get $geo props FIXED_BBOX] - y0 - y1
+    set h [+ [/ [R mcon.w] 2] [R m1.mcon]]                  ;# met1.4
+    set hr [/ [row::T rail] 2]
+    set out {}
+    foreach r [dict get $geo rects] {
+        # met1 that met the wide rail's edge meets the slim rail's
+        if {[lindex $r 0] eq "metal1" && ![railrect $geo $r]} {
+            if {[lindex $r 2] == $y0 + $hr} { lset r 2 [+ $y0 $h] }
+            if {[lindex $r 4] == $y1 - $hr} { lset r 4 [- $y1 $h] }
+        }
+        if {[lindex $r 0] eq "metal1" && [railrect $geo $r]} {
+            lassign $r t x1 ry1 x2 ry2
+            foreach y [list $y0 $y1] {
+                if {$ry2 > $y - $h - 1 && $ry1 < $y + $h + 1} {
+                    set ry1 [max $ry1 [- $y $h]] ; set ry2 [min $ry2 [+ $y $h]]
+                }
+            }
+            if {$ry2 <= $ry1} continue
+            set r [list $t $x1 $ry1 $x2 $ry2]
+        }
+        lappend out $r
+    }
+    dict set geo rects $out
+    # the rails' labels follow
+    set labels {}
+    foreach l [dict get $geo labels] {
+        lassign $l layer x1 ly1 x2 ly2
+        if {$layer eq "metal1"} {
+            foreach y [list $y0 $y1] {
+                if {$ly1 < $y && $ly2 > $y} {
+                    lset l 2 [max $ly1 [- $y $h]]
+                    lset l 4 [min $ly2 [+ $y $h]]
+                }
+            }
+        }
+        lappend labels $l
+    }
+    dict set geo labels $labels
     return $geo
 }
 
@@ -692,16 +1068,17 @@ proc occam::compact::run {cell mag slice outdir {pitch ""}} {
         }
     }
     set geo [addtap $geo]
+    set geo [slimrails $geo]
     # x, then y
-    set geo [pass $geo x $cell]
-    set geo [pass $geo y $cell]
+    set geo [checked $geo x $cell]
+    set geo [checked $geo y $cell]
     lassign [dict get $geo props FIXED_BBOX] - y0 - y1
     set hmin [- $y1 $y0]
     if {$pitch > 0} {
         if {$pitch < $hmin} {
             fail $cell pitch "needs [um $hmin] um, more than the slice pitch [um $pitch] um"
         }
-        set geo [pass $geo y $cell [list [list $y0 $y1 $pitch "slice pitch"]]]
+        set geo [checked $geo y $cell [list [list b.0 b.1 $pitch "slice pitch"]]]
     }
     dict set geo props LEFclass CORE
     dict set geo props LEFsymmetry {"X Y"}

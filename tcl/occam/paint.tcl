@@ -95,7 +95,8 @@ proc occam::overlaps {dir small big} {
 #   y0, w  bottom of the diffusion and the transistor width
 #   seq    node gate node gate ... node; a node named with a trailing ~
 #          is an uncontacted series node; one ending in /x gets its li1
-#          overlap (li.5) left and right instead of above and below
+#          overlap (li.5) left and right instead of above and below; name+N
+#          widens a contacted node by N (its gates stand further apart)
 #   cwin   {ylo yhi}: where contacts may go (default: the diffusion inset
 #          by licon.5c), or one such window per node; each node gets as many
 #          contacts as its window holds
@@ -141,6 +142,8 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
         set k [/ $i 2]
         set lix [string match */x $tok]
         set tok [string map {/x {}} $tok]
+        set wider 0
+        regexp {^(.*)\+(\d+)$} $tok -> tok wider
         lassign [lindex $cwin $k] cy1 cy2
         set cy1 [max $cy1 [+ $y0 $cy]]
         set cy2 [min $cy2 [- [+ $y0 $w] $cy]]
@@ -156,8 +159,8 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
         }
         if {$ncut < 1} { error "occam: strip $kind: no room for a contact on node '$tok' in [um [- $cy2 $cy1]] um" }
         # contacted node: [edge or gate gap] contact [gate gap or edge]
-        set left [expr {$i == 0 ? $ce : $cg}]
-        set right [expr {$i == [llength $seq] - 1 ? $ce : $cg}]
+        set left [expr {$i == 0 ? $ce : $cg + $wider / 2}]
+        set right [expr {$i == [llength $seq] - 1 ? $ce : $cg + $wider - $wider / 2}]
         set dx [+ $left $c $right]
         if {$end} { set dx [max $dx $ext] }
         if {$i == 0} { set cx [- [+ $x $dx] $right $c] } else { set cx [+ $x $left] }

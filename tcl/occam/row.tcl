@@ -201,17 +201,18 @@ proc occam::row::pbot {} {
 }
 
 #----------------------------------------------------------------------
-# occam::row::pinpad -- widen a li1 pad {x1 y1 x2 y2} over the li1 track
-# crossing nearest its centre (a router's via lands there); returns the
-# widened pad, which is painted
+# occam::row::pinpad -- widen a li1 pad {x1 y1 x2 y2} over a li1 track
+# crossing (a router's via lands there): the crossing nearest the pad's
+# centre, or the track indices given; returns the widened pad, which is
+# painted
 #----------------------------------------------------------------------
-proc occam::row::pinpad {box} {
+proc occam::row::pinpad {box {tx ""} {ty ""}} {
     lassign $box x1 y1 x2 y2
     set h [/ [R li.w] 2]
     set b {}
-    foreach axis {x y} lo [list $x1 $y1] hi [list $x2 $y2] {
+    foreach axis {x y} lo [list $x1 $y1] hi [list $x2 $y2] want [list $tx $ty] {
         lassign [T track_$axis] t0 dt
-        set i [expr {round(double(($lo + $hi) / 2 - $t0) / $dt)}]
+        set i [expr {$want ne "" ? $want : round(double(($lo + $hi) / 2 - $t0) / $dt)}]
         set t [+ $t0 [* $i $dt]]
         lappend b [min $lo [- $t $h]] [max $hi [+ $t $h]]
     }

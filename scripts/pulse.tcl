@@ -1,0 +1,624 @@
+# pulse.tcl -- the pulse generator's margin on the real pulse path, on the
+# Magic-extracted netlists with parasitic R and C, one corner per run.
+#
+# Usage:
+#   tclsh scripts/pulse.tcl -corner tt_025C_1v80 -build build -out build/results
+#         [-latches "occam_row__ssaspl_1 ..."] [-stages N] [-keep 0|1] [-timeout s]
+#   tclsh scripts/pulse.tcl -report reports/pulse.md -out build/results
+#         [-corners "tt_025C_1v80 ss_100C_1v60"]
+#
+# The stated conditions (the margin is the project's statement):
+#   MARGIN   0.25: every pulse, 50 % to 50 % at the latch clock pins, must
+#            be at least (1 + MARGIN) times the largest minimum writing pulse
+#            of the latches it clocks (min_pw_ps in
+#            <out>/<latch>.margins_<corner>, from scripts/margins.tcl).
+#   N        1 delay stage (occam_row__dly_1) per pulse: pulse i is
+#            occam_row__pgen_1 with A = tap i and B = tap i+1 of the chain,
+#            taps N stages apart (-stages overrides).
+#   K+1      5 pulses (k = 4 bits and the temporary latch): CLK_pulse1..k
+#            and CLK_pulseT, one group of the register.
+#   LOAD     each pulse drives the CKP pins of 5 latches (extracted
+#            netlists, D/D_N from ideal sources, 5 fF on each Q and Q_N, as
+#            in margins.tcl) plus WIRE = 5 fF of wire capacitance to ground
+#            (about 25 um of li1/met1 along a row of latches).
+#   CLOCK    an ideal clock with 50 ps edges (0-100 %) into the chain's
+#            first stage; tap 0 is that stage's output, so every tap has a
+#            delay stage's edge. Each tap's load is what the register puts
+#            there: the next stage's input and the pgen inputs it feeds
+#            (A of pulse i, B of pulse i-1); after the last tap one more
+#            stage stands for the chain that goes on.
+#   CYCLES   three clock cycles; D/D_N of all latches are 1/0, then 0/1,
+#            then 1/0 (changed while the clock is low), so every latch is
+#            written both ways at least once.
+#
+# Measured, per latch group (one bench per latch in -latches, all in one
+# ngspice session with the models loaded once):
+#   pulse_ps       the narrowest pulse, 50 % to 50 %, over the 5 pulses and
+#                  3 cycles, at the latch pins
+#   dly_rise_ps / dly_fall_ps   one delay stage in the chain (tap 1 to the
+#                  next stage's output), 50 % to 50 %, under its real load
+#   gap_ps         the smallest time from pulse i falling through 50 % to
+#                  pulse i+1 rising through 50 % (positive: no overlap)
+#   overlap_V      the highest voltage both neighbouring pulses reach at
+#                  the same time
+#   edge rise/fall 10-90 % at the latch pins (worst), peak of the pulses
+#   written        every latch holds the written value at the end of every
+#                  cycle (Q and Q_N past 90 % / 10 % of VDD)
+# PASS needs, for every group: pulse_ps >= (1 + MARGIN) * min_pw_ps (the
+# largest of the latches listed), gap_ps > 0, every pulse peak above 90 %
+# of VDD, every latch written. A missing netlist or margins result is an
+# ERROR (the check could not run); a latch whose min_pw is not finite is a
+# FAIL.
+#
+# Result: <out>/occam_row__pgen_1.pulse_<corner>: first line PASS/FAIL/ERROR
+# <summary>, then `key value unit` lines (pulse_ps, min_pw_ps, margin,
+# n_stages, dly_rise_ps, dly_fall_ps, ...). Report mode writes the Markdown
+# table from the result files of the corners given.
+# Corner names as in sim.tcl: <model>_<temp>C_<V>v<mV> (tt_025C_1v80 is tt,
+# 25 C, 1.80 V; ss_100C_1v60 is ss, 100 C, 1.60 V; a leading 'n' on the
+# temperature is minus).
+# Work files: <build>/pulse/<corner>_<pid>/ (removed unless -keep 1 or
+# ngspice failed).
+
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set power_sup {VPWR VPB}
+set power_gnd {VGND VNB}
+
+set PGEN occam_row__pgen_1
+set DLY  occam_row__dly_1
+set C(margin)  0.25
+set C(stages)  1
+set C(pulses)  5
+set C(fanout)  5
+set C(wire)    5e-15
+set C(qload)   5e-15
+set C(edge)    50e-12
+set C(cycles)  3
+set C(tmax)    20e-12
+
+proc usage {{msg ""}} {
+    if {$msg ne ""} { puts stderr "pulse.tcl: $msg" }
+    puts stderr "usage: tclsh scripts/pulse.tcl -corner <tt_025C_1v80|...> -build <dir> -out <dir>\
+        \[-latches \"l1 ...\"\] \[-stages N\] \[-keep 0|1\] \[-timeout s\]\n\
+        or:    tclsh scripts/pulse.tcl -report <file.md> -out <dir> \[-corners \"c1 c2\"\]"
+    exit 1
+}
+
+proc parse_corner {name} {
+    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
+        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
+    }
+    set temp [scan $t %d]
+    if {$neg eq "n"} { set temp [- $temp] }
+    return [dict create lib $lib temp $temp vdd [double "[scan $vi %d].$vf"]]
+}
+
+# read_pins -- pin list of `.subckt name` in a SPICE/CDL file
+proc read_pins {file name} {
+    if {![file readable $file]} { error "$file missing" }
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
+            return [lsearch -all -inline -not -regexp $rest {=}]
+        }
+    }
+    error "$file has no .subckt $name"
+}
+
+# read_kv -- {status summary kv-dict} of a result file
+proc read_kv {file} {
+    if {![file readable $file]} { error "$file missing" }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    regexp {^(\S+)\s*(.*)$} [string trim [lindex $lines 0]] -> status summary
+    set kv [dict create]
+    foreach l [lrange $lines 1 end] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] >= 2} { dict set kv [lindex $w 0] [lindex $w 1] }
+    }
+    return [list $status $summary $kv]
+}
+
+# conn -- instance connections: power pins to the rails, the rest by map
+proc conn {pins map} {
+    global power_sup power_gnd
+    set c {}
+    foreach p $pins {
+        if {$p in $power_sup} { lappend c vdd
+        } elseif {$p in $power_gnd} { lappend c 0
+        } elseif {[dict exists $map $p]} { lappend c [dict get $map $p]
+        } else { error "pin $p has no connection" }
+    }
+    return $c
+}
+
+proc pwl_text {pts} {
+    set s {}
+    foreach {t v} $pts { lappend s [format %.6g $t] [format %.6g $v] }
+    return [join $s " "]
+}
+
+# timing -- the clock plan: {t_first period} from the chain length
+proc timing {} {
+    global C
+    # half a period holds the whole chain's rising and falling waves
+    # (a stage is under 1.2 ns on either edge at the slow corner)
+    set nst [+ [* $C(pulses) $C(stages)] 2]
+    set half [+ 1e-9 [* $nst 1.2e-9]]
+    return [list 1e-9 [* 2 $half]]
+}
+
+proc clock_pts {vdd} {
+    global C
+    lassign [timing] t1 P
+    set pts [list 0 0]
+    for {set c 0} {$c < $C(cycles)} {incr c} {
+        set t [+ $t1 [* $c $P]]
+        lappend pts $t 0 [+ $t $C(edge)] $vdd [+ $t [/ $P 2]] $vdd [+ $t [/ $P 2] $C(edge)] 0
+    }
+    return $pts
+}
+
+# the data written in cycle c (D value)
+proc dval {c} { return [expr {$c % 2 == 0 ? 1 : 0}] }
+
+proc d_pts {vdd inv} {
+    global C
+    lassign [timing] t1 P
+    set v [expr {[dval 0] ^ $inv}]
+    set pts [list 0 [* $v $vdd]]
+    for {set c 1} {$c < $C(cycles)} {incr c} {
+        set t [- [+ $t1 [* $c $P]] [/ $P 4]]
+        set w [expr {[dval $c] ^ $inv}]
+        lappend pts $t [* $v $vdd] [+ $t $C(edge)] [* $w $vdd]
+        set v $w
+    }
+    return $pts
+}
+
+#-----------------------------------------------------------------------
+# write_deck -- one bench per latch: chain, pulse generators, latches;
+# returns the list of saved columns (names) in order
+#-----------------------------------------------------------------------
+proc write_deck {deck corner cfg benches data} {
+    global env C PGEN DLY
+    set vdd [dict get $cfg vdd]
+    set S $C(stages) ; set K1 $C(pulses)
+    set f [open $deck w]
+    puts $f "* pulse.tcl deck, corner $corner"
+    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
+    puts $f ".param mc_mm_switch=0"
+    puts $f ".temp [dict get $cfg temp]"
+    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    puts $f "Vvdd vdd 0 $vdd"
+    puts $f "Vclk clk 0 PWL([pwl_text [clock_pts $vdd]])"
+    puts $f "Vd d 0 PWL([pwl_text [d_pts $vdd 0]])"
+    puts $f "Vdn dn 0 PWL([pwl_text [d_pts $vdd 1]])"
+    set incs {}
+    foreach b $benches {
+        foreach n [list [dict get $b dly] [dict get $b pgen] [dict get $b latch]] {
+            if {[dict get $n file] ni $incs} { lappend incs [dict get $n file] }
+        }
+    }
+    foreach i $incs { puts $f ".include [file normalize $i]" }
+    set cols {}
+    set gi 0
+    foreach b $benches {
+        incr gi
+        set g "g$gi"
+        set dly [dict get $b dly] ; set pg [dict get $b pgen] ; set lat [dict get $b latch]
+        puts $f "\n* group $gi: pulses into [dict get $lat name]"
+        # the chain: stage 1 from the clock; tap i = output of stage 1 + i*S;
+        # one extra stage after the last tap
+        set nst [+ 1 [* $K1 $S] 1]
+        set prev clk
+        for {set s 1} {$s <= $nst} {incr s} {
+            set o ${g}_s$s
+            puts $f "X${g}d$s [conn [dict get $dly pins] [dict create A $prev X $o]] [dict get $dly name]"
+            set prev $o
+        }
+        set tap {x {return "${::g}_s[expr {1 + $x * $::C(stages)}]"}}
+        set ::g $g
+        for {set i 0} {$i < $K1} {incr i} {
+            set a [apply $tap $i] ; set bb [apply $tap [+ $i 1]]
+            set x ${g}_p$i
+            puts $f "X${g}pg$i [conn [dict get $pg pins] [dict create A $a B $bb X $x]] [dict get $pg name]"
+            puts $f "C${g}w$i $x 0 $C(wire)"
+            for {set j 0} {$j < $C(fanout)} {incr j} {
+                set q ${g}_q${i}_$j ; set qn ${g}_qn${i}_$j
+                puts $f "X${g}l${i}_$j [conn [dict get $lat pins] [dict create CKP $x D d D_N dn Q $q Q_N $qn]] [dict get $lat name]"
+                puts $f "C${g}q${i}_$j $q 0 $C(qload)"
+                puts $f "C${g}qn${i}_$j $qn 0 $C(qload)"
+            }
+        }
+        # saved: taps 0..K1 and the stage after tap 1, pulses, latch outputs
+        for {set i 0} {$i <= $K1} {incr i} { lappend cols [apply $tap $i] }
+        lappend cols ${g}_s[expr {2 + $S}]
+        for {set i 0} {$i < $K1} {incr i} { lappend cols ${g}_p$i }
+        for {set i 0} {$i < $K1} {incr i} {
+            for {set j 0} {$j < $C(fanout)} {incr j} { lappend cols ${g}_q${i}_$j ${g}_qn${i}_$j }
+        }
+    }
+    lassign [timing] t1 P
+    set stop [+ $t1 [* $C(cycles) $P]]
+    set vcols {}
+    foreach c $cols { lappend vcols "v($c)" }
+    puts $f ""
+    puts $f ".control"
+    puts $f "set wr_singlescale"
+    puts $f "set wr_vecnames"
+    puts $f "option numdgt=7"
+    puts $f "tran [format %.4g [/ $C(tmax) 5]] [format %.6g $stop] 0 [format %.4g $C(tmax)]"
+    puts $f "wrdata [file normalize $data] [join $vcols { }]"
+    puts $f "quit"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $cols
+}
+
+proc read_data {file ncols} {
+    if {![file exists $file]} { error "ngspice wrote no data ($file)" }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set t {}; set cols [lrepeat $ncols {}]
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || ![string is double [lindex $w 0]]} continue
+        if {[llength $w] != $ncols + 1} { error "data line has [llength $w] fields, expected [+ $ncols 1]" }
+        lappend t [lindex $w 0]
+        for {set c 0} {$c < $ncols} {incr c} { lset cols $c end+1 [lindex $w $c+1] }
+    }
+    if {[llength $t] < 2} { error "ngspice data has [llength $t] time points" }
+    return [list $t $cols]
+}
+
+# crossings -- times where wave crosses level going dir (rise|fall),
+# linearly interpolated
+proc crossings {t wave level dir} {
+    set out {}
+    set n [llength $t]
+    set v0 [lindex $wave 0]
+    for {set k 1} {$k < $n} {incr k} {
+        set v1 [lindex $wave $k]
+        if {($dir eq "rise" && $v0 < $level && $v1 >= $level) ||
+            ($dir eq "fall" && $v0 > $level && $v1 <= $level)} {
+            set ta [lindex $t $k-1] ; set tb [lindex $t $k]
+            lappend out [+ $ta [* [- $tb $ta] [/ [- $level $v0] [double [- $v1 $v0]]]]]
+        }
+        set v0 $v1
+    }
+    return $out
+}
+
+proc sample_at {t wave ts} {
+    set lo 0; set hi [- [llength $t] 1]
+    if {$ts >= [lindex $t $hi]} { return [lindex $wave $hi] }
+    while {$hi - $lo > 1} {
+        set mid [/ [+ $lo $hi] 2]
+        if {[lindex $t $mid] <= $ts} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
+    set v0 [lindex $wave $lo]; set v1 [lindex $wave $hi]
+    if {$t1 == $t0} { return $v1 }
+    return [+ $v0 [* [- $v1 $v0] [/ [- $ts $t0] [- $t1 $t0]]]]
+}
+
+# first crossing at or after t0 (or "")
+proc first_after {list t0} {
+    foreach x $list { if {$x >= $t0} { return $x } }
+    return ""
+}
+
+#-----------------------------------------------------------------------
+# judge -- the figures of one group from the waveforms
+#-----------------------------------------------------------------------
+proc judge {t cols base vdd} {
+    global C
+    set K1 $C(pulses)
+    lassign [timing] t1 P
+    set h [* 0.5 $vdd] ; set lo [* 0.1 $vdd] ; set hi [* 0.9 $vdd]
+    set r [dict create problems {}]
+    # delay stage: tap 1 -> the next stage's output
+    set a [lindex $cols [+ $base 1]] ; set x [lindex $cols [+ $base $K1 1]]
+    set dr {} ; set df {}
+    foreach dir {rise fall} {
+        foreach ta [crossings $t $a $h $dir] {
+            set tx [first_after [crossings $t $x $h $dir] $ta]
+            if {$tx ne ""} { lappend [expr {$dir eq "rise" ? "dr" : "df"}] [- $tx $ta] }
+        }
+    }
+    if {![llength $dr] || ![llength $df]} {
+        dict lappend r problems "the delay chain did not switch"
+        dict set r dr inf ; dict set r df inf
+    } else {
+        dict set r dr [max {*}$dr] ; dict set r df [max {*}$df]
+    }
+    # pulses
+    set pb [+ $base $K1 2]
+    set widths {} ; set peaks {} ; set trs {} ; set tfs {}
+    set rises {} ; set falls {}
+    for {set i 0} {$i < $K1} {incr i} {
+        set w [lindex $cols [+ $pb $i]]
+        set ri [crossings $t $w $h rise] ; set fi [crossings $t $w $h fall]
+        lappend rises $ri ; lappend falls $fi
+        if {[llength $ri] != $C(cycles) || [llength $fi] != $C(cycles)} {
+            dict lappend r problems "pulse [+ $i 1] crossed 50 % [llength $ri] times up and [llength $fi] down in $C(cycles) cycles"
+            continue
+        }
+        foreach tr $ri tf $fi {
+            lappend widths [- $tf $tr]
+            # peak within the pulse, 10-90 % edges
+            set pk 0.0
+            set k 0
+            foreach tt $t {
+                if {$tt > $tr && $tt < $tf} { set pk [max $pk [lindex $w $k]] }
+                incr k
+            }
+            lappend peaks $pk
+            set r10 [lindex [crossings $t $w $lo rise] [lsearch -exact $ri $tr]]
+            set r90 [lindex [crossings $t $w $hi rise] [lsearch -exact $ri $tr]]
+            set f90 [lindex [crossings $t $w $hi fall] [lsearch -exact $fi $tf]]
+            set f10 [lindex [crossings $t $w $lo fall] [lsearch -exact $fi $tf]]
+            if {$r10 ne "" && $r90 ne ""} { lappend trs [- $r90 $r10] }
+            if {$f10 ne "" && $f90 ne ""} { lappend tfs [- $f10 $f90] }
+        }
+    }
+    if {![llength $widths]} {
+        dict set r pulse inf ; dict set r pulse_max inf
+    } else {
+        dict set r pulse [min {*}$widths] ; dict set r pulse_max [max {*}$widths]
+    }
+    dict set r peak [expr {[llength $peaks] ? [min {*}$peaks] : 0.0}]
+    dict set r tr [expr {[llength $trs] ? [max {*}$trs] : "inf"}]
+    dict set r tf [expr {[llength $tfs] ? [max {*}$tfs] : "inf"}]
+    if {[llength $peaks] && [dict get $r peak] < $hi} {
+        dict lappend r problems [format "a pulse peaks at %.3f V, under 90 %% of VDD" [dict get $r peak]]
+    }
+    # neighbours: gap at 50 %, highest common level
+    set gaps {} ; set ov 0.0
+    for {set i 0} {$i + 1 < $K1} {incr i} {
+        foreach tf [lindex $falls $i] {
+            set tr [first_after [lindex $rises $i+1] [- $tf [/ $P 4]]]
+            if {$tr ne ""} { lappend gaps [- $tr $tf] }
+        }
+        set w1 [lindex $cols [+ $pb $i]] ; set w2 [lindex $cols [+ $pb $i 1]]
+        foreach v1 $w1 v2 $w2 { set ov [max $ov [min $v1 $v2]] }
+    }
+    dict set r gap [expr {[llength $gaps] ? [min {*}$gaps] : "-inf"}]
+    dict set r overlap $ov
+    if {![llength $gaps] || [dict get $r gap] <= 0} {
+        dict lappend r problems "neighbouring pulses overlap at 50 %"
+    }
+    # written: every latch at the end of every cycle
+    set qb [+ $pb $K1]
+    set bad 0
+    for {set c 0} {$c < $C(cycles)} {incr c} {
+        set ts [- [+ $t1 [* [+ $c 1] $P]] [/ $P 4] 0.1e-9]
+        set want [dval $c]
+        for {set k 0} {$k < $K1 * $C(fanout)} {incr k} {
+            set q [sample_at $t [lindex $cols [+ $qb [* 2 $k]]] $ts]
+            set qn [sample_at $t [lindex $cols [+ $qb [* 2 $k] 1]] $ts]
+            if {$want ? !($q > $hi && $qn < $lo) : !($q < $lo && $qn > $hi)} { incr bad }
+        }
+    }
+    dict set r unwritten $bad
+    if {$bad} { dict lappend r problems "$bad latch states not written (of [* $C(cycles) $K1 $C(fanout)])" }
+    return $r
+}
+
+proc ps {x} { if {$x eq "inf" || $x eq "-inf"} { return $x }; format %.1f [* 1e12 $x] }
+
+proc write_result {file status summary {kv {}}} {
+    set f [open $file w]
+    puts $f "$status $summary"
+    foreach l $kv { puts $f $l }
+    close $f
+}
+
+#-----------------------------------------------------------------------
+# report -- reports/pulse.md from the result files
+#-----------------------------------------------------------------------
+proc report {opt} {
+    global C PGEN
+    set out [dict get $opt -out]
+    set rows {}
+    set n "-"
+    foreach corner [dict get $opt -corners] {
+        set file [file join $out $PGEN.pulse_$corner]
+        if {[catch {read_kv $file} res]} {
+            lappend rows "| $corner | ERROR (no result) | | | | | | | | |"
+            continue
+        }
+        lassign $res status summary kv
+        set g {k {upvar kv kv; if {[dict exists $kv $k]} { return [dict get $kv $k] }; return -}}
+        set n [apply $g n_stages]
+        set m [apply $g margin]
+        if {$m ne "-" && [string is double $m]} { set m [format "%.0f %%" [* 100 $m]] }
+        lappend rows [format "| %s | %s | %s / %s | %s | %s / %s | %s | %s | %s | %s | %s |" \
+            $corner $status [apply $g dly_rise_ps] [apply $g dly_fall_ps] [apply $g pulse_ps] \
+            [apply $g edge_rise_ps] [apply $g edge_fall_ps] [apply $g gap_ps] [apply $g overlap_V] \
+            [apply $g min_pw_ps] [apply $g required_ps] $m]
+    }
+    set f [open [dict get $opt -report] w]
+    puts $f "# Pulse generator margin"
+    puts $f ""
+    puts $f "Written by scripts/pulse.tcl from its results (extracted netlists with"
+    puts $f "parasitic R and C; tt_025C_1v80 = tt, 25 C, 1.80 V; ss_100C_1v60 = ss,"
+    puts $f "100 C, 1.60 V)."
+    puts $f ""
+    puts $f "- Path: an ideal clock edge (50 ps) into a chain of occam_row__dly_1; pulse i is"
+    puts $f "  occam_row__pgen_1 with A = tap i and B = tap i+1, taps $n stage(s) apart;"
+    puts $f "  $C(pulses) pulses (k = [- $C(pulses) 1] and the temporary latch), each loading its taps as in the register."
+    puts $f "- Load on each pulse: the CKP pins of $C(fanout) extracted latches (5 fF on each Q and Q_N)"
+    puts $f "  and [format %.0f [* 1e15 $C(wire)]] fF of wire. Widths are 50 % to 50 % at the latch pins; the narrowest"
+    puts $f "  of 5 pulses x $C(cycles) clock cycles counts. Edges are 10-90 %, the slowest."
+    puts $f "- Margin stated by the project: the pulse must be at least [format %.0f [* 100 $C(margin)]] % longer than the"
+    puts $f "  largest minimum writing pulse (reports/margins.md) of the latches it clocks."
+    puts $f "  Also checked: neighbouring pulses do not overlap at 50 % (gap > 0), every pulse"
+    puts $f "  passes 90 % of VDD, and every latch is written both ways. Both high: the highest"
+    puts $f "  level two neighbouring pulses reach at the same instant (where one falls as the next rises)."
+    puts $f ""
+    puts $f "| Corner | Result | Delay stage rise / fall (ps) | Pulse (ps) | Pulse edge rise / fall (ps) | Gap to next pulse (ps) | Both high (V) | Latch min PW (ps) | Required (ps) | Margin |"
+    puts $f "|---|---|---|---|---|---|---|---|---|---|"
+    foreach r $rows { puts $f $r }
+    close $f
+    puts "pulse: report [dict get $opt -report]"
+}
+
+#-----------------------------------------------------------------------
+# main
+#-----------------------------------------------------------------------
+proc main {argv} {
+    global root env C PGEN DLY
+    set opt [dict create -corner "" -build "" -out "" -latches occam_row__ssaspl_1 \
+        -stages $C(stages) -keep 0 -timeout 1800 -report "" -corners "tt_025C_1v80 ss_100C_1v60"]
+    if {[llength $argv] % 2} { usage "odd number of arguments" }
+    foreach {k v} $argv {
+        if {![dict exists $opt $k]} { usage "unknown option $k" }
+        dict set opt $k $v
+    }
+    if {[dict get $opt -report] ne ""} {
+        if {[dict get $opt -out] eq ""} { usage "-out is required" }
+        report $opt
+        return
+    }
+    foreach k {-corner -build -out} {
+        if {[dict get $opt $k] eq ""} { usage "$k is required" }
+    }
+    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    set C(stages) [dict get $opt -stages]
+    if {![string is integer -strict $C(stages)] || $C(stages) < 1} { usage "-stages must be a whole number >= 1" }
+    set corner [dict get $opt -corner]
+    set cfg [parse_corner $corner]
+    set vdd [dict get $cfg vdd]
+    set build [file normalize [dict get $opt -build]]
+    set out [file normalize [dict get $opt -out]]
+    file mkdir $out
+    set result [file join $out $PGEN.pulse_$corner]
+    set work [file join $build pulse ${corner}_[pid]]
+    file delete -force $work
+    file mkdir $work
+    set t0 [clock milliseconds]
+    puts "pulse $corner: [dict get $cfg lib] models, [dict get $cfg temp] C, $vdd V; work $work"
+
+    # 1. netlists and the latches' minimum writing pulses
+    set benches {}
+    if {[catch {
+        set cell {x {
+            set f [file join $::build2 cells $x ${x}_rc.spice]
+            set pins [read_pins [file join $::root cells $x $x.cdl] $x]
+            set got [read_pins $f $x]
+            if {$got ne $pins} { error "netlist $f: pins '$got', CDL order is '$pins'" }
+            return [dict create name $x file $f pins $pins]
+        }}
+        set ::build2 $build
+        set dly [apply $cell $DLY] ; set pg [apply $cell $PGEN]
+        set mpw 0.0 ; set mpw_of ""
+        foreach l [dict get $opt -latches] {
+            set lat [apply $cell $l]
+            foreach p {CKP D D_N Q Q_N} {
+                if {$p ni [dict get $lat pins]} { error "latch $l has no pin $p" }
+            }
+            lassign [read_kv [file join $out $l.margins_$corner]] st sum kv
+            if {$st eq "ERROR" || ![dict exists $kv min_pw_ps]} {
+                error "no minimum writing pulse for $l at $corner ($st $sum)"
+            }
+            set v [dict get $kv min_pw_ps]
+            if {![string is double -strict $v] || $v eq "inf"} { set v inf }
+            if {$mpw ne "inf" && ($v eq "inf" || $v > $mpw)} { set mpw $v ; set mpw_of $l }
+            lappend benches [dict create dly $dly pgen $pg latch $lat min_pw $v]
+        }
+        if {![llength $benches]} { error "no latches given" }
+    } msg]} {
+        puts "pulse $corner: ERROR $msg"
+        write_result $result ERROR $msg
+        file delete -force $work
+        return
+    }
+
+    # 2. one deck, one ngspice session
+    set deck [file join $work pulse_$corner.spice]
+    set data [file join $work pulse_$corner.data]
+    set log [file join $work pulse_$corner.log]
+    set cols [write_deck $deck $corner $cfg $benches $data]
+    set f [open [file join $work .spiceinit] w]
+    puts $f "* written by pulse.tcl: the kit's recommended ngspice settings"
+    puts $f "set ngbehavior=hsa"
+    # one thread: make runs the parallel jobs
+    puts $f "set num_threads=1"
+    puts $f "set ng_nomodcheck"
+    close $f
+    set here [pwd]
+    cd $work
+    set err ""
+    if {[catch {exec timeout [dict get $opt -timeout] ngspice -b -o $log $deck} msg]} {
+        set err "ngspice: [string trim $msg]"
+    }
+    cd $here
+    if {[catch {read_data $data [llength $cols]} res]} {
+        set reason "ngspice failed: $res[expr {$err ne "" ? "; $err" : ""}]; see $log"
+        puts "pulse $corner: ERROR $reason"
+        write_result $result ERROR $reason
+        return
+    }
+    lassign $res t waves
+
+    # 3. judge every group
+    set per [expr {[llength $cols] / [llength $benches]}]
+    set why {}
+    set kv {}
+    set pmin inf ; set drmax 0 ; set dfmax 0 ; set gmin inf ; set trmax 0 ; set tfmax 0
+    set ovmax 0 ; set pkmin $vdd ; set pmax 0
+    set gi 0
+    foreach b $benches {
+        set r [judge $t $waves [* $gi $per] $vdd]
+        incr gi
+        set l [dict get $b latch name]
+        foreach p [dict get $r problems] { lappend why "$l: $p" }
+        set pmin [min $pmin [dict get $r pulse]]
+        set pmax [max $pmax [dict get $r pulse_max]]
+        set drmax [max $drmax [dict get $r dr]] ; set dfmax [max $dfmax [dict get $r df]]
+        set gmin [min $gmin [dict get $r gap]]
+        set trmax [max $trmax [dict get $r tr]] ; set tfmax [max $tfmax [dict get $r tf]]
+        set ovmax [max $ovmax [dict get $r overlap]] ; set pkmin [min $pkmin [dict get $r peak]]
+        lappend kv "pulse_ps_$l [ps [dict get $r pulse]] ps"
+        puts [format "pulse %s: group %d (%s): pulse %s ps, stage %s / %s ps, gap %s ps, unwritten %d" \
+            $corner $gi $l [ps [dict get $r pulse]] [ps [dict get $r dr]] [ps [dict get $r df]] \
+            [ps [dict get $r gap]] [dict get $r unwritten]]
+    }
+    if {$mpw eq "inf"} {
+        lappend why "a latch has no finite minimum writing pulse"
+        set req inf ; set margin -
+    } else {
+        set req [* [+ 1 $C(margin)] $mpw]
+        set margin [format %.3f [- [/ [* 1e12 $pmin] $mpw] 1]]
+        if {[* 1e12 $pmin] < $req} {
+            lappend why [format "pulse %s ps < %s ps (min_pw %s ps of %s + %.0f %%)" \
+                [ps $pmin] [format %.1f $req] $mpw $mpw_of [* 100 $C(margin)]]
+        }
+    }
+    set kv [linsert $kv 0 "pulse_ps [ps $pmin] ps" "min_pw_ps $mpw ps" "margin $margin -" \
+        "n_stages $C(stages) -" "dly_rise_ps [ps $drmax] ps" "dly_fall_ps [ps $dfmax] ps" \
+        "required_margin $C(margin) -" \
+        "required_ps [expr {$req eq "inf" ? "inf" : [format %.1f $req]}] ps" \
+        "min_pw_latch $mpw_of -" "pulse_max_ps [ps $pmax] ps" \
+        "edge_rise_ps [ps $trmax] ps" "edge_fall_ps [ps $tfmax] ps" \
+        "peak_V [format %.3f $pkmin] V" "gap_ps [ps $gmin] ps" "overlap_V [format %.3f $ovmax] V" \
+        "pulses $C(pulses) -" "latches_per_pulse $C(fanout) -" \
+        "wire_fF [format %.1f [* 1e15 $C(wire)]] fF" "q_load_fF [format %.1f [* 1e15 $C(qload)]] fF" \
+        "corner $corner -" "vdd [format %.2f $vdd] V" "temp [dict get $cfg temp] C"]
+    set summary [format "pulse %s ps vs min_pw %s ps (margin %s, needs %.2f), %d stage(s) of %s / %s ps, gap %s ps" \
+        [ps $pmin] $mpw $margin $C(margin) $C(stages) [ps $drmax] [ps $dfmax] [ps $gmin]]
+    if {[llength $why]} {
+        set status FAIL ; set summary "[join $why {; }]: $summary"
+    } else { set status PASS }
+    write_result $result $status $summary $kv
+    puts "pulse $corner: $status $summary"
+    if {![dict get $opt -keep]} { file delete -force $work }
+    puts "pulse $corner: done in [format %.1f [/ [- [clock milliseconds] $t0] 1000.0]] s"
+}
+
+main $argv
+exit 0
