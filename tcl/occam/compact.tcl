@@ -27,7 +27,7 @@ namespace eval occam::compact {
     # The slice pitch: a whole number of 0.34 um li1/met1 tracks, fixed once
     # for the project (chosen by the sweep in reports/compaction.md).
     variable track_um 0.34
-    variable pitch_tracks 6
+    variable pitch_tracks 7
 
     # Magic type -> the mask layers (and classes) it belongs to
     variable layers {
