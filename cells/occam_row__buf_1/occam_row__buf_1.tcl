@@ -6,6 +6,8 @@ namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
 # -- frame
 set W [frame 4]
+# device widths: one n and one p stacked stay within the slice pitch
+set wn [u 0.42] ; set wp [u 0.55]
 set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set hw [/ $lw 2]
 set ll [R li.licon] ; set ls [R li.s]
@@ -27,10 +29,10 @@ set aright [+ $ax $hc]
 # -- transistors: the n1 contact keeps li.3 from A's pad
 set x0 [- [+ $aright $ls] [R licon.diff]]               ;# li.3, licon.5a
 set seq {N1 A VGND N1 X}
-set n [strip n $x0 [T ndiff_y1] [- $ntop [T ndiff_y1]] $seq \
-          [list [cwin n] [cwin n] $nlow]]
-set p [strip p $x0 $pbot [- [T pdiff_y2] $pbot] $seq \
-          [list [cwin p] [cwin p] $phigh]]
+set n [strip n $x0 [- $ntop $wn] $wn $seq \
+          [list [cwin n] $nlow $nlow]]
+set p [strip p $x0 $pbot $wp $seq \
+          [list [cwin p] $phigh $phigh]]
 foreach g {g0 g1} {
     set gx [dict get $n $g]
     run poly [list $gx [dict get $n y2] $gx [dict get $p y1]]

@@ -5,6 +5,8 @@ namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
 # -- frame
 set W [frame 3]
+# device widths: one n and one p stacked stay within the slice pitch
+set wn [u 0.42] ; set wp [u 0.55]
 set c [R licon.w]
 set hc [/ $c 2]
 
@@ -17,8 +19,8 @@ set ntop [ntop]
 set pbot [pbot]
 set x0 [+ $pcx $hc [R licon.poly] [R poly.diff]]           ;# gate column right of the pad
 set x0 [- $x0 [R licon.diff] $c [R licon.gate] -16]
-set n [strip n $x0 [T ndiff_y1] [- $ntop [T ndiff_y1]] {VGND A Y} [cwin n]]
-set p [strip p $x0 $pbot [- [T pdiff_y2] $pbot] {VPWR A Y} [cwin p]]
+set n [strip n $x0 [- $ntop $wn] $wn {VGND A Y} [cwin n]]
+set p [strip p $x0 $pbot $wp {VPWR A Y} [cwin p]]
 set g [dict get $n g0]
 set hl [/ [R poly.w] 2]
 rect poly [- $g $hl] [dict get $n y2] [+ $g $hl] [dict get $p y1]

@@ -33,9 +33,12 @@ set xw2 [+ $xw1 $lw]
 set clo [+ $xw2 $ls]                                       ;# li.3
 set low [list $clo [+ $clo $c]]
 set wide [- [+ $c [* 2 [R li.licon]] $ls] [+ $c [* 2 [R licon.gate]] [R poly.w]]]   ;# x-ext pads li.3 apart
-set nseq [list VGND CKP X D Q_N+$wide/x Q VGND+$wide/x Q_N Q+$wide/x D_N X]
+# the VGND and Q nodes either side of gate Q_N stand further off, so that
+# the p contacts above them keep li.3 from gate Q_N's li1 riser
+set far [* 2 [- [+ $hw $ls $hc] [+ [/ [R poly.w] 2] [R licon.gate] $hc]]]
+set nseq [list VGND CKP X D Q_N+$wide/x Q VGND+$far/x Q_N Q+$far/x D_N X]
 set nw [+ [* 2 [+ [R licon.diff] $c [R licon.gate]]] [* 4 [+ $c [* 2 [R licon.gate]]]] \
-          [* 3 $wide] [* 5 [R poly.w]]]
+          $wide [* 2 $far] [* 5 [R poly.w]]]
 set x0 [/ [- $W $nw] 2]
 set ntop [+ $clo $c [R licon.diffd]]                       ;# licon.5c
 set wn [u 0.65]
@@ -46,11 +49,13 @@ set n [strip n $x0 [- $ntop $wn] $wn $nseq $low]
 # riser)
 set w42 [R gate.wsc]
 set ymn [+ $clo $hc]
-set yb [+ $ymn $hc $me $ms $hm]                            ;# met1.2 above n mcons
+# gate Q's run to Q's riser passes met1.2 above the n mcons and under gate
+# Q's mcon, overlapping it (so that compaction may slide it under)
+set yb [max [+ $ymn $hc $me $ms $hm] [- [pcrow] $hc]]        ;# met1.2
 set y3 [+ $yb $hm $ms $me $hc]                             ;# met1.2
 set yp [+ $y3 $hc $ls [R li.licon] $hc]                    ;# li.3 above gate Q_N's riser
 set pbot [max [pbot] [- [+ $yp $hc [R licon.diffd]] $w42]] ;# licon.5c
-set pseq [list Q_N/x Q VPWR+$wide Q_N Q/x]
+set pseq [list Q_N/x Q VPWR+$far Q_N Q+$far]
 set px0 [- [dict get $n g2] [/ [R poly.w] 2] [R licon.gate] $c [R licon.diff]]
 set p [strip p $px0 $pbot $w42 $pseq [list [- $yp $hc] [+ $yp $hc]]]
 

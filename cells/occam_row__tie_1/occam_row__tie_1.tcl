@@ -8,6 +8,8 @@ namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
 # -- frame
 set W [frame 3]
+# device widths: one n and one p stacked stay within the slice pitch
+set wn [u 0.42] ; set wp [u 0.84]
 set H [T height]
 set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set ll [R li.licon] ; set ls [R li.s]
@@ -19,10 +21,10 @@ set padlo [- $pc1 $ll] ; set padhi [+ $pc2 $ll]          ;# li.5 in y
 #    the n strip under its first gate. The VGND contact stays li.3 below
 #    P1's contact pad; p contacts li.3 above LO's jog.
 set m [/ [R diff.s] 2]
-set p [strip p $m [pbot] [- [T pdiff_y2] [pbot]] {P1 P1 VPWR LO HI} \
+set p [strip p $m [pbot] $wp {P1 P1 VPWR LO HI} \
           [list [+ $pc2 $ls $ll] [lindex [cwin p] 1]]]
 set nx0 [- [dict get $p g0] [/ [R poly.w] 2] [R licon.gate] $c [R licon.diff]]
-set n [strip n $nx0 [T ndiff_y1] [- [ntop] [T ndiff_y1]] {VGND P1 LO} \
+set n [strip n $nx0 [- [ntop] $wn] $wn {VGND P1 LO} \
           [list [list 0 [- $padlo $ls $ll]] [cwin n]]]
 set ga [dict get $p g0] ; set gb [dict get $p g1]
 run poly [list $ga [dict get $n y2] $ga [dict get $p y1]]

@@ -27,7 +27,7 @@ namespace eval occam::compact {
     # The slice pitch: a whole number of 0.34 um li1/met1 tracks, fixed once
     # for the project (chosen by the sweep in reports/compaction.md).
     variable track_um 0.34
-    variable pitch_tracks 7
+    variable pitch_tracks 6
 
     # Magic type -> the mask layers (and classes) it belongs to
     variable layers {
@@ -923,7 +923,6 @@ proc occam::compact::addtap {geo} {
     lassign [dict get $geo props FIXED_BBOX] x0 y0 x1 y1
     set c [R licon.w] ; set hc [/ $c 2]
     set e [R tap.licon]                         ;# licon.7
-    set s [R licon.diff]                        ;# licon.5a
     set T 400
     set xl [- $x0 $T]
     set cx [- $x0 [/ $T 2]]
@@ -932,14 +931,17 @@ proc occam::compact::addtap {geo} {
     lassign [row::T nwell_y1] nw1
     set ovh [row::T well_ovh]
     set r {}
+    # taps as narrow as their contact, as long as licon.7 and their least
+    # area (nsd.10b) ask
+    set th [/ [+ [max [+ $c [* 2 $e]] [R tap.len]] 1] 2]
     # p tap: low in the p-well, strap down to the VGND li1 rail
     set py [+ $y0 $hr [R psdm.pdiff] $e $hc 40]
-    lappend r [list psubdiff [- $cx $hc $s] [- $py $hc $e] [+ $cx $hc $s] [+ $py $hc $e]]
+    lappend r [list psubdiff [- $cx $hc] [- $py $th] [+ $cx $hc] [+ $py $th]]
     lappend r [list psubdiffcont [- $cx $hc] [- $py $hc] [+ $cx $hc] [+ $py $hc]]
     lappend r [list locali [- $cx $hc] [- $y0 $hl] [+ $cx $hc] [+ $py $hc [R li.licon]]]
     # n tap: high in the n-well, strap up to the VPWR li1 rail
     set ny [- $y1 $hr [R psdm.pdiff] $e $hc 40]
-    lappend r [list nsubdiff [- $cx $hc $s] [- $ny $hc $e] [+ $cx $hc $s] [+ $ny $hc $e]]
+    lappend r [list nsubdiff [- $cx $hc] [- $ny $th] [+ $cx $hc] [+ $ny $th]]
     lappend r [list nsubdiffcont [- $cx $hc] [- $ny $hc] [+ $cx $hc] [+ $ny $hc]]
     lappend r [list locali [- $cx $hc] [- $ny $hc [R li.licon]] [+ $cx $hc] [+ $y1 $hl]]
     # rails, n-well, implant bands over the column

@@ -45,6 +45,7 @@ namespace eval occam::rules {
         psd.nwell    diff/tap.11 {query spacing psd nwell}
         poly.tap     poly.5      {probe}
         tap.licon    licon.7     {probe}
+        tap.len      nsd.10b     {probe}
         implant.w    diff/tap.5  {probe}
         licon.w      licon.1     {probe}
         licon.s      licon.2     {query spacing ndc ndc}
@@ -254,6 +255,8 @@ proc occam::rules::pattern {key d} {
                       r psd 100 [- 100 $d] [+ 100 $w] [+ 100 $w $d]
                       r psc 100 100 [+ 100 $w] [+ 100 $w]
                       r li 100 80 [+ 100 $w] [+ 120 $w] }
+        tap.len     { r nwell -200 -200 [+ 200 [get licon.w]] [+ $d 200]
+                      r nsd 0 0 [get licon.w] $d }
         implant.w   { r ndiff 0 0 300 300 ; r psd 300 0 [+ 300 $d] 300
                       r ndiff [+ 300 $d] 0 [+ 600 $d] 300 }
         diff.ext    { gate 0 0 30 84 100 $d 40 }

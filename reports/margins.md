@@ -11,7 +11,7 @@ ss_100C_1v60 = ss, 100 C, 1.60 V).
 
 | Latch | Corner | Result | Min PW (ps) | 0->1 / 1->0 (ps) | I_pd / I_pu (uA) | Ratio D / D_N | Noise 200 ps / 1 ns (V) |
 |---|---|---|---|---|---|---|---|
-| occam_row__ssaspl_1 | tt_025C_1v80 | PASS | 229.1 | 206.8 / 229.1 | 145.24 / 43.20 | 3.362 / 3.069 | 0.1315 / 0.1316 |
-| occam_row__ssaspl_1 | ss_100C_1v60 | PASS | 393.3 | 365.4 / 393.3 | 80.37 / 24.67 | 3.258 / 3.056 | 0.1155 / 0.1153 |
+| occam_row__ssaspl_1 | tt_025C_1v80 | PASS | 235.5 | 207.7 / 235.5 | 144.56 / 43.10 | 3.354 / 3.006 | 0.1406 / 0.1406 |
+| occam_row__ssaspl_1 | ss_100C_1v60 | PASS | 414.6 | 384.0 / 414.6 | 80.09 / 19.30 | 4.149 / 3.842 | 0.1294 / 0.1275 |
 | occam_row__ssaspl_1__dmg_lonecontact | tt_025C_1v80 | FAIL: 0->1 not written at 1000 ps | inf | inf / inf | 0.02 / 43.22 | 0.000 / 0.000 | 1.8224 / 1.8227 |
 | occam_row__ssaspl_1__dmg_lonecontact | ss_100C_1v60 | FAIL: 0->1 not written at 1000 ps | inf | inf / inf | -0.02 / 24.65 | -0.001 / -0.001 | 1.6230 / 1.6242 |
