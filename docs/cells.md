@@ -54,15 +54,18 @@ a comment where it is used. Template values come from `occam::row::T <key>`.
 ## Drawn for the slice form
 Every row cell is also compacted into a slice cell (`scripts/compact.tcl`,
 `tcl/occam/compact.tcl`): one-dimensional compaction in x, then in y, with a
-tap column added, re-emitted at the slice pitch (7 tracks, 2.38 um). The
+tap column added, re-emitted at the slice pitch (6 tracks, 2.04 um). The
 slice cell must be smaller than the row cell, so a row cell must be drawn
 so that it *can* compact:
 - its least height (`PITCH=0`, reported as "least height") must be at most
   the pitch: keep device widths modest (an n and a p transistor stacked in
-  one column should total about 1.2 um or less), one row of poly contacts;
+  one column should total about 0.97 um or less, e.g. n 0.42 + p 0.55),
+  one row of poly contacts;
 - compaction keeps the topology: shapes that overlap or touch keep their
   order, so draw wires and pads where they may slide (a met1 run that ends
   exactly on a contact's edge stays stacked on it; let it overlap instead);
 - check with:
   `CELLS=<name> BUILD=build/cells OUT=/tmp/<you>/slice PITCH=0 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/compact.tcl`
   which prints row and slice sizes and Magic's DRC count of the slice.
+- a cell that cannot meet the pitch fails with the height it needs (the tie
+  first drew one 0.84 um pull-up, needing 2.325 um; two 0.55 um fingers fit).
