@@ -34,12 +34,29 @@ else
 endif
 LATCHES := $(filter occam_row__ssaspl%,$(CELLS))
 
+# the slice form: occam_slice__<x> compacted from occam_row__<x>
+SL := $(B)/slice
+SLICES := $(CELLS:occam_row__%=occam_slice__%)
+SLATCHES := $(LATCHES:occam_row__%=occam_slice__%)
+ALLSLICES := $(ROW:occam_row__%=occam_slice__%)
+SLICE_AS := $(foreach c,$(CELLS),$(c:occam_row__%=occam_slice__%)=$(c))
+
+# whole-library checks for the summary: name result-file
+LIBRARY := rules rules.test bad-input bad_input.test \
+           array:drc_magic occam_row_array.drc_magic array:drc_klayout occam_row_array.drc_klayout \
+           slice-array:drc_magic occam_slice_array.drc_magic \
+           slice-array:drc_klayout occam_slice_array.drc_klayout \
+           compaction compaction.test
+
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
 DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{print $$2"__dmg_"$$1}')
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic \
-        drc-klayout lvs sim margins array damage summary bad-input
+        drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
+        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact
+# (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
+# which make does not search for phony targets)
 
 help:
 	@echo "make [CELL=name] <target>"
@@ -54,6 +71,11 @@ help:
 	@echo "  margins       the latches' margin tests; writes reports/margins.md"
 	@echo "  damage        damaged copies, each of which a check must catch"
 	@echo "  bad-input     bad input stops with an error naming the cell; nothing built is lost"
+	@echo "  slice         compact every row cell into its slice cell ($(SL)/)"
+	@echo "  slice-check   the slices' DRCs (each alone), LVS, simulation, margins"
+	@echo "  slice-array   both DRCs on the abutment array of all slice cells"
+	@echo "  compaction    compactor properties (a widened rule never gives a smaller cell)"
+	@echo "  bench-compact time the compaction of every cell; reports/compaction.md"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
 
@@ -104,6 +126,62 @@ drc: drc-magic drc-klayout
 lvs: $(CELLS:%=$(R)/%.lvs)
 check: drc lvs sim $(if $(LATCHES),margins)
 
+# ---- the slice form ------------------------------------------------------
+$(S)/occam_slice__%.sliced: $(S)/occam_row__%.built scripts/compact.tcl scripts/extract.tcl $(PKG) | $(S)
+	@CELLS=occam_row__$* BUILD=$(C) OUT=$(SL) $(MAGIC) scripts/compact.tcl > $(S)/occam_slice__$*.compact.log 2>&1; \
+	 grep -h "^compact " $(S)/occam_slice__$*.compact.log; \
+	 grep -q "^compact .* -> occam_slice__$*: " $(S)/occam_slice__$*.compact.log && \
+	 CELLS=occam_slice__$* BUILD=$(SL) $(MAGIC) scripts/extract.tcl > $(S)/occam_slice__$*.extract.log 2>&1 && \
+	 test -s $(SL)/occam_slice__$*/occam_slice__$*_rc.spice && touch $@
+
+$(R)/occam_slice__%.drc_magic: $(S)/occam_slice__%.sliced scripts/drc_magic.tcl | $(R)
+	@TAPS=0 CELLS=occam_slice__$* BUILD=$(SL) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(R)/occam_slice__$*.drc_magic.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "drc_magic occam_slice__$*: `head -1 $@`"
+
+$(R)/occam_slice__%.drc_klayout: $(R)/occam_slice__%.drc_magic scripts/drc_klayout.tcl
+	@$(TCLSH) scripts/drc_klayout.tcl $(SL)/occam_slice__$*/occam_slice__$*.gds occam_slice__$* $@ > /dev/null; \
+	 echo "drc_klayout occam_slice__$*: `head -1 $@`"
+
+$(R)/occam_slice__%.lvs: $(S)/occam_slice__%.sliced scripts/lvs.tcl scripts/slice_cdl.tcl $$(wildcard cells/occam_row__$$*/occam_row__$$*.cdl) | $(R)
+	@$(TCLSH) scripts/slice_cdl.tcl cells/occam_row__$*/occam_row__$*.cdl occam_row__$* occam_slice__$* \
+	   $(SL)/occam_slice__$*/occam_slice__$*.cdl && \
+	 $(TCLSH) scripts/lvs.tcl $(SL)/occam_slice__$*/occam_slice__$*.spice occam_slice__$* \
+	   $(SL)/occam_slice__$*/occam_slice__$*.cdl occam_slice__$* $@ > /dev/null; \
+	 echo "lvs occam_slice__$*: `head -1 $@`"
+
+slice: $(SLICES:%=$(S)/%.sliced)
+slice-drc: $(SLICES:%=$(R)/%.drc_magic) $(SLICES:%=$(R)/%.drc_klayout)
+slice-lvs: $(SLICES:%=$(R)/%.lvs)
+slice-sim: $(CORNERS:%=slice-sim-%)
+slice-sim-%: $(SLICES:%=$(S)/%.sliced) | $(R)
+	@$(TCLSH) scripts/sim.tcl -corner $* -build $(B) -out $(R) -cells "$(SLICES)" -as "$(SLICE_AS)" -netlists $(SL)
+slice-margins: $(CORNERS:%=slice-margins-%)
+slice-margins-%: $(SLATCHES:%=$(S)/%.sliced) | $(R)
+	@$(if $(SLATCHES),$(TCLSH) scripts/margins.tcl -corner $* -build $(B) -out $(R) -cells "$(SLATCHES)" \
+	   -as "$(filter occam_slice__ssaspl%,$(SLICE_AS))" -netlists $(SL),true)
+slice-check: slice-drc slice-lvs slice-sim $(if $(SLATCHES),slice-margins)
+
+slice-array: $(R)/occam_slice_array.drc_magic $(R)/occam_slice_array.drc_klayout
+$(R)/occam_slice_array.drc_magic: $(ALLSLICES:%=$(S)/%.sliced) scripts/drc_array.tcl | $(R)
+	@TOP=occam_slice_array TAPS=0 CELLS="$(ALLSLICES)" BUILD=$(SL) OUT=$(R) $(MAGIC) scripts/drc_array.tcl \
+	   > $(R)/slice_array.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "slice array drc_magic: `head -1 $@`"
+$(R)/occam_slice_array.drc_klayout: $(R)/occam_slice_array.drc_magic
+	@$(TCLSH) scripts/drc_klayout.tcl $(SL)/occam_slice_array/occam_slice_array.gds occam_slice_array $@ > /dev/null; \
+	 echo "slice array drc_klayout: `head -1 $@`"
+
+# ---- compactor properties and figures --------------------------------------
+compaction: $(R)/compaction.test
+$(R)/compaction.test: $(S)/occam_row__inv_1.built $(S)/occam_row__ssaspl_1.built $(PKG) \
+                      tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl | $(R)
+	@CELLS="occam_row__inv_1 occam_row__ssaspl_1" BUILD=$(C) OUT=$@ $(MAGIC) \
+	   tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl > $(R)/compaction.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "compaction: `head -1 $@`"
+
+bench-compact: $(ROW:%=$(S)/%.built)
+	@CELLS="$(ROW)" BUILD=$(C) WORK=$(B)/bench_compact REPORT=reports/compaction.md \
+	   $(MAGIC) scripts/bench_compact.tcl 2>&1 | grep "^bench"
+
 # ---- the rules, each proven by its DRC pattern --------------------------
 rules: $(R)/rules.test
 $(R)/rules.test: $(PKG) tests/10_rules.tcl | $(R)
@@ -143,7 +221,7 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs sim margins array damage
+results: rules bad-input drc lvs sim margins array damage slice-check slice-array compaction
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test
@@ -153,12 +231,12 @@ $(R)/bad_input.test: $(PKG) scripts/build_cell.tcl tests/20_bad_input.tcl $(wild
 
 test:
 	@$(MAKE) -k --no-print-directory results; \
-	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS)" -corners "$(CORNERS)" \
-	   -latches "$(LATCHES)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
+	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 summary:
-	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS)" -corners "$(CORNERS)" \
-	   -latches "$(LATCHES)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
+	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 report: results
 	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \

@@ -2,12 +2,14 @@
 # tap cells. env: CELLS (names), BUILD (folder holding <cell>/<cell>.mag),
 # OUT (result folder). Writes OUT/<cell>.drc_magic: "PASS n" or "FAIL n" and
 # the reasons; the wrapper's GDS goes to BUILD/<cell>/<cell>__tap.gds for the
-# KLayout deck.
+# KLayout deck. TAPS=0 (slice cells, which carry their own taps): each cell
+# is checked alone and its GDS goes to BUILD/<cell>/<cell>.gds.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require occam
 occam::session
 set cells $env(CELLS)
+set taps [expr {[info exists env(TAPS)] ? $env(TAPS) : 1}]
 set i 0
 foreach cell $cells {
     incr i
@@ -15,7 +17,12 @@ foreach cell $cells {
     set res [file join $env(OUT) $cell.drc_magic]
     if {[catch {
         addpath $dir
-        set top [occam::tapped $cell]
+        if {$taps} {
+            set top [occam::tapped $cell]
+        } else {
+            load $cell -silent
+            set top $cell
+        }
         lassign [occam::drccount] n why
         set here [pwd]
         cd $dir

@@ -11,7 +11,7 @@
 #     tt, 25 C, 1.80 V; ss_100C_1v60 is ss, 100 C, 1.60 V; 'n' = minus).
 #   - Per latch c (base cell b = c unless -as maps c=b): netlist
 #     <build>/cells/c/c_rc.spice holding `.subckt c` with the pins of
-#     cells/b/b.cdl in that order; the latch pins are CKP D D_N Q Q_N plus
+#     cells/b/b.cdl (in any order; a slice may lack VPB and VNB); the latch pins are CKP D D_N Q Q_N plus
 #     VPWR/VPB (supply) and VGND/VNB (ground).
 #   - One ngspice process (pipe mode, models loaded once) holds a bench set
 #     for every latch in one circuit; Tcl drives it (alter/tran/op) and
@@ -448,7 +448,12 @@ proc main {argv} {
             set pins [read_pins [file join $root cells $base $base.cdl] $base]
             set netlist [file join $netlists $c ${c}_rc.spice]
             set got [read_pins $netlist $c]
-            if {$got ne $pins} { error "netlist $netlist: pins '$got', CDL order is '$pins'" }
+            # the netlist's own order; a slice lacks the body pins VPB, VNB
+            set want [lsearch -all -inline -not -regexp $pins {^(VPB|VNB)$}]
+            if {[lsort $got] ne [lsort $want] && [lsort $got] ne [lsort $pins]} {
+                error "netlist $netlist: pins '$got', the CDL's are '$pins'"
+            }
+            set pins $got
             foreach p {CKP D D_N Q Q_N} {
                 if {$p ni $pins} { error "pin $p missing: not a pulsed latch" }
             }

@@ -11,7 +11,8 @@
 #     1.80 V) or ss_100C_1v60; a leading 'n' on the temperature is minus.
 #   - Per cell c (base cell b = c unless -as maps c=b):
 #       netlist  <netlists>/c/c_rc.spice, holding `.subckt c <pins>` with
-#                the pins in the order of b's CDL .subckt line;
+#                the pins of b's CDL .subckt line, in any order (the bench
+#                connects them by name; VPB and VNB may be absent);
 #       CDL      cells/b/b.cdl  (pin order; *.PININFO directions);
 #       model    cells/b/b.v    (compiled without USE_POWER_PINS);
 #       vectors  tests/cases/vectors/b.vec (format below).
@@ -241,7 +242,9 @@ proc check_pins {cdl vec} {
 
 #-----------------------------------------------------------------------
 # check_netlist -- the extracted netlist must define subckt name with
-#                  the CDL's pins in the CDL's order
+#                  the CDL's pins (a slice, whose wells are tied to its
+#                  rails inside, may lack the body pins VPB and VNB);
+#                  returns the netlist's pin order, which the bench uses
 #-----------------------------------------------------------------------
 proc check_netlist {file name pins} {
     if {![file readable $file]} { error "netlist $file missing" }
@@ -250,8 +253,14 @@ proc check_netlist {file name pins} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
             set got [lsearch -all -inline -not -regexp $rest {=}]
-            if {$got ne $pins} { error "netlist $file: .subckt $name pins '$got', CDL order is '$pins'" }
-            return
+            set want [lsearch -all -inline -not -regexp $pins {^(VPB|VNB)$}]
+            foreach p $got {
+                if {$p ni $pins} { error "netlist $file: .subckt $name has pin $p, not in the CDL ('$pins')" }
+            }
+            foreach p $want {
+                if {$p ni $got} { error "netlist $file: .subckt $name lacks the CDL's pin $p (has '$got')" }
+            }
+            return $got
         }
     }
     error "netlist $file: no .subckt $name"
@@ -562,7 +571,7 @@ proc main {argv} {
             set vec [read_vec [file join $root tests cases vectors $base.vec]]
             check_pins $cdl $vec
             set netlist [file join $netlists $c ${c}_rc.spice]
-            check_netlist $netlist $c [dict get $cdl pins]
+            set npins [check_netlist $netlist $c [dict get $cdl pins]]
             set vfile [file join $root cells $base $base.v]
             if {![file readable $vfile]} { error "model $vfile missing" }
             set exp [run_model $base $vfile $vec $work]
@@ -572,7 +581,7 @@ proc main {argv} {
             continue
         }
         puts "$tag: model ok, [llength $exp] vectors"
-        lappend benches [dict create name $c base $base pins [dict get $cdl pins] \
+        lappend benches [dict create name $c base $base pins $npins \
             vec $vec netlist $netlist expected $exp]
     }
     if {![llength $benches]} {

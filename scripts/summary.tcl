@@ -1,6 +1,7 @@
 # summary.tcl -- the cell-by-check summary of build/results, and the verdict.
 #   tclsh scripts/summary.tcl -out <results> -cells "..." -corners "..."
-#         -latches "..." -damage <damage.list> [-cell <one cell>]
+#         -latches "..." -library "name file ..." -damage <damage.list>
+#         [-cell <one cell>]
 # A result file's first line is PASS ..., FAIL ... (the check ran and found
 # a fault) or ERROR ... (the check could not run); ERROR and a missing file
 # count as failures. Damage cases pass when every listed check FAILED on the
@@ -23,7 +24,7 @@ proc result {file} {
     return [list $status $text]
 }
 
-set opt [dict create -out build/results -cells "" -corners "" -latches "" -damage "" -cell ""]
+set opt [dict create -out build/results -cells "" -corners "" -latches "" -damage "" -cell "" -library ""]
 foreach {k v} $argv { dict set opt $k $v }
 set out [dict get $opt -out]
 set corners [dict get $opt -corners]
@@ -56,11 +57,9 @@ foreach c [dict get $opt -cells] {
     puts $row
 }
 
-# the whole library: rules, abutment array
+# the whole library: rules, abutment arrays, compactor properties ...
 if {[dict get $opt -cell] eq ""} {
-    foreach {what file} {rules rules.test bad-input bad_input.test
-                         array:drc_magic occam_row_array.drc_magic
-                         array:drc_klayout occam_row_array.drc_klayout} {
+    foreach {what file} [dict get $opt -library] {
         lassign [result [file join $out $file]] st
         tally [expr {$st eq "PASS"}] "$what ($st)"
         puts [format "%-${w}s %s" $what $st]

@@ -7,7 +7,7 @@ namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 # -- frame
 set W [frame 4]
 # device widths: one n and one p stacked stay within the slice pitch
-set wn [u 0.42] ; set wp [u 0.55]
+set wn [u 0.55] ; set wp [R gate.wsc]          ;# diff/tap.2: special_pfet_01v8_hvt 0.36
 set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set hw [/ $lw 2]
 set ll [R li.licon] ; set ls [R li.s]

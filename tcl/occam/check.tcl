@@ -133,11 +133,18 @@ proc occam::abutseq {cells} {
 # at most `maxw` units between two kit taps (consecutive rows share their
 # boundary cell, so every pair abuts somewhere), rows alternately mirrored
 # in y so that they share rails; the whole set twice, the second time with
-# every cell mirrored in x. Returns the top cell's name.
+# every cell mirrored in x. taps 0: no kit taps (slices carry their own;
+# the row height is then the cells' own), each row beside its mirror image. Returns the top cell's name.
 #----------------------------------------------------------------------
-proc occam::abutarray {top cells maxw} {
+proc occam::abutarray {top cells maxw {taps 1}} {
     variable tap
-    lassign [abutbox $tap] - - tw th
+    if {$taps} {
+        lassign [abutbox $tap] - - tw th
+        set ends [list $tap]
+    } else {
+        set th [lindex [abutbox [lindex $cells 0]] 3]
+        set ends {}
+    }
     foreach c $cells { set cw($c) [lindex [abutbox $c] 2] }
     set seq [abutseq $cells]
     # rows
@@ -161,16 +168,21 @@ proc occam::abutarray {top cells maxw} {
     set xmax 0
     foreach xflip {0 1} {
         foreach row $rows {
-            set yflip [expr {$r % 2}]
-            set o [dict get {00 N 01 FS 10 FN 11 S} $xflip$yflip]
-            set x 0
-            foreach c [list $tap {*}$row $tap] {
-                set wc [expr {$c eq $tap ? $tw : $cw($c)}]
-                place $c $x [* $r $th] $o
-                incr x $wc
+            # rows: alternately mirrored (taps), or each slice row beside
+            # its own mirror image and then a free row (slices stack in y
+            # only in bit-slice columns, every row the same sequence)
+            foreach yflip [expr {$taps ? [list [expr {$r % 2}]] : {0 1 -}}] {
+                if {$yflip eq "-"} { incr r ; continue }
+                set o [dict get {00 N 01 FS 10 FN 11 S} $xflip$yflip]
+                set x 0
+                foreach c [concat $ends $row $ends] {
+                    set wc [expr {$c eq $tap ? $tw : $cw($c)}]
+                    place $c $x [* $r $th] $o
+                    incr x $wc
+                }
+                set xmax [max $xmax $x]
+                incr r
             }
-            set xmax [max $xmax $x]
-            incr r
         }
     }
     property FIXED_BBOX [list 0 0 $xmax [* $r $th]]

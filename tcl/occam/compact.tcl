@@ -28,6 +28,18 @@ namespace eval occam::compact {
     # for the project (chosen by the sweep in reports/compaction.md).
     variable track_um 0.34
     variable pitch_tracks 6
+    # The slice template (um above the VGND side): where the n-well's lower
+    # edge and the implant bands' inner edges meet the cell's sides, in
+    # every slice alike, as the kit's row template fixes them for rows.
+    # side {type {edge height} ...}, edge 0 = lower, 1 = upper. On the right
+    # side the cell's bands (n+ below, p+ above); on the left side the tap
+    # column's (p+ below round the p tap, n+ above round the n tap). Where
+    # a left side meets a right side the n+ bands overlap by more than an
+    # implant width (diff/tap.5: 0.40 um), the p+ bands stay further apart.
+    variable template {
+        right { nwell {0 1.23}  NSDMH {1 1.10}  PSDMH {0 1.32}  HVTPH {0 1.23} }
+        left  { nwell {0 1.23}  PSDMH {1 0.68}  NSDMH {0 0.68}  HVTPH {0 1.23} }
+    }
 
     # Magic type -> the mask layers (and classes) it belongs to
     variable layers {
@@ -61,7 +73,7 @@ namespace eval occam::compact {
         active diff.w  poly poly.w  li li.w  m1 m1.w  nwell nwell.w
         nsdmh implant.w  psdmh implant.w  hvtph implant.w
     }
-    # layer layer rule (a rule is a key, or {key - key})
+    # layer layer rule (a rule is a key, or {key - key}, {key + key})
     variable spacings {
         active active diff.s
         poly   poly   poly.s
@@ -84,7 +96,15 @@ namespace eval occam::compact {
         nsdmh  pdev   psdm.pdiff
         nsdmh  ptap   psdm.pdiff
         psdmh  pcont  {pc.pdiff - psdm.pdiff}
+        psdmh  psdmh  implant.w
+        nsdmh  nsdmh  implant.w
     }
+    # spacings held in the y passes only: a tap's own implant (psdm.5a
+    # round it) against the bands of its kind. The last pass is in y, and
+    # it keeps the rule wherever the shapes stand closer than it in x, so
+    # the result is the same; the x pass is not made to push the tap column
+    # away from bands that the y pass takes out of its way.
+    variable yspacings {}
     # inner outer rule directional-rule (- for none); the directional rule
     # applies along the axis where the original layout meets it
     variable enclosures {
@@ -98,6 +118,8 @@ namespace eval occam::compact {
         ntap   nwell  nwell.nsd    -
         pdev   psdmh  psdm.pdiff   -
         ndev   nsdmh  psdm.pdiff   -
+        ptap   psdmh  psdm.pdiff   -
+        ntap   nsdmh  psdm.pdiff   -
     }
     # layers whose touching shapes must stay connected
     variable connected {active poly li m1 nwell nsdmh psdmh hvtph}
@@ -109,7 +131,8 @@ namespace eval occam::compact {
 proc occam::compact::value {rule} {
     if {$rule eq "-"} { return 0 }
     if {[llength $rule] == 3} {
-        return [- [R [lindex $rule 0]] [R [lindex $rule 2]]]
+        lassign $rule a op b
+        return [$op [R $a] [R $b]]
     }
     return [R $rule]
 }
@@ -313,7 +336,8 @@ proc occam::compact::constraints {geo d ids bnd dirs} {
     }
     # spacings: each interval to the nearest facing interval in every band
     # closer than the rule
-    foreach {a b rule} $spacings {
+    variable yspacings
+    foreach {a b rule} [concat $spacings [expr {$d eq "y" ? $yspacings : {}}]] {
         if {![dict exists $iv $a] || ![dict exists $iv $b]} continue
         set s [value $rule]
         set why "spacing $a-$b ([rules::name [lindex $rule 0]])"
@@ -394,7 +418,9 @@ proc occam::compact::constraints {geo d ids bnd dirs} {
         }
     }
     # the cell sides: everything stays between them as it was (overhangs
-    # kept), and shapes keep half the spacing rule from them
+    # kept), and shapes keep half the spacing rule from them. An edge on a
+    # side or beyond it (rails, wells, implants: what abutment joins) keeps
+    # its place relative to that side.
     lassign $bnd b0 v0 b1 v1
     set k 0
     foreach r $rects {
@@ -402,8 +428,29 @@ proc occam::compact::constraints {geo d ids bnd dirs} {
             set id [lindex $ids $k $side]
             set v [lindex $r [+ $ia [* 2 $side]]]
             lappend cs [list $b0 $id [min 0 [- $v $v0]] "inside"] [list $id $b1 [min 0 [- $v1 $v]] "inside"]
+            if {$v <= $v0} { lappend cs [list $id $b0 [- $v0 $v] "on side"] }
+            if {$v >= $v1} { lappend cs [list $b1 $id [- $v $v1] "on side"] }
         }
         incr k
+    }
+    # the slice template: on the left and right sides, the n-well's and
+    # the implants' edges stand at the template's heights, so that any two
+    # slices abut
+    if {$d eq "y"} {
+        variable template
+        lassign [dict get $geo props FIXED_BBOX] sx0 - sx1 -
+        set k 0
+        foreach r $rects {
+            lassign $r t x1 y1 x2 y2
+            foreach {sd on} [list left [<= $x1 $sx0] right [>= $x2 $sx1]] {
+                if {!$on || ![dict exists $template $sd $t]} continue
+                lassign [dict get $template $sd $t] side h
+                set id [lindex $ids $k $side]
+                set h [u $h]
+                lappend cs [list $b0 $id $h "template $t"] [list $id $b0 [- $h] "template $t"]
+            }
+            incr k
+        }
     }
     foreach {a b rule} $spacings {
         if {$a ne $b || ![dict exists $iv $a]} continue
@@ -823,6 +870,46 @@ proc occam::compact::pass {geo d cell {extra {}} {frozen {}}} {
     }
     if {[info exists ::env(OCCAM_NOSHRINK)]} { set shrink {} }
     set map [solve $vars b.0 $v0 b.1 $cs $cell $d $shrink]
+    # (in x) a source or drain at a strip's free end that the solve stretched (its
+    # low edge left behind at its least position) is drawn in again from
+    # the low side, as far as the latest positions allow: the cell keeps
+    # its size, the junction its least area
+    set gatehi [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        if {"active" in [classes [lindex $rects $i 0]]} { dict set gatehi [find up r$i.1] 1 }
+    }
+    set pulls {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [lindex $rects $i]
+        if {[lindex $r 0] ni {ndiff pdiff}} continue
+        set lo [find up r$i.0] ; set hi [find up r$i.1]
+        # only a strip's free end (a low edge that no active shape ends
+        # on): a node between two gates is as long as their places make it
+        if {[dict exists $gatehi $lo]} continue
+        set w0 [- [lindex $r [+ $ia 2]] [lindex $r $ia]]
+        if {[dict get $map $hi] - [dict get $map $lo] > $w0} {
+            lappend pulls $lo [- [dict get $map $hi] $w0]
+        }
+    }
+    if {[llength $pulls] && $d eq "x"} {
+        set far [dict get $map [find up b.1]]
+        set rev {}
+        foreach c $cs { lassign $c i j w why ; lappend rev [list $j $i $w $why] }
+        variable critical
+        set keep $critical
+        set late [solve $vars [find up b.1] 0 [find up b.0] $rev $cell $d]
+        set critical $keep
+        set extra {}
+        foreach {v t} $pulls {
+            set t [min $t [- $far [dict get $late $v]]]
+            if {$t > [dict get $map $v]} {
+                lappend extra [list [find up b.0] $v [- $t [dict get $map [find up b.0]]] "pull"]
+            }
+        }
+        if {[llength $extra]} {
+            set map [solve $vars b.0 $v0 b.1 [concat $cs $extra] $cell $d $shrink]
+        }
+    }
     # move every edge
     set out {}
     for {set i 0} {$i < $n} {incr i} {
@@ -934,8 +1021,9 @@ proc occam::compact::addtap {geo} {
     # taps as narrow as their contact, as long as licon.7 and their least
     # area (nsd.10b) ask
     set th [/ [+ [max [+ $c [* 2 $e]] [R tap.len]] 1] 2]
-    # p tap: low in the p-well, strap down to the VGND li1 rail
-    set py [+ $y0 $hr [R psdm.pdiff] $e $hc 40]
+    # p tap: low in the p-well (half of diff/tap.3 from the side), strap
+    # down to the VGND li1 rail
+    set py [+ $y0 [/ [+ [R diff.s] 1] 2] $th]
     lappend r [list psubdiff [- $cx $hc] [- $py $th] [+ $cx $hc] [+ $py $th]]
     lappend r [list psubdiffcont [- $cx $hc] [- $py $hc] [+ $cx $hc] [+ $py $hc]]
     lappend r [list locali [- $cx $hc] [- $y0 $hl] [+ $cx $hc] [+ $py $hc [R li.licon]]]
@@ -950,8 +1038,12 @@ proc occam::compact::addtap {geo} {
         lappend r [list locali $xl [- $y $hl] $x0 [+ $y $hl]]
     }
     lappend r [list nwell [- $xl $ovh] $nw1 $x0 [+ $y1 $ovh]]
-    lappend r [list NSDMH $xl [- $y0 $ovh] $x0 [+ $y0 [/ [R implant.w] 2] 2]]
-    lappend r [list PSDMH $xl [- $y1 [/ [R implant.w] 2] 2] $x0 [+ $y1 $ovh]]
+    # the column's implant bands: p+ below round the p tap, n+ above round
+    # the n tap (the slice template's left side), the n+ band reaching down
+    # beside the cell's n+ band by an implant width (one shape with it)
+    set yc [- [lindex [row::T nsdm] 1] [R implant.w]]
+    lappend r [list PSDMH $xl [- $y0 $ovh] $x0 $yc]
+    lappend r [list NSDMH $xl $yc $x0 [+ $y1 $ovh]]
     lassign [row::T hvtp] h1 h2
     lappend r [list HVTPH $xl $h1 $x0 $h2]
     dict set geo rects [concat [dict get $geo rects] $r]
@@ -961,7 +1053,8 @@ proc occam::compact::addtap {geo} {
 
 #----------------------------------------------------------------------
 # occam::compact::slimrails -- the slice's met1 rails: as wide as their
-# mcons need (met1.4 round them), still centred on the cell's sides
+# mcons need (met1.4 round them), still centred on the cell's sides (the
+# li1 rails stay: li1 that abuts across a side meets li1 of its own net)
 #----------------------------------------------------------------------
 proc occam::compact::slimrails {geo} {
     lassign [dict get $geo props FIXED_BBOX] - y0 - y1
@@ -1043,6 +1136,50 @@ proc occam::compact::writemag {geo name file} {
 }
 
 #----------------------------------------------------------------------
+# occam::compact::tidy -- the finished slice moved to the origin (its box
+# from 0,0), and each label shrunk onto the largest piece of a shape of its
+# layer that it covers (compaction moves a label's edges with different
+# shapes; a label of a layer with no shapes keeps its box); the body
+# pins VPB and VNB go (the slice's own taps tie the wells to its rails)
+#----------------------------------------------------------------------
+proc occam::compact::tidy {geo} {
+    lassign [dict get $geo props FIXED_BBOX] x0 y0 x1 y1
+    set rects {}
+    foreach r [dict get $geo rects] {
+        lassign $r t a b c d
+        lappend rects [list $t [- $a $x0] [- $b $y0] [- $c $x0] [- $d $y0]]
+    }
+    set labels {}
+    foreach l [dict get $geo labels] {
+        lassign $l layer a b c d
+        # the wells are tied to the rails inside the slice: no body pins
+        if {[lindex [lindex $l 5] end] in {VPB VNB}} continue
+        set a [- [min $a $c] $x0] ; set c [- [max [lindex $l 1] $c] $x0]
+        set b [- [min $b $d] $y0] ; set d [- [max [lindex $l 2] $d] $y0]
+        set best {} ; set ba -1
+        foreach r $rects {
+            if {[lindex $r 0] ne $layer} continue
+            lassign $r - p q u v
+            set ix1 [max $a $p] ; set iy1 [max $b $q]
+            set ix2 [min $c $u] ; set iy2 [min $d $v]
+            if {$ix2 < $ix1 || $iy2 < $iy1} continue
+            set ar [* [- $ix2 $ix1] [- $iy2 $iy1]]
+            if {$ar > $ba} { set ba $ar ; set best [list $ix1 $iy1 $ix2 $iy2] }
+        }
+        if {$best ne ""} { lassign $best a b c d }
+        lset l 1 $a ; lset l 2 $b ; lset l 3 $c ; lset l 4 $d
+        lappend labels $l
+    }
+    set props [dict get $geo props]
+    foreach k [dict keys $props occam_feature_*] {
+        lassign [dict get $props $k] layer a b c d
+        dict set props $k [list $layer [- $a $x0] [- $b $y0] [- $c $x0] [- $d $y0]]
+    }
+    dict set props FIXED_BBOX [list 0 0 [- $x1 $x0] [- $y1 $y0]]
+    return [dict create rects $rects labels $labels props $props]
+}
+
+#----------------------------------------------------------------------
 # occam::compact::area -- width, height and area (um, um2) of a geometry
 #----------------------------------------------------------------------
 proc occam::compact::size {geo} {
@@ -1082,6 +1219,7 @@ proc occam::compact::run {cell mag slice outdir {pitch ""}} {
         }
         set geo [checked $geo y $cell [list [list b.0 b.1 $pitch "slice pitch"]]]
     }
+    set geo [tidy $geo]
     dict set geo props LEFclass CORE
     dict set geo props LEFsymmetry {"X Y"}
     dict unset geo props LEFsite

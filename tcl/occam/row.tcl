@@ -221,3 +221,16 @@ proc occam::row::pinpad {box {tx ""} {ty ""}} {
     return [list $bx1 $by1 $bx2 $by2]
 }
 
+
+#----------------------------------------------------------------------
+# occam::row::nbot, occam::row::ptop -- the lowest n-diffusion bottom and
+# the highest p-diffusion top: a gate's end cap (poly.8) then half the
+# poly spacing (poly.2) from the cell side, so that poly of a mirrored
+# neighbour row keeps poly.2
+#----------------------------------------------------------------------
+proc occam::row::nbot {} {
+    return [+ [R poly.endcap] [/ [+ [R poly.s] 1] 2]]
+}
+proc occam::row::ptop {} {
+    return [- [T height] [nbot]]
+}
