@@ -52,20 +52,35 @@ a comment where it is used. Template values come from `occam::row::T <key>`.
 - `make check CELL=<name>` runs every per-cell check; `make summary CELL=<name>`.
 
 ## Drawn for the slice form
-Every row cell is also compacted into a slice cell (`scripts/compact.tcl`,
+Every row cell is also compacted into a slice cell (`make slice`,
 `tcl/occam/compact.tcl`): one-dimensional compaction in x, then in y, with a
-tap column added, re-emitted at the slice pitch (6 tracks, 2.04 um). The
-slice cell must be smaller than the row cell, so a row cell must be drawn
-so that it *can* compact:
-- its least height (`PITCH=0`, reported as "least height") must be at most
-  the pitch: keep device widths modest (an n and a p transistor stacked in
-  one column should total about 0.97 um or less, e.g. n 0.42 + p 0.55),
-  one row of poly contacts;
+tap column added on the left, re-emitted at the slice pitch (6 tracks, 2.04
+um). The slice must be smaller than the row cell. At its sides every slice
+meets the slice template (`occam::compact::template`): n-well from 1.23 um,
+n-implant band up to 1.10 um, p-implant band from 1.32 um (heights above the
+VGND side), so any two slices abut. What that asks of a row cell:
+- nfets at most 0.60 um wide: the n strip's gates end a poly end cap (0.13)
+  and half poly.2 (0.105) above the cell bottom (`row::nbot`; the row
+  array needs this too), and licon.14 plus one contact row plus licon.9
+  must still fit under the p-implant line;
+- pfets: `special_pfet_01v8_hvt` at 0.36 um (`[R gate.wsc]`, diff/tap.2's
+  least standard-cell width); 0.42 um pfets do not fit under 2.04 um. Where
+  more pull-up is needed, use fingers in parallel (the tie's three);
+- exactly one row of poly contacts, between the strips;
+- between the n contacts and the p contacts there is room for the contact
+  row and about two met1 levels (the latch's Q/Q_N crossing is the most
+  that fits); route the rest on li1 beside the strips;
 - compaction keeps the topology: shapes that overlap or touch keep their
   order, so draw wires and pads where they may slide (a met1 run that ends
   exactly on a contact's edge stays stacked on it; let it overlap instead);
-- check with:
+  a diffusion at a strip's free end is drawn in again after the x pass (no
+  stretched junctions), so connect such a node with li1 that may stretch;
+- check with `make slice-check CELL=<name>` (compaction, both DRCs of the
+  slice alone, LVS against the row CDL with VPB/VNB on the rails, simulation
+  and margins of the slice) and `make slice-array` (every slice beside every
+  other, each row beside its mirror image). For the critical path of a
+  failing compaction:
   `CELLS=<name> BUILD=build/cells OUT=/tmp/<you>/slice PITCH=0 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/compact.tcl`
-  which prints row and slice sizes and Magic's DRC count of the slice.
-- a cell that cannot meet the pitch fails with the height it needs (the tie
-  first drew one 0.84 um pull-up, needing 2.325 um; two 0.55 um fingers fit).
+  prints the least height; `occam::compact::critical` holds the chain of
+  constraints that set it after `occam::compact::checked`.
+- a cell that cannot meet the pitch fails with the height it needs.
