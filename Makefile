@@ -45,8 +45,7 @@ SLICE_AS := $(foreach c,$(CELLS),$(c:occam_row__%=occam_slice__%)=$(c))
 LIBRARY := rules rules.test bad-input bad_input.test \
            array:drc_magic occam_row_array.drc_magic array:drc_klayout occam_row_array.drc_klayout \
            slice-array:drc_magic occam_slice_array.drc_magic \
-           slice-array:drc_klayout occam_slice_array.drc_klayout \
-           compaction compaction.test
+           slice-array:drc_klayout occam_slice_array.drc_klayout
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
@@ -74,7 +73,8 @@ help:
 	@echo "  slice         compact every row cell into its slice cell ($(SL)/)"
 	@echo "  slice-check   the slices' DRCs (each alone), LVS, simulation, margins"
 	@echo "  slice-array   both DRCs on the abutment array of all slice cells"
-	@echo "  compaction    compactor properties (a widened rule never gives a smaller cell)"
+	@echo "  compaction    compactor properties: a widened rule never gives a smaller cell,"
+	@echo "                a compacted cell does not shrink again"
 	@echo "  bench-compact time the compaction of every cell; reports/compaction.md"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
@@ -171,12 +171,15 @@ $(R)/occam_slice_array.drc_klayout: $(R)/occam_slice_array.drc_magic
 	 echo "slice array drc_klayout: `head -1 $@`"
 
 # ---- compactor properties and figures --------------------------------------
-compaction: $(R)/compaction.test
-$(R)/compaction.test: $(S)/occam_row__inv_1.built $(S)/occam_row__ssaspl_1.built $(PKG) \
-                      tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl | $(R)
-	@CELLS="occam_row__inv_1 occam_row__ssaspl_1" BUILD=$(C) OUT=$@ $(MAGIC) \
-	   tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl > $(R)/compaction.log 2>&1; \
-	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "compaction: `head -1 $@`"
+compaction: $(CELLS:%=$(R)/%.widen) $(SLICES:%=$(R)/%.recompact)
+$(R)/occam_row__%.widen: $(S)/occam_row__%.built $(PKG) tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl | $(R)
+	@CELLS=occam_row__$* BUILD=$(C) OUT=$(R) $(MAGIC) tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl \
+	   > $(R)/occam_row__$*.widen.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "widen occam_row__$*: `head -1 $@`"
+$(R)/occam_slice__%.recompact: $(S)/occam_slice__%.sliced $(PKG) tests/61_compaction_a_compacted_cell_does_not_shrink_again.tcl | $(R)
+	@CELLS=occam_slice__$* BUILD=$(SL) OUT=$(R) $(MAGIC) tests/61_compaction_a_compacted_cell_does_not_shrink_again.tcl \
+	   > $(R)/occam_slice__$*.recompact.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "recompact occam_slice__$*: `head -1 $@`"
 
 bench-compact: $(ROW:%=$(S)/%.built)
 	@CELLS="$(ROW)" BUILD=$(C) WORK=$(B)/bench_compact REPORT=reports/compaction.md \
@@ -197,21 +200,33 @@ $(R)/occam_row_array.drc_klayout: $(R)/occam_row_array.drc_magic
 	@$(TCLSH) scripts/drc_klayout.tcl $(C)/occam_row_array/occam_row_array.gds occam_row_array $@ > /dev/null; \
 	 echo "array drc_klayout: `head -1 $@`"
 
-# ---- damage: copies made from the built cells, every listed check must fail
+# ---- damage: copies made from the built cells (row and slice), every listed
+#      check must fail. A slice copy is checked as its slice is: its DRCs alone,
+#      LVS against the slice schematic, simulation against the row cell's model.
+DMG_ROW := $(filter occam_row__%,$(DMG_LINES))
+DMG_SLICE := $(filter occam_slice__%,$(DMG_LINES))
+DMG_SLICE_CELLS := $(sort $(foreach d,$(DMG_SLICE),$(firstword $(subst __dmg_, ,$(d)))))
 damage: $(S)/damage.checked
-$(S)/damage.made: $(ROW:%=$(S)/%.built) tests/cases/damage.list scripts/damage.tcl | $(D)
-	@rm -rf $(D)/*; CASES="`cat tests/cases/damage.list`" BUILD=$(C) OUT=$(D) \
-	 $(MAGIC) scripts/damage.tcl > $(S)/damage.log 2>&1; grep -h "^damage " $(S)/damage.log; \
+$(S)/damage.made: $(ROW:%=$(S)/%.built) $(DMG_SLICE_CELLS:%=$(S)/%.sliced) tests/cases/damage.list scripts/damage.tcl | $(D)
+	@rm -rf $(D)/*; \
+	 CASES="`grep -v '^#' tests/cases/damage.list | awk '$$2 ~ /^occam_row__/'`" BUILD=$(C) OUT=$(D) \
+	   $(MAGIC) scripts/damage.tcl > $(S)/damage.log 2>&1; \
+	 CASES="`grep -v '^#' tests/cases/damage.list | awk '$$2 ~ /^occam_slice__/'`" BUILD=$(SL) OUT=$(D) \
+	   $(MAGIC) scripts/damage.tcl >> $(S)/damage.log 2>&1; grep -h "^damage " $(S)/damage.log; \
 	 test `grep -c "^damage " $(S)/damage.log` -eq $(words $(DMG_LINES)) && touch $@
-$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/drc_klayout.tcl | $(R)
-	@CELLS="$(DMG_LINES)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(S)/damage.drc.log 2>&1
+$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/drc_klayout.tcl scripts/slice_cdl.tcl | $(R)
+	@CELLS="$(DMG_ROW)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(S)/damage.drc.log 2>&1
+	@$(if $(DMG_SLICE),TAPS=0 CELLS="$(DMG_SLICE)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl >> $(S)/damage.drc.log 2>&1,true)
 	@CELLS="$(DMG_LINES)" BUILD=$(D) $(MAGIC) scripts/extract.tcl > $(S)/damage.extract.log 2>&1
-	@for d in $(DMG_LINES); do base=$${d%__dmg_*}; \
-	   $(TCLSH) scripts/drc_klayout.tcl $(D)/$$d/$${d}__tap.gds $${d}__tap $(R)/$$d.drc_klayout > /dev/null & \
-	   $(TCLSH) scripts/lvs.tcl $(D)/$$d/$$d.spice $$d cells/$$base/$$base.cdl $$base $(R)/$$d.lvs > /dev/null; \
+	@for d in $(DMG_LINES); do base=$${d%__dmg_*}; row=$${base/occam_slice__/occam_row__}; \
+	   if [ $$base = $$row ]; then gds=$(D)/$$d/$${d}__tap.gds; top=$${d}__tap; sch=cells/$$base/$$base.cdl; \
+	   else gds=$(D)/$$d/$$d.gds; top=$$d; sch=$(D)/$$d/$$base.cdl; \
+	     $(TCLSH) scripts/slice_cdl.tcl cells/$$row/$$row.cdl $$row $$base $$sch; fi; \
+	   $(TCLSH) scripts/drc_klayout.tcl $$gds $$top $(R)/$$d.drc_klayout > /dev/null & \
+	   $(TCLSH) scripts/lvs.tcl $(D)/$$d/$$d.spice $$d $$sch $$base $(R)/$$d.lvs > /dev/null; \
 	 done; wait
-	@as=""; for d in $(DMG_LINES); do as="$$as $$d=$${d%__dmg_*}"; done; \
-	 mas=""; for d in $(DMG_MARGINS); do mas="$$mas $$d=$${d%__dmg_*}"; done; \
+	@as=""; for d in $(DMG_LINES); do b=$${d%__dmg_*}; as="$$as $$d=$${b/occam_slice__/occam_row__}"; done; \
+	 mas=""; for d in $(DMG_MARGINS); do b=$${d%__dmg_*}; mas="$$mas $$d=$${b/occam_slice__/occam_row__}"; done; \
 	 for k in $(CORNERS); do \
 	   $(TCLSH) scripts/sim.tcl -corner $$k -build $(B) -out $(R) -cells "$(DMG_LINES)" -as "$$as" \
 	     -netlists $(D) > $(S)/damage.sim_$$k.log 2>&1 & \
@@ -232,11 +247,13 @@ $(R)/bad_input.test: $(PKG) scripts/build_cell.tcl tests/20_bad_input.tcl $(wild
 test:
 	@$(MAKE) -k --no-print-directory results; \
 	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
-	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
+	   -cellchecks "occam_row__*:widen occam_slice__*:recompact" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 summary:
 	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
-	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
+	   -cellchecks "occam_row__*:widen occam_slice__*:recompact" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 report: results
 	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \

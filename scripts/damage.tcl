@@ -58,7 +58,9 @@ foreach line [split $env(CASES) \n] {
     load $copy -silent
     switch -- $kind {
         spacing {
-            set cdl [occam::cdl [file join $root cells $cell $cell.cdl] $cell]
+            # (a slice's pins are its row cell's)
+            set base [string map {occam_slice__ occam_row__} $cell]
+            set cdl [occam::cdl [file join $root cells $base $base.cdl] $base]
             set pin ""
             foreach p [dict get $cdl pins] {
                 if {[dict get $cdl dirs $p] eq "I" && $p ni {VPWR VGND VPB VNB}} { set pin $p ; break }

@@ -1,7 +1,8 @@
 # summary.tcl -- the cell-by-check summary of build/results, and the verdict.
 #   tclsh scripts/summary.tcl -out <results> -cells "..." -corners "..."
 #         -latches "..." -library "name file ..." -damage <damage.list>
-#         [-cell <one cell>]
+#         [-cellchecks "pattern:check ..."] [-cell <one cell>]
+# (-cellchecks: cells matching a glob pattern have that check as well)
 # A result file's first line is PASS ..., FAIL ... (the check ran and found
 # a fault) or ERROR ... (the check could not run); ERROR and a missing file
 # count as failures. Damage cases pass when every listed check FAILED on the
@@ -24,7 +25,8 @@ proc result {file} {
     return [list $status $text]
 }
 
-set opt [dict create -out build/results -cells "" -corners "" -latches "" -damage "" -cell "" -library ""]
+set opt [dict create -out build/results -cells "" -corners "" -latches "" -damage "" -cell "" -library "" \
+             -cellchecks ""]
 foreach {k v} $argv { dict set opt $k $v }
 set out [dict get $opt -out]
 set corners [dict get $opt -corners]
@@ -42,12 +44,22 @@ set checks {drc_magic drc_klayout lvs}
 foreach k $corners { lappend checks sim_$k }
 set mchecks {}
 foreach k $corners { lappend mchecks margins_$k }
+set xchecks {}
+foreach pc [dict get $opt -cellchecks] {
+    lassign [split $pc :] pat ck
+    if {$ck ni $xchecks} { lappend xchecks $ck }
+}
+lappend mchecks {*}$xchecks
 set w 24
 puts [format "%-${w}s %s" cell [join [concat $checks $mchecks] " "]]
 foreach c [dict get $opt -cells] {
     set row [format "%-${w}s" $c]
     set cks $checks
-    if {$c in [dict get $opt -latches]} { lappend cks {*}$mchecks }
+    if {$c in [dict get $opt -latches]} { foreach k $corners { lappend cks margins_$k } }
+    foreach pc [dict get $opt -cellchecks] {
+        lassign [split $pc :] pat ck
+        if {[string match $pat $c]} { lappend cks $ck }
+    }
     foreach ck [concat $checks $mchecks] {
         if {$ck ni $cks} { append row [format " %-[string length $ck]s" -] ; continue }
         lassign [result [file join $out $c.$ck]] st

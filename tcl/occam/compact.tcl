@@ -439,12 +439,26 @@ proc occam::compact::constraints {geo d ids bnd dirs} {
     if {$d eq "y"} {
         variable template
         lassign [dict get $geo props FIXED_BBOX] sx0 - sx1 -
+        # (an edge where another piece of the layer continues along the
+        # side is no boundary: Magic splits a saved layer into strips)
+        set along [dict create]
+        foreach r $rects {
+            lassign $r t x1 y1 x2 y2
+            if {$x1 <= $sx0} { dict lappend along left,$t $y1 $y2 }
+            if {$x2 >= $sx1} { dict lappend along right,$t $y1 $y2 }
+        }
         set k 0
         foreach r $rects {
             lassign $r t x1 y1 x2 y2
             foreach {sd on} [list left [<= $x1 $sx0] right [>= $x2 $sx1]] {
                 if {!$on || ![dict exists $template $sd $t]} continue
                 lassign [dict get $template $sd $t] side h
+                set e [expr {$side ? $y2 : $y1}]
+                set cont 0
+                foreach {q1 q2} [dict get $along $sd,$t] {
+                    if {($side && $q1 == $e) || (!$side && $q2 == $e)} { set cont 1 }
+                }
+                if {$cont} continue
                 set id [lindex $ids $k $side]
                 set h [u $h]
                 lappend cs [list $b0 $id $h "template $t"] [list $id $b0 [- $h] "template $t"]
@@ -1191,9 +1205,10 @@ proc occam::compact::size {geo} {
 # occam::compact::run -- compact row cell `cell` (its built .mag) into the
 # slice cell `slice` at the pitch (internal units; 0 = no pitch, the least
 # height) in folder outdir, through a temporary file: nothing half-made is
-# written. Returns a dict of figures.
+# written. form: row (a row cell: the tap column and slim rails are added)
+# or slice (a slice compacted again). Returns a dict of figures.
 #----------------------------------------------------------------------
-proc occam::compact::run {cell mag slice outdir {pitch ""}} {
+proc occam::compact::run {cell mag slice outdir {pitch ""} {form row}} {
     variable track_um
     variable pitch_tracks
     if {$pitch eq ""} { set pitch [u [* $track_um $pitch_tracks]] }
@@ -1206,8 +1221,12 @@ proc occam::compact::run {cell mag slice outdir {pitch ""}} {
             fail $cell compaction "layer [lindex $r 0] is not one the compactor understands"
         }
     }
-    set geo [addtap $geo]
-    set geo [slimrails $geo]
+    # a row cell gets its tap column and slim rails; a slice (form slice,
+    # compacted again) has them
+    if {$form eq "row"} {
+        set geo [addtap $geo]
+        set geo [slimrails $geo]
+    }
     # x, then y
     set geo [checked $geo x $cell]
     set geo [checked $geo y $cell]
