@@ -45,7 +45,8 @@ SLICE_AS := $(foreach c,$(CELLS),$(c:occam_row__%=occam_slice__%)=$(c))
 LIBRARY := rules rules.test bad-input bad_input.test \
            array:drc_magic occam_row_array.drc_magic array:drc_klayout occam_row_array.drc_klayout \
            slice-array:drc_magic occam_slice_array.drc_magic \
-           slice-array:drc_klayout occam_slice_array.drc_klayout
+           slice-array:drc_klayout occam_slice_array.drc_klayout \
+           kit-xor kit_xor.check kit-xor:catches-a-kit-copy kit_xor_catches_a_kit_copy.check
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
@@ -53,7 +54,7 @@ DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{p
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic \
         drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
-        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact
+        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
 # which make does not search for phony targets)
 
@@ -76,6 +77,7 @@ help:
 	@echo "  compaction    compactor properties: a widened rule never gives a smaller cell,"
 	@echo "                a compacted cell does not shrink again"
 	@echo "  bench-compact time the compaction of every cell; reports/compaction.md"
+	@echo "  kit-xor       no cell equals a kit cell (XOR of diff, poly, met1); reports/kit_xor.md"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
 
@@ -185,6 +187,21 @@ bench-compact: $(ROW:%=$(S)/%.built)
 	@CELLS="$(ROW)" BUILD=$(C) WORK=$(B)/bench_compact REPORT=reports/compaction.md \
 	   $(MAGIC) scripts/bench_compact.tcl 2>&1 | grep "^bench"
 
+# ---- no cell equals a kit cell (KLayout XOR of diffusion, poly, met1) ------
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+kit-xor: $(R)/kit_xor.check $(R)/kit_xor_catches_a_kit_copy.check
+$(R)/kit_xor.check: $(ROW:%=$(S)/%.built) $(ALLSLICES:%=$(S)/%.sliced) scripts/kit_xor.py | $(R)
+	@OCCAM_XOR_CELLS="$(foreach c,$(ROW),$(C)/$(c)/$(c).gds:$(c)) $(foreach c,$(ALLSLICES),$(SL)/$(c)/$(c).gds:$(c))" \
+	 OCCAM_XOR_RESULT=$@ OCCAM_XOR_REPORT=reports/kit_xor.md klayout -b -r scripts/kit_xor.py > $(R)/kit_xor.log 2>&1; \
+	 test -f $@ || echo "ERROR KLayout did not run" > $@; echo "kit xor: `head -1 $@`"
+# the check shown to bite: a kit cell handed in as one of ours must be found equal
+$(R)/kit_xor_catches_a_kit_copy.check: scripts/kit_xor.py | $(R)
+	@OCCAM_XOR_CELLS="$(KIT_GDS):sky130_fd_sc_hd__inv_1" OCCAM_XOR_RESULT=$(R)/kit_xor_dmg.txt \
+	 klayout -b -r scripts/kit_xor.py > /dev/null 2>&1; \
+	 if head -1 $(R)/kit_xor_dmg.txt 2>/dev/null | grep -q "^FAIL"; then echo "PASS the kit's inv_1 is found equal" > $@; \
+	 else echo "FAIL a kit cell was not found equal: `head -1 $(R)/kit_xor_dmg.txt 2>/dev/null`" > $@; fi; \
+	 echo "kit xor on a kit copy: `head -1 $@`"
+
 # ---- the rules, each proven by its DRC pattern --------------------------
 rules: $(R)/rules.test
 $(R)/rules.test: $(PKG) tests/10_rules.tcl | $(R)
@@ -236,7 +253,7 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs sim margins array damage slice-check slice-array compaction
+results: rules bad-input drc lvs sim margins array damage slice-check slice-array compaction kit-xor
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test
