@@ -30,8 +30,13 @@ arrives as issues (`issues`).
 |---|---|---|
 | occam_row__inv_1 | Y = !A | 3 |
 | occam_row__buf_1 | X = A | 4 |
-| occam_row__tie_1 | HI = 1, LO = 0 | 3 |
-| occam_row__ssaspl_1 | SSASPL 7T pulsed latch: Q follows D while CKP is high | 6 |
+| occam_row__tie_1 | HI = 1, LO = 0 | 5 |
+| occam_row__ssaspl_1 | SSASPL 7T pulsed latch: Q follows D while CKP is high | 8 |
+
+Every row cell also ships in slice form, `occam_slice__<x>`, compacted from
+the row cell by `occam::compact` (`make slice`; figures in
+`reports/compaction.md`): 2.04 um high (6 tracks of 0.34 um), its own tap
+column, met1 rails on its top and bottom sides, pins on li1.
 
 The latch is non-inverting: while the pulse CKP is high, D = 1 (with D_N = 0)
 pulls Q_N low through M2 and M1 and Q goes high. In the shift register a
@@ -64,6 +69,21 @@ stage's D and D_N come from the previous stage's Q and Q_N.
   li1 block one grid step inside li.3 (both DRCs must fail), the only contact on
   the clocked nfet's source removed, D and D_N swapped, the inner node X cut
   (LVS and both simulations must fail).
+
+- **slice-check**: each slice cell alone (it carries its tap) in both DRCs,
+  LVS against its row cell's CDL (body pins tied to the rails by the slice's
+  taps: `scripts/slice_cdl.tcl`), simulation against the same model, the
+  latch margins. **slice-array**: both DRCs on slices side by side in every
+  order, each row beside its mirror image (slices stack in y in bit-slice
+  columns). The damage cases are repeated on the slice latch.
+- **compaction**: for every cell, no rule widened by one grid step
+  (`occam::rules::override`) gives a smaller slice, and a slice compacted
+  again does not shrink by more than a grid step and stays DRC clean.
+- **kit-xor**: KLayout XOR of diffusion, poly and met1 of every cell against
+  every sky130_fd_sc_hd cell: none equal (`reports/kit_xor.md`); a kit cell
+  handed in as ours must be found equal.
+- `make bench-compact` times the compaction of every cell at candidate
+  pitches and writes `reports/compaction.md`.
 
 A result is PASS, FAIL (the check ran and found a fault) or ERROR (it could not
 run); a damage case counts only a FAIL as caught.
