@@ -11,7 +11,7 @@
 #     tt, 25 C, 1.80 V; ss_100C_1v60 is ss, 100 C, 1.60 V; 'n' = minus).
 #   - Per latch c (base cell b = c unless -as maps c=b): netlist
 #     <build>/cells/c/c_rc.spice holding `.subckt c` with the pins of
-#     cells/b/b.cdl (in any order; a slice may lack VPB and VNB); the latch pins are CKP D D_N Q Q_N plus
+#     cells/b/b.cdl (in any order; a slice may lack VPB and VNB); the latch pins are CKP D (D_N) Q Q_N plus
 #     VPWR/VPB (supply) and VGND/VNB (ground).
 #   - One ngspice process (pipe mode, models loaded once) holds a bench set
 #     for every latch in one circuit; Tcl drives it (alter/tran/op) and
@@ -454,7 +454,8 @@ proc main {argv} {
                 error "netlist $netlist: pins '$got', the CDL's are '$pins'"
             }
             set pins $got
-            foreach p {CKP D D_N Q Q_N} {
+            # D_N is optional: the 9T latch makes it from D inside
+            foreach p {CKP D Q Q_N} {
                 if {$p ni $pins} { error "pin $p missing: not a pulsed latch" }
             }
         } msg]} {
