@@ -1,0 +1,60 @@
+# The slice form
+
+A slice cell (`occam_slice__<x>`) is its row cell (`occam_row__<x>`) compacted
+by `occam::compact` (tcl/occam/compact.tcl), never drawn by hand:
+`make slice` (or `make slice CELL=occam_row__<x>`) builds
+`build/slice/<slice>/<slice>.mag` and `.gds`; `reports/compaction.md`
+(`make bench-compact`) gives the sizes, the cut and the time.
+
+## What a slice is
+
+| | row form | slice form |
+|---|---|---|
+| height | 2.72 um (kit template) | 2.04 um: 6 tracks of 0.34 um (`occam::compact::pitch_tracks`) |
+| width | whole sites of 0.46 um | as compacted (0.005 um grid) |
+| taps | kit `tapvpwrvgnd_1` beside the row | its own: a column on the left, p tap (to VGND) low, n tap (to VPWR) high, each on a li1 strap to its rail |
+| rails | met1 0.48 um, li1 under, VPWR top / VGND bottom | met1 0.23 um (as wide as the rail mcons need, met1.4), li1 under, centred on the top and bottom sides |
+| pins | li1, on the hd track grid | li1 where compaction put them; no body pins (VPB/VNB are tied by the slice's taps) |
+| sides | kit template | the slice template: n-well from 1.23 um, n+ band up to 1.10 um, p+ band from 1.32 um on the right side; on the left (tap column) p+ below 0.68 um, n+ above |
+
+Layers, as the project states them: **rails** on met1 (VPWR top, VGND bottom,
+shared with the mirrored neighbour above or below); **differential data and
+pulses** in the cells on li1 (pins) and met1 (inside a cell); met2 and up are
+free over every slice for the wiring that joins slices (pulse lines, data from
+one bit to the next).
+
+![one slice: occam_slice__ssaspl_1](img/slice_ssaspl_1.png)
+
+The drive-1 latch as a slice (4.175 x 2.04 um, 8.52 um2) and as a row cell
+(3.68 x 2.72 um, 10.01 um2) for comparison:
+
+![the same latch in row form](img/row_ssaspl_1.png)
+
+## How slices tile
+
+Slices abut side by side in any order (their sides all meet the slice
+template, so wells and implants line up), and stack in y as bit-slice
+columns: a row of slices beside its own mirror image, sharing the rail.
+`make slice-array` checks exactly that with both DRCs: every slice beside
+every other (an Euler sequence of all pairs), each row beside its mirror
+image, the whole set again mirrored in x.
+
+![the slice abutment array](img/slice_array.png)
+
+## How the compactor works
+
+1. Read the row cell's rectangles (and its implant hints as pseudo layers).
+2. Add the tap column; slim the met1 rails.
+3. Compact in x: one constraint graph over every rectangle edge (widths,
+   spacings within and between layers, contact surrounds, gate and poly end
+   caps, well and implant enclosures, fixed device W and L, order of touching
+   shapes), solved by longest path; the diffusion at a strip's free end is
+   drawn in again (no stretched junctions); Magic's DRC checks the result and
+   shapes at an error are frozen for another pass.
+4. Compact in y the same way, with the slice template held on the sides.
+5. Stretch in y to the slice pitch; move to the origin; write through a
+   temporary file (nothing half-written).
+
+Every rule value comes from `occam::rules`, asked of Magic. A cell that cannot
+meet the pitch stops with the cell's name and the height it needs; geometry
+the compactor does not understand stops with the cell, layer and rule.
