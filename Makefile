@@ -52,7 +52,7 @@ LIBRARY := rules rules.test bad-input bad_input.test \
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
 DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{print $$2"__dmg_"$$1}')
 
-.PHONY: all help build extract test results check report clean rules drc drc-magic \
+.PHONY: all help build extract test results check report clean rules drc drc-magic pulse \
         drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
         slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
@@ -69,6 +69,7 @@ help:
 	@echo "  lvs           netgen LVS against the hand CDL"
 	@echo "  sim           extracted netlists against the Verilog models ($(CORNERS))"
 	@echo "  margins       the latches' margin tests; writes reports/margins.md"
+	@echo "  pulse         the pulse generator's pulse against the latches' least writing pulse"
 	@echo "  damage        damaged copies, each of which a check must catch"
 	@echo "  bad-input     bad input stops with an error naming the cell; nothing built is lost"
 	@echo "  slice         compact every row cell into its slice cell ($(SL)/)"
@@ -121,6 +122,14 @@ margins: $(CORNERS:%=margins-%)
 	@$(TCLSH) scripts/margins_report.tcl -out $(R) -report reports/margins.md
 margins-%: $(LATCHES:%=$(S)/%.extracted) | $(R)
 	@$(if $(LATCHES),$(TCLSH) scripts/margins.tcl -corner $* -build $(B) -out $(R) -cells "$(LATCHES)",true)
+
+# the pulse generator's pulse on the real pulse path against the latches'
+# least writing pulse (scripts/pulse.tcl states the margin); reports/pulse.md
+PULSE_CELLS := occam_row__dly_1 occam_row__pgen_1 $(filter occam_row__ssaspl%,$(ROW))
+pulse: $(CORNERS:%=pulse-%)
+	@$(TCLSH) scripts/pulse.tcl -report reports/pulse.md -out $(R) -corners "$(CORNERS)"
+pulse-%: $(PULSE_CELLS:%=$(S)/%.extracted) margins-% | $(R)
+	@$(TCLSH) scripts/pulse.tcl -corner $* -build $(B) -out $(R) -latches "$(filter occam_row__ssaspl%,$(ROW))"
 
 drc-magic: $(CELLS:%=$(R)/%.drc_magic)
 drc-klayout: $(CELLS:%=$(R)/%.drc_klayout)
@@ -253,7 +262,7 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs sim margins array damage slice-check slice-array compaction kit-xor
+results: rules bad-input drc lvs sim margins pulse array damage slice-check slice-array compaction kit-xor
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test
@@ -265,12 +274,12 @@ test:
 	@$(MAKE) -k --no-print-directory results; \
 	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
 	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
-	   -cellchecks "occam_row__*:widen occam_slice__*:recompact" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -cellchecks "occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 summary:
 	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
 	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
-	   -cellchecks "occam_row__*:widen occam_slice__*:recompact" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -cellchecks "occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 report: results
 	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \

@@ -3,21 +3,32 @@
 # pulse from A's rising edge to B's. Circuit: an inverter makes BN from B,
 # a NAND2 of A and BN makes Y, and a two-finger inverter drives X (the
 # latch clock pins) from Y. The output fingers sit in the middle of one
-# Euler path per strip, which needs no break:
-#   n: BN |B| VGND |Y| X |Y| VGND |A| M |BN| Y
-#   p: BN |B| VPWR |Y| X |Y| VPWR |A| Y |BN| VPWR
-# (the NAND's n stack is Y-BN-M-A-VGND; M is contacted so that the n and p
-# nodes line up, its pad is not wired). Devices: n 0.65 um, p 0.42 um; the
-# p strip is kept narrow so that the wiring rows fit between the strips.
-# Wiring, between the strips, bottom to top:
-#   row 1 (li1 track y3): the contacts of B and A (the pins);
-#   row 2: Y's contact on a poly bridge that joins the two Y gates over
-#          the X column, and Y's li1 run to the right;
-#   row 3: BN's li1 run from its strap at the left side (stepped left of
-#          B's pad) to BN's gate contact at the right;
-# X joins its n and p drains on met1 (an li1 strap there would leave Y's
-# gates no contact); Y reaches the NAND's p drain and n drain on met1.
-# Steps: frame, transistors, gates, BN, Y, X, rails, pins, features.
+# Euler path per strip, which needs no break; one n over one p in every
+# column:
+#   n: BN |B| VGND |Y| X |Y| VGND |BN| M |A| Y
+#   p: BN |B| VPWR |Y| X |Y| VPWR |BN| Y |A| VPWR
+# (the NAND's n stack is Y-A-M-BN-VGND; M is contacted so that the n and p
+# nodes line up, its pad is not wired). Devices: n 0.55 um, p 0.36 um
+# (special_pfet_01v8_hvt), so that the cell compacts to the slice pitch;
+# the weak p keeps X's rise later than the fast n makes its fall, so that a
+# pulse ends (B rises: BN falls, Y rises, X falls) before the next one
+# starts (its A rises: Y falls, X rises), through one stage less.
+# Drawn for the slice form: one row of poly contacts (pcrow) between the
+# strips, no two of them on neighbouring gates: B's contact steps left onto
+# a poly jog over BN's column, A's steps right over the last column, Y's
+# sits on the first Y gate (a poly bridge joins the second one under X's
+# strap), BN's on its gate. Every diffusion contact keeps li.3 (with li.5)
+# below or above the contact row.
+# Wiring:
+#   X   a li1 strap from the n drain to the p drain, li.3 right of Y's pad
+#       (the X node is widened so the strap keeps li.3 from the VGND/VPWR
+#       contacts to its right);
+#   BN  met1: up the BN column (mcons on both drains), along the n
+#       contacts' row to BN's gate, up to its contact;
+#   Y   met1: from Y's gate contact up to the p contacts' row, along it
+#       over the NAND's p drain (mcon) to the last column, down to the
+#       NAND's n drain (mcon).
+# Steps: frame, contact row, transistors, gates, X, BN, Y, rails, pins.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
 # -- frame
@@ -26,95 +37,91 @@ set H [T height]
 set c [R licon.w] ; set hc [/ $c 2]
 set lw [R li.w] ; set ls [R li.s] ; set ll [R li.licon]
 set pe [R licon.polyd]
-set hr [/ [T rail] 2]
+set hp [/ [R poly.w] 2]
+# widths: n and p stacked stay within the slice pitch
+set wn [u 0.55]
+set wp [R gate.wsc]                     ;# diff/tap.2: special_pfet_01v8_hvt 0.36
 
-# -- rows
-set y1 [track y 3]                                        ;# B and A contacts
-set y2 [+ $y1 $lw $ls]                                    ;# li.3: Y's contact and run
-set y3 [+ $y2 $lw $ls]                                    ;# li.3: BN's run
-set nlo [lindex [cwin n] 0] ; set phi [lindex [cwin p] 1]
-set nwin [list $nlo [+ $nlo $c]]
-set pwin [list [- $phi $c] $phi]
-# BN's gate contact: as high as licon.9 lets it under the p strip; its pad
-# (li.5 in y) reaches row 3's run
-set w42 [u 0.42]
-set py1 [- [T pdiff_y2] $w42]
-set ybn [- $py1 [R pc.pdiff] $hc]                         ;# licon.9
-if {[+ $y3 $hc $ls] > [- $phi $c $ll]} {
-    fail occam_row__pgen_1 li.3 "row 3 reaches the p contacts' pads"
-}
-if {[- [- $y1 $hc] [ntop]] < [R pc.ndiff]} {
-    fail occam_row__pgen_1 licon.14 "row 1 is too close to the n strip"
-}
-if {[+ $ybn $hc $ll] < [- $y3 $hc]} {
-    fail occam_row__pgen_1 li.5 "BN's contact pad does not reach row 3"
-}
+# -- the contact row: poly contacts on pcrow, their li1 pads long in y (li.5)
+set yc [pcrow]
+set padlo [- $yc $hc $ll] ; set padhi [+ $yc $hc $ll]
+set ntop [ntop]
+set pbot [pbot]
+# diffusion contacts keep li.3 from the contact row's pads
+set nlow [list 0 [- $padlo $ls $ll]]
+set phigh [list [+ $padhi $ls $ll] [lindex [cwin p] 1]]
 
-# -- transistors
-set x0 [+ [/ [R diff.s] 2] [u 0.05]]                      ;# diff/tap.3 (half) + BN's step
-set nseq {BN B VGND Y X Y VGND A M BN Y}
-set pseq {BN B VPWR Y X Y VPWR A Y BN VPWR}
-set n [strip n $x0 [T ndiff_y1] [- [ntop] [T ndiff_y1]] $nseq $nwin]
-set p [strip p $x0 $py1 $w42 $pseq $pwin]
+# -- transistors. The X node is widened by xw so that its strap, li.3
+#    right of Y's pad, keeps li.3 from the VGND/VPWR contacts to its right:
+#    from Y's gate to that contact's centre is 3 d + xw, d the gate-centre
+#    to contact-centre distance (poly.1a/2 + licon.11 + licon.1/2)
+set x0 [/ [R diff.s] 2]                                   ;# diff/tap.3 (half)
+set d [+ $hp [R licon.gate] $hc]
+set xw [max 0 [- [+ $c $lw [* 2 $ls]] [* 3 $d]]]         ;# li.3, li.1
+set xw [* 2 [/ [+ $xw 1] 2]]                              ;# even: split in halves
+set n [strip n $x0 [- $ntop $wn] $wn [list BN B VGND Y X+$xw Y VGND BN M A Y] $nlow]
+set p [strip p $x0 $pbot $wp [list BN B VPWR Y X+$xw Y VPWR BN Y A VPWR] $phigh]
 foreach g {g0 g1 g2 g3 g4} {
     set gx [dict get $n $g]
-    run poly [list $gx [dict get $n y2] $gx $py1]
+    run poly [list $gx [dict get $n y2] $gx [dict get $p y1]]
 }
+set py1 [- $yc $hc $pe] ; set py2 [+ $yc $hc $pe]        ;# licon.8a
 
-# -- B and A: contacts in row 1 (B's pad li.5 in y, clear of BN's strap)
-set padB [pcon [dict get $n g0] $y1 y y]
-set padA [pcon [dict get $n g3] $y1 y x]
+# -- gate contacts: B's stepped left over BN's column, A's right over the
+#    last column, on poly jogs from their gates; Y's on the first Y gate,
+#    joined to the second by a poly bridge; BN's on its gate
+set padB [pcon [dict get $n n0] $yc y y]
+rect poly [dict get $n n0] $py1 [dict get $n g0] $py2
+set padA [pcon [dict get $n n5] $yc y y]
+rect poly [dict get $n g4] $py1 [dict get $n n5] $py2
+set gy [dict get $n g1]
+set padY [pcon $gy $yc y y]
+rect poly $gy [- $yc $hc] [dict get $n g2] [+ $yc $hc]
+set gb [dict get $n g3]
+set padBN [pcon $gb $yc y y]
 
-# -- Y: the two Y gates joined by a poly bridge over the X column, Y's
-#    contact on it, li1 run right to a via; met1 from there to the NAND's
-#    p drain (node 4 of p) and on to its n drain (node 5 of n)
-set gy1 [dict get $n g1] ; set gy2 [dict get $n g2]
-set hp [/ [R poly.w] 2]
-set xm [dict get $n n2]
-rect poly [- $gy1 $hp] [- $y2 $hc $pe] [+ $gy2 $hp] [+ $y2 $hc $pe]   ;# licon.8a
-pcon $xm $y2 y x
-set gbn [dict get $n g4]
-set padBNx1 [- $gbn $hc]                                  ;# BN's pad (li.5 in y)
-set vy [- $padBNx1 $ls $hc]                               ;# li.3 from it
-rect li $xm [- $y2 $hc] [+ $vy $hc] [+ $y2 $hc]
-mcon $vy $y2 y
-set xp4 [dict get $p n4] ; set xn5 [dict get $n n5]
-set ymn [+ $hr [R m1.s] [R m1.mcon] $hc]                  ;# met1.2, met1.4 over VGND
-set ymp [- $H $hr [R m1.s] [R m1.mcon] $hc]               ;# ... under VPWR
-mcon $xp4 $ymp x
+# -- X: strap li.3 right of Y's pad, over the right part of the drains' pads
+lassign [dict get $n c2] ox1 oy1 ox2 oy2
+lassign [dict get $p c2] - qy1 - qy2
+set xs1 [+ [lindex $padY 2] $ls]                          ;# li.3
+set xs2 [+ $xs1 $lw]
+rect li $xs1 $oy1 $xs2 $qy2
+rect li $ox1 $oy1 $xs2 $oy2
+rect li $ox1 $qy1 $xs2 $qy2
+
+# -- met1 rows: the n contacts' and the p contacts' centre lines
+set ymn [/ [+ [lindex [dict get $n c0] 1] [lindex [dict get $n c0] 3]] 2]
+set ymp [/ [+ [lindex [dict get $p c0] 1] [lindex [dict get $p c0] 3]] 2]
+
+# -- BN: up its column, along the n row to its gate, up to its contact
+set xb [dict get $n n0]
+mcon $xb $ymn x
+mcon $xb $ymp x
+mcon $gb $yc y
+run m1 [list $xb $ymp $xb $ymn $gb $ymn $gb $yc]
+
+# -- Y: from its gate contact up to the p row, along it over the NAND's p
+#    drain to the last column, down to the NAND's n drain
+set xn5 [dict get $n n5]
+mcon $gy $yc y
+mcon [dict get $p n4] $ymp x
 mcon $xn5 $ymn x
-run m1 [list $vy $y2 $vy $ymp $xn5 $ymp $xn5 $ymn]
-
-# -- BN: strap from the n and p drains at the left, stepped left so that it
-#    clears B's pad (li.3), run in row 3 to BN's gate contact
-lassign [dict get $n c0] sx1 sy1 sx2 -
-lassign [dict get $p c0] - - - sy2
-set bx2 [- [lindex $padB 0] $ls]                          ;# li.3
-set bx1 [- $bx2 $lw]
-if {$bx1 < $ls / 2} { fail occam_row__pgen_1 li.3 "BN's strap leaves the cell" }
-rect li $bx1 $sy1 $sx2 [lindex [dict get $n c0] 3]
-rect li $bx1 [lindex [dict get $p c0] 1] $sx2 $sy2
-rect li $bx1 $sy1 $bx2 $sy2
-set padBN [pcon $gbn $ybn y y]
-rect li $bx1 [- $y3 $hc] [lindex $padBN 2] [+ $y3 $hc]
-
-# -- X: n and p drains of the output fingers joined on met1
-mcon $xm $ymn x
-mcon $xm $ymp x
-run m1 [list $xm $ymn $xm $ymp]
+run m1 [list $gy $yc $gy $ymp $xn5 $ymp $xn5 $ymn]
 
 # -- rails: VGND sources down, VPWR sources up
 foreach k {c1 c3} {
-    lassign [dict get $n $k] x1 y1_ x2 y2_
-    rect li $x1 0 $x2 $y2_
+    lassign [dict get $n $k] x1 - x2 y2
+    rect li $x1 0 $x2 $y2
 }
 foreach k {c1 c3 c5} {
-    lassign [dict get $p $k] x1 y1_ x2 y2_
-    rect li $x1 $y1_ $x2 $H
+    lassign [dict get $p $k] x1 y1 x2 -
+    rect li $x1 $y1 $x2 $H
 }
 
-# -- pins: A and B pads widened over the nearest track crossing; X on the
-#    output fingers' p drain pad
+# -- pins: A's and B's pads widened over the nearest track crossing; X on
+#    its p drain's pad and strap, over the crossing above them (the track
+#    below would come within li.3 of Y's pad)
 pin A li {*}[pinpad $padA]
 pin B li {*}[pinpad $padB]
-pin X li {*}[pinpad [dict get $p c2]]
+set ty [expr {int(ceil(double($qy2 - [lindex [T track_y] 0]) / [lindex [T track_y] 1]))}]
+pin X li {*}[pinpad [list $ox1 $qy1 $xs2 $qy2] "" $ty]
