@@ -2,7 +2,9 @@
 #
 # The contract of a cell script (cells/<name>/<name>.tcl), written once here:
 #
-#   The script is sourced by occam::build inside Magic, after
+#   The script is sourced by occam::build inside Magic, in a proc of a
+#   namespace of its own (its variables are local, its procs its own; it
+#   sets `namespace path` to reach occam's helpers), after
 #   `package require occam` and occam::session, with the new, empty cell
 #   <name> loaded as the edit cell. It
 #     1. first calls the form's frame (occam::row::frame <sites> for the
@@ -19,6 +21,7 @@
 #   order, and saves <name>.mag and <name>.gds into the output folder,
 #   through temporary files, so a failing script loses nothing built.
 
+namespace eval occam::script {}
 namespace eval occam {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     # set by the form's frame: the command that completes the cell after
@@ -138,7 +141,16 @@ proc occam::build {cell script cdlfile outdir} {
     load $cell -silent
     box values -100000 -100000 100000 100000
     erase *
-    if {[catch {uplevel #0 [list source $script]} msg opts]} {
+    # the script runs in a proc of a namespace of its own, deleted
+    # afterwards: its variables and procs meet no other cell's nor the
+    # caller's
+    set ns ::occam::script::$cell
+    namespace delete {*}[namespace children ::occam::script]
+    namespace eval $ns {}
+    proc ${ns}::paint {script} { source $script }
+    set err [catch {${ns}::paint $script} msg opts]
+    namespace delete $ns
+    if {$err} {
         if {[string match "occam: cell $cell:*" $msg]} { return -options $opts $msg }
         fail $cell script [regsub {^occam: } $msg {}]
     }

@@ -996,7 +996,8 @@ proc occam::compact::drcerrors {geo} {
     variable scratch
     if {![info exists scratch]} { set scratch 0 }
     set name occam_compact_check[incr scratch]
-    set dir [file join [pwd] .occam_compact_[pid]]
+    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set dir [file join $tmp occam_compact_[pid]]
     file mkdir $dir
     set prev [cellname list window]
     writemag $geo $name [file join $dir $name.mag]
@@ -1010,7 +1011,7 @@ proc occam::compact::drcerrors {geo} {
         foreach b $boxes { lappend out $why $b }
     }
     if {$prev ne ""} { load $prev -silent }
-    file delete -force [file join $dir $name.mag]
+    file delete -force $dir
     return $out
 }
 
