@@ -506,13 +506,53 @@ proc occam::compact::directions {geo} {
     foreach {in out rule drule} $enclosures {
         if {$drule eq "-" || ![dict exists $g $in] || ![dict exists $g $out]} continue
         set ed [value $drule]
-        foreach r [dict get $g $in] {
+        foreach r [whole [dict get $g $in]] {
             lassign $r x1 y1 x2 y2
             set inx [covered [dict get $g $out] [- $x1 $ed] $y1 [+ $x2 $ed] $y2]
             dict lappend dirs "$in $out" [list {*}$r [expr {$inx ? "x" : "y"}]]
         }
     }
     return $dirs
+}
+
+#----------------------------------------------------------------------
+# occam::compact::whole -- rectangles with the pieces of one rectangle
+# (touching pieces whose union is their bounding box: Magic stores a cut
+# that meets another layer as several) joined into it
+#----------------------------------------------------------------------
+proc occam::compact::whole {rects} {
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} { set up($i) $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] a b c e
+        for {set j [+ $i 1]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] p q u v
+            if {$u < $a || $p > $c || $v < $b || $q > $e} continue
+            set ri $i ; while {$up($ri) != $ri} { set ri $up($ri) }
+            set rj $j ; while {$up($rj) != $rj} { set rj $up($rj) }
+            set up($ri) $rj
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set ri $i ; while {$up($ri) != $ri} { set ri $up($ri) }
+        dict lappend groups $ri [lindex $rects $i]
+    }
+    set out {}
+    dict for {k parts} $groups {
+        if {[llength $parts] == 1} { lappend out [lindex $parts 0] ; continue }
+        set x1 Inf ; set y1 Inf ; set x2 -Inf ; set y2 -Inf
+        foreach r $parts {
+            lassign $r a b c e
+            set x1 [min $x1 $a] ; set y1 [min $y1 $b] ; set x2 [max $x2 $c] ; set y2 [max $y2 $e]
+        }
+        if {[covered $parts $x1 $y1 $x2 $y2]} {
+            lappend out [list $x1 $y1 $x2 $y2]
+        } else {
+            lappend out {*}$parts
+        }
+    }
+    return $out
 }
 
 #----------------------------------------------------------------------
