@@ -60,7 +60,11 @@ if {$rsum > 0} {
 }
 append md "\n## Pitch sweep\n\nOne of each cell at each candidate pitch: the cells that fit, and their\n"
 append md "total area (a cell that does not fit counts at its row area).\n\n"
-append md "| pitch (um) | tracks | cells that fit | total area (um2) |\n|---|---|---|---|\n"
+append md "The 32-bit macro column: the cells the tiled slice macro holds (k = 4:\n"
+append md "8 x 5 latches, 5 pulse generators, 6 delay stages) at that pitch,\n"
+append md "without wiring overhead.\n\n"
+append md "| pitch (um) | tracks | cells that fit | total area (um2) | 32-bit macro cells (um2) |\n|---|---|---|---|---|\n"
+set macro {occam_row__ssaspl_1 40 occam_row__pgen_1 5 occam_row__dly_1 6}
 foreach t $tracks {
     set fit 0 ; set area 0
     foreach cell $cells {
@@ -73,7 +77,15 @@ foreach t $tracks {
             set area [+ $area [* [dict get $f row_w] [dict get $f row_h]]]
         }
     }
-    append md [format "| %.2f | %d | %d of %d | %.2f |\n" [* $t $track] $t $fit [llength $cells] $area]
+    set ma 0
+    foreach {mc cnt} $macro {
+        if {![info exists r($t,$mc)]} { set ma "" ; break }
+        lassign $r($t,$mc) st fig
+        if {$st ne "ok"} { set ma "" ; break }
+        set ma [+ $ma [* $cnt [dict get $fig slice_w] [dict get $fig slice_h]]]
+    }
+    set ma [expr {$ma eq "" ? "does not fit" : [format %.1f $ma]}]
+    append md [format "| %.2f | %d | %d of %d | %.2f | %s |\n" [* $t $track] $t $fit [llength $cells] $area $ma]
 }
 append md "\nWhole run: $n compactions in [format %.1f [/ $total 1000.0]] s.\n"
 set f [open $env(REPORT) w]

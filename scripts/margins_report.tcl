@@ -44,7 +44,8 @@ proc main {argv} {
         dict set opt $k $v
     }
     set out [dict get $opt -out]
-    set files [glob -nocomplain -directory $out *.margins_*]
+    # the damaged copies are the damage test's business, not the report's
+    set files [lsearch -all -inline -not [glob -nocomplain -directory $out *.margins_*] *__dmg_*]
     if {![llength $files]} { usage "no *.margins_* files in $out" }
     set order {tt_025C_1v80 ss_100C_1v60}
     set rows {}
@@ -97,6 +98,9 @@ proc main {argv} {
         I_pu = P2's current at CKP=0; ratio_n is the mirror side (M1-M3 vs P1). PASS needs > 1 both."
     puts $f "- Noise: CKP low, D and D_N pulsed together against the held state, full swing, 200 ps\
         and 1 ns; worst excursion of Q/Q_N from its rail. PASS needs no flip."
+    puts $f "- occam_row__ssaspl_2 (and its slice): Q and Q_N are its output inverters' outputs, so the\
+ ratio and noise columns measure those buffers, not the latch core; the core's ratio is in its CDL\
+ header (cells/occam_row__ssaspl_2/occam_row__ssaspl_2.drive.tcl)."
     puts $f ""
     puts $f "| Latch | Corner | Result | Min PW (ps) | 0->1 / 1->0 (ps) | I_pd / I_pu (uA) | Ratio D / D_N | Noise 200 ps / 1 ns (V) |"
     puts $f "|---|---|---|---|---|---|---|---|"

@@ -32,15 +32,27 @@ arrives as issues (`issues`).
 | occam_row__buf_1 | X = A | 4 |
 | occam_row__tie_1 | HI = 1, LO = 0 | 5 |
 | occam_row__ssaspl_1 | SSASPL 7T pulsed latch: Q follows D while CKP is high | 8 |
+| occam_row__ssaspl_2 | the same at drive 2 (output inverters on the latch core) | 12 |
+| occam_row__ssaspl9t_1 | SSASPL 9T: single-ended D, D_N made inside | 11 |
+| occam_row__pgen_1 | pulse generator X = A & !B | 6 |
+| occam_row__dly_1 | delay stage (long-L pull-down) | 6 |
+| occam_row__and2_1, or2_1 | dual-rail DCVS AND2 / OR2 (X, X_N) | 7 |
+| occam_row__mux2_1 | dual-rail DCVS MUX2 | 10 |
+| occam_row__xor2_1, xor3_1 | dual-rail DCVS XOR2 / XOR3, shared trees | 10 / 16 |
+| occam_row__d2s_1 | differential to single-ended (X = Q) | 4 |
+| occam_row__split_1 | single to dual rail (X, X_N, skew within 15 ps) | 7 |
+
+The latches are non-inverting: while the pulse CKP is high, D = 1 (with
+D_N = 0) pulls Q_N low through M2 and M1 and Q goes high. In the shift
+register a stage's D and D_N come from the previous stage's Q and Q_N.
+All pull-ups are `special_pfet_01v8_hvt` at 0.36 um, weak on purpose; all
+nfets are at most 0.60 um (the slice template's limits, docs/cells.md).
+Figures: `reports/signoff.md`, `reports/margins.md`, `reports/pulse.md`.
 
 Every row cell also ships in slice form, `occam_slice__<x>`, compacted from
 the row cell by `occam::compact` (`make slice`; figures in
 `reports/compaction.md`): 2.04 um high (6 tracks of 0.34 um), its own tap
 column, met1 rails on its top and bottom sides, pins on li1.
-
-The latch is non-inverting: while the pulse CKP is high, D = 1 (with D_N = 0)
-pulls Q_N low through M2 and M1 and Q goes high. In the shift register a
-stage's D and D_N come from the previous stage's Q and Q_N.
 
 ## Checks (`make test`; `make check CELL=<name>` for one cell)
 

@@ -7,7 +7,18 @@ LVS: netgen against the hand-written CDL; sim: the extracted netlist with R and 
 |---|---|---|---|---|---|---|---|---|---|---|
 | occam_row__inv_1 | 3 | 1.38 | 2.72 | 3.75 | 2 | PASS | PASS | PASS | PASS | PASS |
 | occam_row__buf_1 | 4 | 1.84 | 2.72 | 5.00 | 4 | PASS | PASS | PASS | PASS | PASS |
-| occam_row__tie_1 | 3 | 1.38 | 2.72 | 3.75 | 3 | PASS | PASS | PASS | PASS | PASS |
-| occam_row__ssaspl_1 | 6 | 2.76 | 2.72 | 7.51 | 7 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__tie_1 | 5 | 2.30 | 2.72 | 6.26 | 5 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__ssaspl_1 | 8 | 3.68 | 2.72 | 10.01 | 8 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__dly_1 | 6 | 2.76 | 2.72 | 7.51 | 4 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__pgen_1 | 6 | 2.76 | 2.72 | 7.51 | 10 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__and2_1 | 7 | 3.22 | 2.72 | 8.76 | 6 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__or2_1 | 7 | 3.22 | 2.72 | 8.76 | 6 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__mux2_1 | 10 | 4.60 | 2.72 | 12.51 | 8 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__xor2_1 | 10 | 4.60 | 2.72 | 12.51 | 8 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__xor3_1 | 16 | 7.36 | 2.72 | 20.02 | 12 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__ssaspl_2 | 12 | 5.52 | 2.72 | 15.01 | 14 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__ssaspl9t_1 | 11 | 5.06 | 2.72 | 13.76 | 10 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__d2s_1 | 4 | 1.84 | 2.72 | 5.00 | 4 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__split_1 | 7 | 3.22 | 2.72 | 8.76 | 12 | PASS | PASS | PASS | PASS | PASS |
 
 Abutment array (every row cell beside itself and every other, rows mirrored, taps at the ends): Magic PASS, KLayout PASS.
