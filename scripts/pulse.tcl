@@ -518,7 +518,8 @@ proc main {argv} {
         set mpw 0.0 ; set mpw_of ""
         foreach l [dict get $opt -latches] {
             set lat [apply $cell $l]
-            foreach p {CKP D D_N Q Q_N} {
+            # (D_N is optional: the 9T latch makes it inside)
+            foreach p {CKP D Q Q_N} {
                 if {$p ni [dict get $lat pins]} { error "latch $l has no pin $p" }
             }
             lassign [read_kv [file join $out $l.margins_$corner]] st sum kv
