@@ -36,7 +36,10 @@
 #      sources, D=VDD, D_N=0; I_pu = current P2 sources into Q_N (CKP=0),
 #      I_pd = extra current sunk at Q_N with CKP=VDD (I(CKP=1) - I(CKP=0));
 #      ratio = I_pd / I_pu.  Side 2 mirrors it (Q_N at 0, Q at VDD/2,
-#      D=0, D_N=VDD, M1-M3 stack against P1).
+#      D=0, D_N=VDD, M1-M3 stack against P1).  Where the latch names its
+#      core's inner nets QI and QNI (drive 2: output inverters behind the
+#      pins), the sources hold those nets instead of Q and Q_N. No pull-up
+#      current on a side is a FAIL (the ratio was not measured).
 #   3. Noise immunity: CKP held at 0; after a full write of 0 (D=0, D_N=1)
 #      D rises and D_N falls together, full swing, for 200 ps (at 2 ns) and
 #      then for 1 ns (at 3 ns); after a full write of 1 the mirror pulses.
@@ -204,12 +207,23 @@ proc write_deck {deck corner cfg lat} {
         puts $f "C${n}n_q ${n}n_q 0 $C(load)"
         puts $f "C${n}n_qn ${n}n_qn 0 $C(load)"
         # ratio benches: side 1 (D=1: M1-M2 vs P2 at Q_N), side 2 (D_N=1: M1-M3 vs P1 at Q)
+        #   the sources hold the core's nodes: the pins Q, Q_N, or, where
+        #   the cell names its inner core nets QI, QNI (output inverters
+        #   behind the pins), those nets inside the instance
         puts $f "X${n}r1 [conn $pins [dict create CKP ckr D vdd D_N 0 Q ${n}r1_q Q_N ${n}r1_qn]] $name"
-        puts $f "V${n}r1_q ${n}r1_q 0 0"
-        puts $f "V${n}r1_qn ${n}r1_qn 0 [expr {$vdd / 2.0}]"
         puts $f "X${n}r2 [conn $pins [dict create CKP ckr D 0 D_N vdd Q ${n}r2_q Q_N ${n}r2_qn]] $name"
-        puts $f "V${n}r2_qn ${n}r2_qn 0 0"
-        puts $f "V${n}r2_q ${n}r2_q 0 [expr {$vdd / 2.0}]"
+        foreach s {r1 r2} {
+            if {[dict get $l core] eq "inner"} {
+                set nq x${n}$s.QI ; set nqn x${n}$s.QNI
+                puts $f "C${n}${s}_q ${n}${s}_q 0 $C(load)"
+                puts $f "C${n}${s}_qn ${n}${s}_qn 0 $C(load)"
+            } else {
+                set nq ${n}${s}_q ; set nqn ${n}${s}_qn
+            }
+            set hi [expr {$vdd / 2.0}]
+            puts $f "V${n}${s}_q $nq 0 [expr {$s eq "r1" ? 0 : $hi}]"
+            puts $f "V${n}${s}_qn $nqn 0 [expr {$s eq "r1" ? $hi : 0}]"
+        }
     }
     puts $f ".end"
     close $f
@@ -463,7 +477,11 @@ proc main {argv} {
             write_result $out $c $corner ERROR $msg
             continue
         }
-        lappend lat [dict create name $c pins $pins netlist $netlist]
+        # the core: inner nets QI and QNI where the netlist names both
+        set fh [open $netlist]; set text [read $fh]; close $fh
+        set core pins
+        if {[regexp {(^|\s)QI(\s|$)} $text] && [regexp {(^|\s)QNI(\s|$)} $text]} { set core inner }
+        lappend lat [dict create name $c pins $pins netlist $netlist core $core]
     }
     set n [llength $lat]
     if {!$n} { puts "margins $corner: no latch left"; file delete -force $work; return }
@@ -600,9 +618,13 @@ proc main {argv} {
             }
             if {![lindex $presets $k]} { lappend why "preset full write (1 ns) did not land" }
             lassign [lindex $rat $k] ipd1 ipu1 ipd2 ipu2
-            # no pull-up current (a broken pull-up) gives an infinite ratio
+            # no pull-up current means the bench holds no pull-up: the
+            # ratio is not measured, and the latch fails
             set r1 inf; if {$ipu1 > 0} { set r1 [/ $ipd1 $ipu1] }
             set r2 inf; if {$ipu2 > 0} { set r2 [/ $ipd2 $ipu2] }
+            foreach r [list $r1 $r2] s {"D side" "D_N side"} {
+                if {$r eq "inf"} { lappend why "no pull-up current on the $s: ratio not measured" }
+            }
             set fr {x {if {$x eq "inf"} { return inf }; format %.3f $x}}
             lappend kv "i_pd_uA [format %.2f [* 1e6 $ipd1]] uA" "i_pu_uA [format %.2f [* 1e6 $ipu1]] uA" \
                 "ratio [apply $fr $r1] -" \

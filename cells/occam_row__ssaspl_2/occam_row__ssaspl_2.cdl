@@ -18,9 +18,10 @@
 *   peak current into Q's load, rise / fall
 *                       tt 84 / 171 uA (ssaspl_1 36 / 126 uA)
 *                       ss 38 / 98 uA  (ssaspl_1 17 / 72 uA)
-*   least writing CKP pulse (20 ps steps)
+*   least writing CKP pulse (20 ps steps, with 20 fF loads)
 *                       tt 100 ps (ssaspl_1 600 ps), ss 200 ps (ssaspl_1
-*                       does not write within 1 ns)
+*                       does not write within 1 ns); at 5 fF the margins
+*                       bench's figures are in reports/margins.md
 * The worst edge is about 2.4x (tt) and 2.6x (ss) faster; the price is
 * the falling edge, which waits for the core's weak pull-up (at 5 fF
 * ssaspl_1 falls in 82 ps, ssaspl_2 in 285 ps at tt), and 12 sites.

@@ -189,3 +189,8 @@ foreach {k p dir} {0 Q_N -1 3 Q 1} {
 # -- features for the damage tests: the clocked nfet's only source
 #    contact (both fingers')
 feature clk_source_contact ndc {*}[lindex [dict get $n k4] 0]
+
+# -- the core's own nets, named for the margins' ratio bench (the pins Q
+#    and Q_N are the output inverters')
+net QI  li {*}$pad(QI)
+net QNI li {*}$pad(QNI)

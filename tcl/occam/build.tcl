@@ -15,7 +15,8 @@
 #        rule fixes comes from occam::R <key>, with the rule named in a
 #        comment; template positions come from occam::row::T;
 #     3. declares each signal pin of its CDL with occam::pin on li1;
-#     4. may name spots for the damage tests with occam::feature.
+#     4. may name spots for the damage tests with occam::feature, and
+#        inner nets (CDL names, labels without a port) with occam::net.
 #   It does not save or write anything. occam::build checks the pins
 #   against the CDL (the one source of pin order), makes the ports in CDL
 #   order, and saves <name>.mag and <name>.gds into the output folder,
@@ -116,6 +117,12 @@ proc occam::makeports {cell cdl} {
 #----------------------------------------------------------------------
 proc occam::applyfeatures {} {
     variable features
+    variable nets
+    foreach n $nets {
+        lassign $n name layer x1 y1 x2 y2
+        box values $x1 $y1 $x2 $y2
+        label $name FreeSans 16 0 0 0 c $layer
+    }
     foreach f $features {
         lassign $f name layer x1 y1 x2 y2
         property occam_feature_$name [list $layer $x1 $y1 $x2 $y2]
@@ -128,10 +135,12 @@ proc occam::applyfeatures {} {
 proc occam::build {cell script cdlfile outdir} {
     variable pins
     variable features
+    variable nets
     variable pcs
     variable finisher
     set pins {}
     set features {}
+    set nets {}
     set pcs {}
     set finisher {}
     if {![file readable $script]} { fail $cell script "no paint script: $script" }

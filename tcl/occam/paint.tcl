@@ -6,6 +6,7 @@ namespace eval occam {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     variable pins {}
     variable features {}
+    variable nets {}
     variable pcs {}
 }
 
@@ -198,6 +199,17 @@ proc occam::strip {kind x0 y0 w seq {cwin ""} {l ""}} {
 proc occam::pin {name layer x1 y1 x2 y2} {
     variable pins
     lappend pins [list $name $layer $x1 $y1 $x2 $y2]
+}
+
+#----------------------------------------------------------------------
+# occam::net -- name an inner net (a label, not a port) on a shape already
+# painted, so that benches can reach it in the extracted netlist (for
+# example the latch core's QI and QNI behind drive 2's output inverters);
+# the name must be the CDL's name of that net
+#----------------------------------------------------------------------
+proc occam::net {name layer x1 y1 x2 y2} {
+    variable nets
+    lappend nets [list $name $layer $x1 $y1 $x2 $y2]
 }
 
 #----------------------------------------------------------------------

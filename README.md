@@ -76,7 +76,9 @@ column, met1 rails on its top and bottom sides, pins on li1.
   opposite rail.
 - **margins**: the latches' minimum writing pulse (bisection), pull-down to
   pull-up current ratio and a noise pulse on D/D_N, at both corners
-  (`reports/margins.md`).
+  (`reports/margins.md`). The ratio holds the core's nodes: Q and Q_N, or
+  the inner nets QI and QNI where a latch names them (drive 2, whose pins
+  are output inverters); a side with no pull-up current fails.
 - **damage**: copies made from the built cells (`tests/cases/damage.list`): a
   li1 block one grid step inside li.3 (both DRCs must fail), the only contact on
   the clocked nfet's source removed, D and D_N swapped, the inner node X cut
@@ -107,6 +109,13 @@ extraction), KLayout 0.30 (the kit's DRC deck), netgen 1.5 (LVS), ngspice 45
 (simulation), Icarus Verilog (the models), tclsh 8.6 (the tools), GNU make; the
 kit at `$PDK_ROOT/sky130A`. Nothing is copied into the repository; run-time
 copies go under `build/`.
+
+Known limit of the parasitic netlists: Magic's `extresist` moves the coupling
+capacitance of the nets it splits into resistor networks to the substrate, and
+keeps it also as coupling on nets that carry a label (magic issue #550). Named
+nets (pins, and the inner nets a cell names with `occam::net`) are therefore
+loaded somewhat more than unnamed ones: the benches err on the slow side.
+Naming drive 2's QI/QNI raised its least writing pulse from 101 to 131 ps at tt.
 
 ## CI
 
