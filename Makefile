@@ -53,7 +53,7 @@ DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"_
 DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{print $$2"__dmg_"$$1}')
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic pulse \
-        drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
+        drc-klayout lvs access sim margins array damage summary bad-input slice slice-drc \
         slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
 # which make does not search for phony targets)
@@ -67,6 +67,7 @@ help:
 	@echo "  drc           Magic full DRC and the kit's KLayout deck, each cell between taps"
 	@echo "  array         both DRCs on the abutment array of all row cells"
 	@echo "  lvs           netgen LVS against the hand CDL"
+	@echo "  access        every signal pin has a spot a router reaches from above (mcon, met1 pad)"
 	@echo "  sim           extracted netlists against the Verilog models ($(CORNERS))"
 	@echo "  margins       the latches' margin tests; writes reports/margins.md"
 	@echo "  pulse         the pulse generator's pulse against the latches' least writing pulse"
@@ -109,6 +110,11 @@ $(R)/%.drc_klayout: $(R)/%.drc_magic scripts/drc_klayout.tcl
 	@$(TCLSH) scripts/drc_klayout.tcl $(C)/$*/$*__tap.gds $*__tap $@ > /dev/null; \
 	 echo "drc_klayout $*: `head -1 $@`"
 
+# a router reaches every signal pin from above (occam::access)
+$(R)/%.access: $(S)/%.built scripts/access.tcl tcl/occam/access.tcl | $(R)
+	@CELLS=$* BUILD=$(C) OUT=$(R) $(MAGIC) scripts/access.tcl > $(R)/$*.access.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; echo "access $*: `head -1 $@ | cut -c1-60`"
+
 $(R)/%.lvs: $(S)/%.extracted scripts/lvs.tcl | $(R)
 	@$(TCLSH) scripts/lvs.tcl $(C)/$*/$*.spice $* cells/$*/$*.cdl $* $@ > /dev/null; \
 	 echo "lvs $*: `head -1 $@`"
@@ -135,7 +141,8 @@ drc-magic: $(CELLS:%=$(R)/%.drc_magic)
 drc-klayout: $(CELLS:%=$(R)/%.drc_klayout)
 drc: drc-magic drc-klayout
 lvs: $(CELLS:%=$(R)/%.lvs)
-check: drc lvs sim $(if $(LATCHES),margins)
+access: $(CELLS:%=$(R)/%.access)
+check: drc lvs access sim $(if $(LATCHES),margins)
 
 # ---- the slice form ------------------------------------------------------
 $(S)/occam_slice__%.sliced: $(S)/occam_row__%.built scripts/compact.tcl scripts/extract.tcl $(PKG) | $(S)
@@ -240,9 +247,11 @@ $(S)/damage.made: $(ROW:%=$(S)/%.built) $(DMG_SLICE_CELLS:%=$(S)/%.sliced) tests
 	 CASES="`grep -v '^#' tests/cases/damage.list | awk '$$2 ~ /^occam_slice__/'`" BUILD=$(SL) OUT=$(D) \
 	   $(MAGIC) scripts/damage.tcl >> $(S)/damage.log 2>&1; grep -h "^damage " $(S)/damage.log; \
 	 test `grep -c "^damage " $(S)/damage.log` -eq $(words $(DMG_LINES)) && touch $@
-$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/drc_klayout.tcl scripts/slice_cdl.tcl | $(R)
+$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/drc_klayout.tcl scripts/slice_cdl.tcl \
+	  scripts/access.tcl tcl/occam/access.tcl | $(R)
 	@CELLS="$(DMG_ROW)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(S)/damage.drc.log 2>&1
 	@$(if $(DMG_SLICE),TAPS=0 CELLS="$(DMG_SLICE)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl >> $(S)/damage.drc.log 2>&1,true)
+	@CELLS="$(DMG_ROW)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/access.tcl > $(S)/damage.access.log 2>&1
 	@CELLS="$(DMG_LINES)" BUILD=$(D) $(MAGIC) scripts/extract.tcl > $(S)/damage.extract.log 2>&1
 	@for d in $(DMG_LINES); do base=$${d%__dmg_*}; row=$${base/occam_slice__/occam_row__}; \
 	   if [ $$base = $$row ]; then gds=$(D)/$$d/$${d}__tap.gds; top=$${d}__tap; sch=cells/$$base/$$base.cdl; \
@@ -262,7 +271,7 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs sim margins pulse array damage slice-check slice-array compaction kit-xor
+results: rules bad-input drc lvs access sim margins pulse array damage slice-check slice-array compaction kit-xor
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test
@@ -274,12 +283,12 @@ test:
 	@$(MAKE) -k --no-print-directory results; \
 	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
 	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
-	   -cellchecks "occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -cellchecks "occam_row__*:access occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 summary:
 	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
 	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
-	   -cellchecks "occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -cellchecks "occam_row__*:access occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 report: results
 	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \

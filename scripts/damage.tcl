@@ -7,6 +7,8 @@
 #   erase:<feature>  the cell's named feature erased (a contact becomes
 #                    plain diffusion; a wire is cut)
 #   swap:<A>:<B>     pins A and B exchange their shapes (ports keep order)
+#   cover:<PIN>      a met1 plate of no net over pin PIN's li1 shape, met1.2
+#                    beyond it on every side (a router can no longer reach it)
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require occam
@@ -103,6 +105,18 @@ foreach line [split $env(CASES) \n] {
             if {$layer in {ndc pdc}} { paint [dict get {ndc ndiff pdc pdiff} $layer] }
         }
         swap {}
+        cover {
+            set f [open [file join $dir $copy.mag]]
+            set text [read $f]
+            close $f
+            if {![regexp "\nflabel locali (?:s )?(-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) \[^\n\]* $a\n" $text -> x1 y1 x2 y2]} {
+                error "cell $cell has no li1 pin $a to cover"
+            }
+            set s [occam::R m1.s]
+            # (.mag coordinates are in half units under magscale 1 2)
+            set k [expr {[regexp {\nmagscale 1 2\n} $text] ? 1 : 2}]
+            occam::rect m1 [- [* $k $x1] $s] [- [* $k $y1] $s] [+ [* $k $x2] $s] [+ [* $k $y2] $s]
+        }
         default { error "unknown damage '$damage'" }
     }
     select top cell

@@ -1,0 +1,156 @@
+# access.tcl -- occam::access: can a router reach each signal pin of a
+# cell from above?
+#
+# A cell's signal pins are li1 shapes; a router reaches one with an mcon
+# on the pin's li1 and a met1 pad over it, then leaves on met1 or goes up
+# through a via. An access point is a spot where
+#   - the mcon (mcon.1) lies inside the pin's li1 (the labelled shape and
+#     all li1 touching it);
+#   - its met1 pad, met1.4 round the mcon and met1.5 more along one axis
+#     (either axis), keeps met1.2 from every met1 of another net (the
+#     rails included) and stays met1.2/2 inside the cell's sides, so that
+#     a neighbour's pad or its own never meet across the boundary;
+#   - the mcon keeps mcon.2 from every mcon of another net.
+# Every value comes from occam::rules (asked of Magic). The geometry is the
+# built .mag (occam::compact::readmag).
+#
+# occam::access::points <geo> [cell]   -> dict pin -> {x y} (the point
+#                                         nearest the label's centre) or ""
+# occam::access::check <magfile> <cell> -> {status text}: PASS when every
+#                                         signal pin has a point
+
+namespace eval occam::access {
+    namespace path {::tcl::mathop ::tcl::mathfunc ::occam}
+}
+
+#----------------------------------------------------------------------
+# occam::access::points -- the access point of every signal pin
+#----------------------------------------------------------------------
+proc occam::access::points {geo {bbox ""}} {
+    set rects [dict get $geo rects]
+    set hc [/ [R mcon.w] 2]                                ;# mcon.1
+    set e4 [R m1.mcon] ; set e5 [R m1.mcond]               ;# met1.4, met1.5
+    set ms [R m1.s] ; set cs [R mcon.s]                    ;# met1.2, mcon.2
+    set li {} ; set m1 {} ; set vi {}
+    foreach r $rects {
+        set cl [occam::compact::classes [lindex $r 0]]
+        if {"li" in $cl} { lappend li [lrange $r 1 4] }
+        if {"m1" in $cl} { lappend m1 [lrange $r 1 4] }
+        if {[lindex $r 0] eq "viali"} { lappend vi [lrange $r 1 4] }
+    }
+    if {$bbox ne ""} {
+        lassign $bbox bx1 by1 bx2 by2
+        set in [expr {$ms / 2}]
+    }
+    set out [dict create]
+    foreach l [dict get $geo labels] {
+        lassign $l layer a b c d rest port
+        if {$layer ne "locali" || ![string match "*signal*" $port]} continue
+        set pin [lindex $rest end]
+        set lab [list [min $a $c] [min $b $d] [max $a $c] [max $b $d]]
+        set net [concat [list $lab] [closure $li [list $lab]]]
+        # the pin's own met1: through its mcons, then met1 touching met1
+        set mine {}
+        foreach v $vi { if {[touches $v $net]} { lappend mine $v } }
+        set mine [concat $mine [closure $m1 $mine]]
+        set cx0 [/ [+ $a $c] 2] ; set cy0 [/ [+ $b $d] 2]
+        set cands {}
+        foreach r $net {
+            lassign $r x1 y1 x2 y2
+            for {set x [+ $x1 $hc]} {$x <= $x2 - $hc} {incr x} {
+                for {set y [+ $y1 $hc]} {$y <= $y2 - $hc} {incr y} {
+                    lappend cands [list [+ [abs [- $x $cx0]] [abs [- $y $cy0]]] $x $y]
+                }
+            }
+        }
+        set best ""
+        foreach cnd [lsort -integer -index 0 [lsort -unique $cands]] {
+            lassign $cnd - x y
+            set cut [list [- $x $hc] [- $y $hc] [+ $x $hc] [+ $y $hc]]
+            if {![occam::compact::covered $net {*}$cut]} continue
+            set ok 0
+            foreach {ex ey} [list [+ $hc $e5] [+ $hc $e4] [+ $hc $e4] [+ $hc $e5]] {
+                set pad [list [- $x $ex] [- $y $ey] [+ $x $ex] [+ $y $ey]]
+                if {$bbox ne ""} {
+                    lassign $pad p1 p2 p3 p4
+                    if {$p1 < $bx1 + $in || $p3 > $bx2 - $in || $p2 < $by1 + $in || $p4 > $by2 - $in} continue
+                }
+                set clear 1
+                foreach q $m1 {
+                    if {$q in $mine} continue
+                    if {[gap $pad $q] < $ms} { set clear 0 ; break }
+                }
+                if {$clear} {
+                    foreach v $vi {
+                        if {$v in $mine} continue
+                        if {[gap $cut $v] < $cs} { set clear 0 ; break }
+                    }
+                }
+                if {$clear} { set ok 1 ; break }
+            }
+            if {$ok} { set best [list $x $y] ; break }
+        }
+        dict set out $pin $best
+    }
+    return $out
+}
+
+#----------------------------------------------------------------------
+# occam::access::check -- PASS/FAIL of one built cell
+#----------------------------------------------------------------------
+proc occam::access::check {magfile cell} {
+    set geo [occam::compact::readmag $magfile]
+    set props [dict get $geo props]
+    set bbox ""
+    if {[dict exists $props FIXED_BBOX]} { set bbox [dict get $props FIXED_BBOX] }
+    set pts [points $geo $bbox]
+    set bad {} ; set good {}
+    dict for {p xy} $pts {
+        if {$xy eq ""} {
+            lappend bad $p
+        } else {
+            lassign $xy x y
+            lappend good "$p ([um $x] [um $y])"
+        }
+    }
+    if {![dict size $pts]} { return [list ERROR "$cell: no signal pin on li1"] }
+    if {[llength $bad]} {
+        return [list FAIL "$cell: no access point (mcon.1 in the pin's li1, met1.4/met1.5 pad met1.2 clear) on [join $bad {, }]; reached: [join $good {, }]"]
+    }
+    return [list PASS "[dict size $pts] signal pins, each with an access point: [join $good {, }]"]
+}
+
+#----------------------------------------------------------------------
+# helpers: closure (shapes touching the seed, transitively), touches,
+# gap (the larger of the x and y gaps between two boxes; 0 if they touch)
+#----------------------------------------------------------------------
+proc occam::access::closure {shapes seed} {
+    set got $seed
+    set left $shapes
+    set grew 1
+    while {$grew} {
+        set grew 0
+        set rest {}
+        foreach s $left {
+            if {[touches $s $got]} { lappend got $s ; set grew 1 } else { lappend rest $s }
+        }
+        set left $rest
+    }
+    return [lrange $got [llength $seed] end]
+}
+proc occam::access::touches {box list} {
+    lassign $box a b c d
+    foreach q $list {
+        lassign $q p r u v
+        if {$p <= $c && $u >= $a && $r <= $d && $v >= $b} { return 1 }
+    }
+    return 0
+}
+proc occam::access::gap {p q} {
+    lassign $p a b c d
+    lassign $q e f g h
+    set dx [max 0 [- $e $c] [- $a $g]]
+    set dy [max 0 [- $f $d] [- $b $h]]
+    if {$dx > 0 && $dy > 0} { return [sqrt [+ [* $dx $dx] [* $dy $dy]]] }
+    return [max $dx $dy]
+}
