@@ -20,12 +20,17 @@
 # flush with their pads' outer edges, so that six pads and the strips' end
 # nodes fit in seven sites.
 # Wiring (AND2 names):
-#   X: a met1 riser from its n drain (left) up to an mcon on a li1 tail of
-#      its p drain (left end of the p strip); from the n drain along the
-#      n-contact height (over VGND only) to the X gate pad.
-#   X_N: a met1 riser from its n drain (right end) to the p-contact height,
-#      along it over its p drain (right end of the p strip) to above the X_N
-#      gate pad, down to it.
+#   X: from its n drain (left) along the n-contact height: left to a met1
+#      riser up to an mcon on a li1 tail of its p drain (left end of the p
+#      strip), right (over VGND only) to an mcon on a li1 tail left of the
+#      X gate pad.
+#   X_N: from its n drain (right end) along the n-contact height to a met1
+#      riser right of the X gate's mcon, up to the p-contact height, along
+#      it over its p drain (right end of the p strip) to above the X_N gate
+#      pad, down to it.
+#   The risers stand where every input pin keeps an access point (an mcon
+#   in its li1 whose met1 pad keeps met1.2 from other nets): A_N's on the
+#   first track, B_N's and A's on their pads, B's on its pad widened right.
 # Steps: names, frame, row, transistors, gates, rails, X, X_N, pins.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
@@ -121,32 +126,57 @@ foreach k {c0 c2} {
 }
 lassign [dict get $p c1] x1 y1 x2 y2
 rect li $x1 $y1 $x2 $H
-
-# -- X: n drain (node 1) up a met1 riser to an mcon on a li1 tail of its
-#    p drain (p node 0); along the n-contact height to the X gate pad
+# -- the crossing, kept clear of the input pins' access points (an mcon
+#    in the pin's li1 whose met1.4/met1.5 pad keeps met1.2 from other nets):
+#    X's riser stands met1.2 right of A_N's access pad on the first li1
+#    track, so that B_N's pad fits on its own pad; the X gate's mcon sits
+#    on a li1 tail left of its pad, met1.2 from the X_N gate's mcon pad;
+#    X_N rises met1.2 right of that, B's access pad met1.2 further right on
+#    B's pad (widened), and A's pad has no met1 over it.
+set ms [R m1.s]
 set yn [/ [+ [lindex [dict get $n c1] 1] [lindex [dict get $n c1] 3]] 2]
 set yp [/ [+ [lindex [dict get $p c0] 1] [lindex [dict get $p c0] 3]] 2]
+set xr [+ [track x 0] $mc $ms $hm]                        ;# met1.2
+set x3 [+ $P(2) $mc $ms $mc]                              ;# met1.2 (pads mdir y)
+set xv [+ $x3 $mc $ms $hm]                                ;# met1.2
+set xb [+ $xv $hm $ms $mc]                                ;# B's access, met1.2
+if {[- [lindex $padA 0] [+ $xb $hc]] < $ls} {
+    fail $cell li.3 "B's widened pad meets A's"
+}
+if {[+ $xr $hm $ms $mc] > [+ $P(1) $hc]} {
+    fail $cell met1.2 "X's riser leaves B_N no access pad"
+}
+
+# -- X: n drain (node 1) along the n-contact height to the riser, up to an
+#    mcon on a li1 tail of its p drain (p node 0); along the n-contact
+#    height to the X gate's mcon
 set xX [dict get $n n1]
 mcon $xX $yn x
 lassign [dict get $p c0] x1 y1 x2 y2
-set tailX [list [- $xX $hc] $y1 $x2 $y2]
+set tailX [list [- $xr $hc] $y1 $x2 $y2]
 rect li {*}$tailX
-mcon $xX $yp x
-mcon $P(3) $yc y
-run m1 [list $xX $yp $xX $yn $P(3) $yn $P(3) $yc]
+mcon $xr $yp x
+rect li [- $x3 $hc] [- $yc $hc] $P(3) [+ $yc $hc]
+mcon $x3 $yc y
+run m1 [list $xr $yp $xr $yn $x3 $yn $x3 $yc]
 
-# -- X_N: n drain (right end) up to the p-contact height, along it over its
-#    p drain (p node 2) to the X_N gate pad, down to it
+# -- X_N: n drain (right end) along the n-contact height to its riser, up
+#    to the p-contact height, along it over its p drain (p node 2) to the
+#    X_N gate pad, down to it
 set xXN [dict get $n n4]
 mcon $xXN $yn x
 mcon [dict get $p n2] $yp x
 mcon $P(2) $yc y
-run m1 [list $xXN $yn $xXN $yp $P(2) $yp $P(2) $yc]
+run m1 [list $xXN $yn $xv $yn $xv $yp]
+run m1 [list [max $xv [dict get $p n2]] $yp $P(2) $yp $P(2) $yc]
 
 # -- pins: inputs on their pads (the outer two widened over a track
-#    crossing; the inner two have no crossing clear of their neighbours),
-#    outputs on the p drains' li1 widened over a crossing above them
+#    crossing, B's widened right to its access point), outputs on the p
+#    drains' li1 widened over a crossing above them
 set tyo [expr {round(double($yp - [lindex [T track_y] 0]) / [lindex [T track_y] 1]) + 1}]
+lassign $padB x1 y1 x2 y2
+set padB [list $x1 $y1 [max $x2 [+ $xb $hc]] $y2]
+rect li {*}$padB
 pin $N(A_N) li {*}[pinpad $padAN]
 pin $N(A)   li {*}[pinpad $padA]
 pin $N(B_N) li {*}$padBN
