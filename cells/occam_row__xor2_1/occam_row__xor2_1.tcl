@@ -23,6 +23,8 @@
 #     y, under the li1 tail its pin rises on), 0.50 um apart.
 #   - above the contact row (U1): A's two contacts (g2, g4) rise on li1 and
 #     join on a li1 strap; X runs on met1 from its riser to the p strip.
+#     A's strap, under that met1, has a li1 tail up to a track crossing
+#     above it: A's access point (an mcon whose met1 pad keeps met1.2).
 #   - the p strip: X's met1 (U1) takes the X drain (left) and the contact
 #     of gate X (right); X_N's met1 (low) takes the contact of gate X_N and
 #     rises right of the strip to the X_N drain (the latch's crossing).
@@ -184,7 +186,14 @@ set ti {{axis v {how floor}} {
     set f [expr {double($v - $t0) / $dt}]
     return [expr {$how eq "round" ? int(round($f)) : int(floor($f))}]
 }}
-pin A   li {*}[pinpad [list [- $g2 $hw] [- $yU $hw] [+ $g4 $hw] [+ $yU $hw]]]
+#    (A's strap lies under X's met1 along U1 and its pads under met1 or
+#    beside X's riser: a li1 tail rises from the strap to the crossing
+#    above U1, where an mcon's met1 pad keeps met1.2 from U1)
+set sA [list [- $g2 $hw] [- $yU $hw] [+ $g4 $hw] [+ $yU $hw]]
+set tx [track x [apply $ti x [/ [+ $g2 $g4] 2] round]]
+set ty [track y [expr {[apply $ti y [+ $yU $hm $ms $mp]] + 1}]]
+rect li [- $tx $hw] $yU [+ $tx $hw] [+ $ty $hw]
+pin A   li {*}$sA
 pin A_N li {*}[pinpad $pad(5)]
 pin B_N li {*}[pinpad $pad(0) [apply $ti x $g0]]
 set tx [track x [apply $ti x $g1]] ; set ty [track y [apply $ti y $yU round]]
@@ -196,4 +205,6 @@ pin X   li {*}[pinpad $q0 [apply $ti x $p0] [+ [apply $ti y $ypm] 1]]
 lassign [T track_x] t0 dt
 set tn [expr {int(ceil(double([lindex $q1 2] + $ls + $hw - $t0) / $dt))}]
 if {[+ [track x $tn] $hw [/ $ls 2]] > $W} { fail $cell li.3 "no li1 track crossing for X_N" }
-pin X_N li {*}[pinpad $q2 $tn]
+#    (and above the X_N drain's mcon, so that a whole mcon fits in li1
+#    clear of it, met1.2 from X's met1 along U1)
+pin X_N li {*}[pinpad $q2 $tn [+ [apply $ti y $ypm] 1]]

@@ -27,7 +27,9 @@
 #   - the contact row: every gate contact, li1 pads long in x (C's long in
 #     y, under the li1 tail its pin rises on), 0.50 um apart.
 #   - above the contact row (U1): B's contacts (g2, g4) and A's (a0, a2)
-#     rise on li1 and join on li1 straps; MP and X run on met1.
+#     rise on li1 and join on li1 straps; MP and X run on met1 over them,
+#     so each strap has a li1 tail up to a track crossing above U1: the
+#     pin's access point (an mcon whose met1 pad keeps met1.2).
 #   - the p strip: X's met1 (U1) takes the X drain (left) and the contact
 #     of gate X (right); X_N's met1 (low) takes the contact of gate X_N and
 #     rises right of the strip to the X_N drain.
@@ -232,9 +234,16 @@ set ti {{axis v {how floor}} {
     set f [expr {double($v - $t0) / $dt}]
     return [expr {$how eq "round" ? int(round($f)) : int(floor($f))}]
 }}
-pin A   li {*}[pinpad [list [- $a0 $hw] [- $yU $hw] [+ $a2 $hw] [+ $yU $hw]]]
+#    (A's and B's straps lie under met1 along U1 (X's, MP's) and their pads
+#    under met1 or beside a riser: a li1 tail rises from each strap to the
+#    crossing above U1, where an mcon's met1 pad keeps met1.2 from U1)
+set ty [track y [expr {[apply $ti y [+ $yU $hm $ms $mp]] + 1}]]
+foreach {p u v} [list A $a0 $a2 B $g2 $g4] {
+    set tx [track x [apply $ti x [/ [+ $u $v] 2] round]]
+    rect li [- $tx $hw] $yU [+ $tx $hw] [+ $ty $hw]
+    pin $p li [- $u $hw] [- $yU $hw] [+ $v $hw] [+ $yU $hw]
+}
 pin A_N li {*}[pinpad $pad(a3)]
-pin B   li {*}[pinpad [list [- $g2 $hw] [- $yU $hw] [+ $g4 $hw] [+ $yU $hw]]]
 pin B_N li {*}[pinpad $pad(5)]
 pin C_N li {*}[pinpad $pad(0) [apply $ti x $g0]]
 set tx [track x [apply $ti x $g1]] ; set ty [track y [apply $ti y $yU round]]
