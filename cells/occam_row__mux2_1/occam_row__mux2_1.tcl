@@ -12,8 +12,8 @@
 #   M1 |A1| X_N |A0| M0 |A0_N| X |A1_N| M1 |S| VGND |S_N| M0
 # M1's two ends are joined by a li1 strap just above the VGND rail's li1
 # (the contacts above it have their li1 left and right); M0's two ends by
-# met1 at the height of the n contacts, over X, M1 and VGND, which leave
-# their contacts on li1 only.
+# met1 under the height of the n contacts (met1.2 above the VGND rail),
+# under X, M1 and VGND, which leave their contacts on li1 only.
 # Two p strips:  VPWR |X_N| X   and   X_N |X| VPWR.
 # The contact row holds eight pads, one per gate, and two gaps through
 # which X_N and X rise on li1 from their n drains to the p strips:
@@ -23,8 +23,12 @@
 # sides of a li1 riser; the outer pads are flush with the outer edges of
 # their gates.
 # Wiring:
-#   X:   the riser meets the drain of the first p strip on li1, and runs on
-#        met1 along the contact row (over A1_N's pad) to the pX pad.
+#   X:   the riser meets the drain of the first p strip on li1; an mcon on
+#        the riser just above its n contact takes it on met1 under the
+#        contact row (met1.2 above M0) to below the pX pad, up to its mcon.
+#        No met1 of X lies in the contact row, so that A0_N and A1_N keep
+#        an access point on their pads (an mcon whose met1 pad keeps met1.2
+#        from other nets; A0_N's pad widened left for it).
 #   X_N: the riser's top carries an mcon; met1 along the height of the p
 #        contacts over the first p strip (down to the pX_N pad) to the
 #        drain of the second.
@@ -151,22 +155,32 @@ foreach k {c0 c4} {
     rect li $x1 $s1 $x2 $y2
 }
 
-# -- M0: both ends' mcons joined on met1 at the n contacts' height
+# -- M0: both ends' mcons joined on met1 under the n contacts' height,
+#    met1.2 above the VGND rail (M0 level); each mcon's pad reaches down to
+#    it (no met1.2 notch)
+set ym0 [+ $hr $ms $hm]                                   ;# met1.2
 set y6 [/ [+ [lindex [dict get $n c6] 1] [lindex [dict get $n c6] 3]] 2]
-mcon [dict get $n n2] $yn x
-mcon [dict get $n n6] $y6 x
-run m1 [list [dict get $n n2] $yn [dict get $n n6] $yn [dict get $n n6] $y6]
+foreach x [list [dict get $n n2] [dict get $n n6]] y [list $yn $y6] {
+    lassign [mcon $x $y x] x1 - x2 -
+    rect m1 $x1 [- $ym0 $hm] $x2 $y
+}
+run m1 [list [dict get $n n2] $ym0 [dict get $n n6] $ym0]
 
 # -- X: li1 riser from its n drain to the p contacts' height, left onto
-#    the first p strip's drain; an mcon in the contact row, met1 to the
-#    pX pad
+#    the first p strip's drain; an mcon low on the riser (its pad met1.2
+#    above M0), met1 under the A1_N pad (met1.2 below its access pad) to
+#    below the pX pad, up to its mcon. No met1 of X in the contact row:
+#    A0_N's and A1_N's pads keep room for an access point.
+set yx [max [+ $ym0 $hm $ms $mc] [+ [lindex [dict get $n c3] 3] $hc]]   ;# met1.2, above the n contact
 lassign [dict get $pa c1] x1 y1 x2 y2
 rect li [- $rX $hw] [lindex [dict get $n c3] 1] [+ $rX $hw] $y2
 set tailX [list $x1 $y1 [+ $rX $hw] $y2]
 rect li {*}$tailX
-mcon $rX $yc x
-mcon $S(PX) $yc x
-run m1 [list $rX $yc $S(PX) $yc]
+if {[- $yx $mc] < [lindex [dict get $n c3] 1]} { fail $cell mcon.1 "X's low mcon leaves its riser" }
+mcon $rX $yx x
+lassign [mcon $S(PX) $yc y] x1 y1 x2 -
+run m1 [list $rX $yx $S(PX) $yx]
+rect m1 $x1 [- $yx $hm] $x2 $y1                           ;# no met1.2 notch
 
 # -- X_N: li1 riser from its n drain to the p contacts' height, an mcon on
 #    its top; met1 along that height over the first p strip to the second
@@ -186,6 +200,12 @@ run m1 [list $S(PXN) $yp $S(PXN) $yc]
 set tyo [expr {round(double($yp - [lindex [T track_y] 0]) / [lindex [T track_y] 1]) + 1}]
 pin A1   li {*}[pinpad $pad(A1)]
 pin A0   li {*}[pinpad $pad(A0)]
+#    (A0_N's pad widened left, li.3 from the pX_N pad's li1: an access pad
+#    there keeps met1.2 from X's low mcon right of it and from the pX_N
+#    mcon left of it)
+lassign $pad(A0_N) x1 y1 x2 y2
+set pad(A0_N) [list [+ [lindex $pad(PXN) 2] $ls] $y1 $x2 $y2]   ;# li.3
+rect li {*}$pad(A0_N)
 pin A0_N li {*}$pad(A0_N)
 pin A1_N li {*}$pad(A1_N)
 pin S    li {*}$pad(S)
