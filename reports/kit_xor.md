@@ -13,9 +13,9 @@ cell may be equal (all three XORs empty); the nearest kit cell is listed.
 | occam_row__ssaspl_1 | sky130_fd_sc_hd__fill_8 | 5.707 |
 | occam_row__dly_1 | sky130_fd_sc_hd__lpflow_bleeder_1 | 2.828 |
 | occam_row__pgen_1 | sky130_fd_sc_hd__or4_1 | 3.268 |
-| occam_row__and2_1 | sky130_fd_sc_hd__or3b_2 | 4.780 |
-| occam_row__or2_1 | sky130_fd_sc_hd__or3b_2 | 4.780 |
-| occam_row__mux2_1 | sky130_fd_sc_hd__fill_8 | 6.820 |
+| occam_row__and2_1 | sky130_fd_sc_hd__or3b_2 | 4.781 |
+| occam_row__or2_1 | sky130_fd_sc_hd__or3b_2 | 4.781 |
+| occam_row__mux2_1 | sky130_fd_sc_hd__fill_8 | 6.980 |
 | occam_row__xor2_1 | sky130_fd_sc_hd__fill_8 | 6.979 |
 | occam_row__xor3_1 | sky130_fd_sc_hd__fill_8 | 13.241 |
 | occam_row__ssaspl_2 | sky130_ef_sc_hd__fill_12 | 8.843 |
@@ -28,9 +28,9 @@ cell may be equal (all three XORs empty); the nearest kit cell is listed.
 | occam_slice__ssaspl_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 8.441 |
 | occam_slice__dly_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 6.089 |
 | occam_slice__pgen_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.864 |
-| occam_slice__and2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.897 |
-| occam_slice__or2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.897 |
-| occam_slice__mux2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 10.358 |
+| occam_slice__and2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.938 |
+| occam_slice__or2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.938 |
+| occam_slice__mux2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 10.675 |
 | occam_slice__xor2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 9.951 |
 | occam_slice__xor3_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14.836 |
 | occam_slice__ssaspl_2 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 12.693 |
