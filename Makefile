@@ -46,7 +46,10 @@ LIBRARY := rules rules.test bad-input bad_input.test \
            array:drc_magic occam_row_array.drc_magic array:drc_klayout occam_row_array.drc_klayout \
            slice-array:drc_magic occam_slice_array.drc_magic \
            slice-array:drc_klayout occam_slice_array.drc_klayout \
-           kit-xor kit_xor.check kit-xor:catches-a-kit-copy kit_xor_catches_a_kit_copy.check
+           kit-xor kit_xor.check kit-xor:catches-a-kit-copy kit_xor_catches_a_kit_copy.check \
+           block-slice:build occam_block_slice.build block-slice:drc_magic occam_block_slice.drc_magic \
+           block-slice:drc_klayout occam_block_slice.drc_klayout block-slice:lvs occam_block_slice.lvs \
+           $(foreach c,$(CORNERS),block-slice:sim_$(c) occam_block_slice.sim_$(c))
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
@@ -54,7 +57,8 @@ DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{p
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic pulse \
         drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
-        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor
+        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor \
+        block-slice block-slice-check block-slice-presim block-slice-report
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
 # which make does not search for phony targets)
 
@@ -78,6 +82,11 @@ help:
 	@echo "  compaction    compactor properties: a widened rule never gives a smaller cell,"
 	@echo "                a compacted cell does not shrink again"
 	@echo "  bench-compact time the compaction of every cell; reports/compaction.md"
+	@echo "  block-slice   the tiled 32-bit slice macro, placed and routed in Magic ($(BS)/)"
+	@echo "  block-slice-check   its Magic and KLayout DRC, LVS against the generated schematic,"
+	@echo "                the shift test on its extracted netlist ($(CORNERS))"
+	@echo "  block-slice-report  reports/block_slice.md"
+	@echo "  block-slice-presim  (optional) the shift test on the slices alone, before layout"
 	@echo "  kit-xor       no cell equals a kit cell (XOR of diff, poly, met1); reports/kit_xor.md"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
@@ -181,6 +190,62 @@ $(R)/occam_slice_array.drc_klayout: $(R)/occam_slice_array.drc_magic
 	@$(TCLSH) scripts/drc_klayout.tcl $(SL)/occam_slice_array/occam_slice_array.gds occam_slice_array $@ > /dev/null; \
 	 echo "slice array drc_klayout: `head -1 $@`"
 
+# ---- the tiled slice macro: a 32-bit register assembled and routed in Magic
+#      (scripts/block_slice.tcl) from the slice cells; its schematic is
+#      generated from the register's structure (scripts/block_slice_sch.tcl)
+BS := $(B)/block_slice
+BSTOP := occam_block_slice
+BS_SLICES := occam_slice__ssaspl_1 occam_slice__pgen_1 occam_slice__dly_1
+BS_TCL := scripts/block_slice.tcl tcl/occam/register.tcl tcl/occam/route.tcl
+# a check of the macro runs only when it was built, else its result is ERROR
+BS_IF = if head -1 $(R)/$(BSTOP).build | grep -q '^PASS'; then
+BS_FI = ; else echo "ERROR the macro was not built (`head -1 $(R)/$(BSTOP).build | cut -d' ' -f2-`)" > $@; fi
+
+block-slice: $(R)/$(BSTOP).build
+$(R)/$(BSTOP).build: $(BS_SLICES:%=$(S)/%.sliced) $(BS_TCL) $(PKG) | $(R)
+	@mkdir -p $(BS); SLICES=$(SL) OUT=$(BS) RESULTS=$(R) $(MAGIC) scripts/block_slice.tcl > $(BS)/build.log 2>&1; \
+	 test -f $@ || echo "ERROR Magic did not run" > $@; \
+	 test -f $(R)/$(BSTOP).drc_magic || echo "ERROR Magic did not run" > $(R)/$(BSTOP).drc_magic; \
+	 echo "block-slice build: `head -1 $@`"; echo "block-slice drc_magic: `head -1 $(R)/$(BSTOP).drc_magic`"
+$(R)/$(BSTOP).drc_magic: $(R)/$(BSTOP).build
+	@true
+$(R)/$(BSTOP).drc_klayout: $(R)/$(BSTOP).build scripts/drc_klayout.tcl
+	@$(BS_IF) $(TCLSH) scripts/drc_klayout.tcl $(BS)/$(BSTOP)/$(BSTOP).gds $(BSTOP) $@ > /dev/null $(BS_FI); \
+	 echo "block-slice drc_klayout: `head -1 $@`"
+$(S)/$(BSTOP).extracted: $(R)/$(BSTOP).build scripts/extract.tcl
+	@rm -f $@; head -1 $(R)/$(BSTOP).build | grep -q '^PASS' && \
+	 CELLS=$(BSTOP) BUILD=$(BS)/flat $(MAGIC) scripts/extract.tcl > $(BS)/extract.log 2>&1; \
+	 grep -h "^extract " $(BS)/extract.log 2>/dev/null; touch $@
+# the schematic: the slices' schematics from their row cells' hand CDLs
+$(BS)/sch/$(BSTOP).spice: scripts/block_slice_sch.tcl scripts/slice_cdl.tcl tcl/occam/register.tcl \
+	  $(foreach c,$(BS_SLICES),cells/$(c:occam_slice__%=occam_row__%)/$(c:occam_slice__%=occam_row__%).cdl)
+	@mkdir -p $(BS)/sch; for c in $(BS_SLICES); do r=$${c/occam_slice__/occam_row__}; \
+	   $(TCLSH) scripts/slice_cdl.tcl cells/$$r/$$r.cdl $$r $$c $(BS)/sch/$$c.cdl || exit 1; done; \
+	 $(TCLSH) scripts/block_slice_sch.tcl $@ $(BS)/sch
+$(R)/$(BSTOP).lvs: $(S)/$(BSTOP).extracted $(BS)/sch/$(BSTOP).spice scripts/lvs.tcl
+	@$(BS_IF) $(TCLSH) scripts/lvs.tcl $(BS)/flat/$(BSTOP)/$(BSTOP).spice $(BSTOP) \
+	   $(BS)/sch/$(BSTOP).spice $(BSTOP) $@ > /dev/null $(BS_FI); \
+	 echo "block-slice lvs: `head -1 $@`"
+# the shift test on the extracted netlist with R and C, one ngspice per corner
+$(R)/$(BSTOP).sim_%: $(S)/$(BSTOP).extracted scripts/block_slice_sim.tcl
+	@$(BS_IF) $(TCLSH) scripts/block_slice_sim.tcl -corner $* \
+	   -netlist $(BS)/flat/$(BSTOP)/$(BSTOP)_rc.spice -cell $(BSTOP) -out $@ -work $(BS)/sim > /dev/null $(BS_FI); \
+	 echo "block-slice sim $*: `head -1 $@`"
+# (optional, not in `make test`) the same test before layout: the register
+# built of the slices' extracted netlists, no wiring
+$(BS)/pre/$(BSTOP).spice: $(BS_SLICES:%=$(S)/%.sliced) scripts/block_slice_sch.tcl tcl/occam/register.tcl
+	@mkdir -p $(BS)/pre; $(TCLSH) scripts/block_slice_sch.tcl $@ $(SL) "@/@_rc.spice" > /dev/null
+$(R)/$(BSTOP).presim_%: $(BS)/pre/$(BSTOP).spice scripts/block_slice_sim.tcl
+	@$(TCLSH) scripts/block_slice_sim.tcl -corner $* -netlist $< -cell $(BSTOP) -out $@ -work $(BS)/sim \
+	   -label "slices only, before layout" > /dev/null; echo "block-slice presim $*: `head -1 $@`"
+
+BS_CHECKS := $(R)/$(BSTOP).drc_magic $(R)/$(BSTOP).drc_klayout $(R)/$(BSTOP).lvs $(CORNERS:%=$(R)/$(BSTOP).sim_%)
+block-slice-check: $(BS_CHECKS)
+block-slice-presim: $(CORNERS:%=$(R)/$(BSTOP).presim_%)
+block-slice-report: block-slice-check
+	@$(TCLSH) scripts/block_slice_report.tcl -out $(R) -report reports/block_slice.md \
+	   -access $(BS)/$(BSTOP)/access.txt
+
 # ---- compactor properties and figures --------------------------------------
 compaction: $(CELLS:%=$(R)/%.widen) $(SLICES:%=$(R)/%.recompact)
 $(R)/occam_row__%.widen: $(S)/occam_row__%.built $(PKG) tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl | $(R)
@@ -262,7 +327,7 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs sim margins pulse array damage slice-check slice-array compaction kit-xor
+results: rules bad-input drc lvs sim margins pulse array damage slice-check slice-array compaction kit-xor block-slice-check
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test

@@ -28,6 +28,10 @@ namespace eval occam::rules {
     array set overrides {}
     variable envread 0
     # key  rule-name-in-tech-file  how-to-ask   (no values: those come from Magic)
+    # Vias are as Magic draws them: the cut with its metal surround on all
+    # sides (via1.w = via.1a + 2 via.4a, via1.s = via.2 - 2 via.4a, as the
+    # tech file's rules state); a directional surround (m1.via1d ...) is what
+    # a metal needs beyond the drawn via along one axis.
     variable spec {
         poly.w       poly.1a     {query width poly}
         poly.s       poly.2      {query spacing poly poly}
@@ -68,6 +72,27 @@ namespace eval occam::rules {
         m1.w         met1.1      {query width m1}
         m1.s         met1.2      {query spacing m1 m1}
         m1.len       met1.6      {probe}
+        via1.w       via.1a      {query width via1}
+        via1.s       via.2       {probe}
+        m1.via1d     via.5a      {query direc via1 metal1}
+        m2.via1d     met2.5      {query direc via1 metal2}
+        m2.w         met2.1      {query width metal2}
+        m2.s         met2.2      {query spacing metal2 metal2}
+        m2.len       met2.6      {probe}
+        via2.w       via2.1a     {query width via2}
+        via2.s       via2.2      {probe}
+        m2.via2d     via2.4a     {query direc via2 metal2}
+        m3.via2      met3.4      {query surround via2 metal3}
+        m3.w         met3.1      {query width metal3}
+        m3.s         met3.2      {query spacing metal3 metal3}
+        m3.len       met3.6      {probe}
+        via3.w       via3.1      {query width via3}
+        via3.s       via3.2      {probe}
+        m3.via3d     via3.5      {query direc via3 metal3}
+        m4.via3      met4.3      {query surround via3 metal4}
+        m4.w         met4.1      {query width metal4}
+        m4.s         met4.2      {query spacing metal4 metal4}
+        m4.len       met4.4a     {probe}
     }
 }
 
@@ -318,8 +343,54 @@ proc occam::rules::pattern {key d} {
         m1.w        { r m1 0 0 $d 1000 }
         m1.s        { r m1 0 0 100 400 ; r m1 [+ 100 $d] 0 [+ 200 $d] 400 }
         m1.len      { r m1 0 0 [get m1.w] $d }
+        via1.w - via2.w - via3.w {
+                      lassign [vialayers $key] v lo hi
+                      r $lo 0 0 400 400 ; r $hi 0 0 400 400 ; r $v 100 100 [+ 100 $d] [+ 100 $d] }
+        via1.s - via2.s - via3.s {
+                      lassign [vialayers $key] v lo hi
+                      set w [get [string map {.s .w} $key]]
+                      r $lo 0 0 [+ 200 $w $w $d] [+ 200 $w] ; r $hi 0 0 [+ 200 $w $w $d] [+ 200 $w]
+                      r $v 100 100 [+ 100 $w] [+ 100 $w]
+                      r $v [+ 100 $w $d] 100 [+ 100 $w $w $d] [+ 100 $w] }
+        m1.via1d - m2.via1d - m2.via2d - m3.via3d {
+                      lassign [vialayers $key] v lo hi
+                      set w [get $v.w]
+                      set m [dict get {m1.via1d metal1 m2.via1d metal2 m2.via2d metal2 m3.via3d metal3} $key]
+                      set o [expr {$m eq $lo ? $hi : $lo}]
+                      r $o 0 0 [+ 200 $w] [+ 200 $w]
+                      r $m 100 [- 100 $d] [+ 100 $w] [+ 100 $w $d]
+                      r $v 100 100 [+ 100 $w] [+ 100 $w] }
+        m3.via2 - m4.via3 {
+                      lassign [vialayers $key] v lo hi
+                      set w [get $v.w]
+                      r $lo 0 0 [+ 200 $w] [+ 200 $w]
+                      r $hi [- 100 $d] [- 100 $d] [+ 100 $w $d] [+ 100 $w $d]
+                      r $v 100 100 [+ 100 $w] [+ 100 $w] }
+        m2.w - m3.w - m4.w {
+                      r [metal $key] 0 0 $d 1000 }
+        m2.s - m3.s - m4.s {
+                      set m [metal $key]
+                      r $m 0 0 200 1000 ; r $m [+ 200 $d] 0 [+ 400 $d] 1000 }
+        m2.len - m3.len - m4.len {
+                      set m [metal $key]
+                      r $m 0 0 [get [string map {.len .w} $key]] $d }
         default     { error "occam: no probe pattern for rule key '$key'" }
     }
+}
+
+# vialayers -- {via lower-metal upper-metal} of a via rule key
+proc occam::rules::vialayers {key} {
+    switch -glob -- $key {
+        via1.* - m1.via1d - m2.via1d { return {via1 metal1 metal2} }
+        via2.* - m2.via2d - m3.via2  { return {via2 metal2 metal3} }
+        via3.* - m3.via3d - m4.via3  { return {via3 metal3 metal4} }
+    }
+    error "occam: rule key '$key' names no via"
+}
+
+# metal -- the Magic type of a metal rule key (m2.*, m3.*, m4.*)
+proc occam::rules::metal {key} {
+    return metal[string index $key 1]
 }
 
 # r -- paint one rectangle (internal units)

@@ -1,0 +1,150 @@
+# block_slice_report.tcl -- reports/block_slice.md: the tiled slice macro's
+# size, cells, check results and simulation figures, from the result files
+# in <out> (written by scripts/block_slice.tcl, drc_klayout.tcl, lvs.tcl,
+# block_slice_sim.tcl).
+#   tclsh scripts/block_slice_report.tcl -out build/results -report reports/block_slice.md
+#         [-top occam_block_slice] [-corners "tt_025C_1v80 ss_100C_1v60"]
+#         [-access build/block_slice/occam_block_slice/access.txt]
+namespace path {::tcl::mathop ::tcl::mathfunc}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl occam register.tcl]
+
+set opt [dict create -out "" -report "" -top $occam::register::top \
+    -corners "tt_025C_1v80 ss_100C_1v60" -access ""]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { puts stderr "block_slice_report: unknown option $k" ; exit 1 }
+    dict set opt $k $v
+}
+foreach k {-out -report} {
+    if {[dict get $opt $k] eq ""} { puts stderr "block_slice_report: $k is required" ; exit 1 }
+}
+set out [dict get $opt -out]
+set top [dict get $opt -top]
+
+# {status summary lines kv} of a result file (missing: ERROR)
+proc res {file} {
+    if {![file readable $file]} { return [list MISSING "no result ($file)" {} {}] }
+    set f [open $file]
+    set lines [split [string trimright [read $f]] \n]
+    close $f
+    regexp {^(\S+)\s*(.*)$} [lindex $lines 0] -> st sum
+    set kv [dict create]
+    foreach l [lrange $lines 1 end] {
+        set w [regexp -all -inline {\S+} $l]
+        # `key value [unit]` lines
+        if {[llength $w] in {2 3} && ([string is double -strict [lindex $w 1]] || [lindex $w 1] in {inf -inf})} {
+            dict set kv [lindex $w 0] [lindex $w 1]
+        }
+    }
+    return [list $st $sum [lrange $lines 1 end] $kv]
+}
+proc kv {r k {d -}} {
+    set kv [lindex $r 3]
+    if {[dict exists $kv $k]} { return [dict get $kv $k] }
+    return $d
+}
+
+set b [res [file join $out $top.build]]
+set t "# The tiled slice macro\n\n"
+append t "Written by scripts/block_slice_report.tcl (`make block-slice-report`) from the\n"
+append t "results of `make block-slice-check`. The macro ($top) is a\n"
+append t "$occam::register::bits-bit shift register of pulsed latches in groups of\n"
+append t "k = $occam::register::k (one temporary latch per group), assembled and\n"
+append t "routed inside Magic by scripts/block_slice.tcl from the slice cells\n"
+append t "(tcl/occam/register.tcl holds its structure; tcl/occam/route.tcl the\n"
+append t "routing helpers). Nothing built is committed: `build/block_slice/`.\n\n"
+
+append t "## Floorplan\n\n"
+append t "k+1 = [occam::register::rows] rows of slices, odd rows mirrored in y so that neighbours\n"
+append t "share a rail; row r holds the latches of pulse k-r (row 0 = L1 of every\n"
+append t "group ... row k = T), one column per group; left of them, each row's\n"
+append t "delay stage beside the latches and its pulse generator (the chain runs\n"
+append t "down the rows), and at the far left the chain's last stage and the last\n"
+append t "tap's load stage (rows 0, 1; the power straps run over the free rows\n"
+append t "above). Wiring above the cells only: met4 one pulse line per row and the\n"
+append t "two power straps at the left end (VGND, VPWR; the slices' met1 rails\n"
+append t "join by abutment); met2 Q -> D\n"
+append t "and met3 Q_N -> D_N up each column, and from T of a group down to L1 of\n"
+append t "the next; met2/met3 for the clock chain. Pins: CLK (top), SI/SI_N\n"
+append t "(bottom), SO/SO_N (right), VPWR/VGND (met4 straps).\n\n"
+
+# cells
+set count [dict create]
+foreach i [occam::register::instances] { dict incr count [dict get $i cell] }
+append t "## Size and cells\n\n"
+if {[lindex $b 0] eq "PASS"} {
+    append t "| width um | height um | area um2 |\n|---|---|---|\n"
+    append t "| [kv $b width_um] | [kv $b height_um] | [kv $b area_um2] |\n\n"
+} else {
+    append t "Not built: [lindex $b 0] [lindex $b 1]\n\n"
+    foreach l [lindex $b 2] {
+        if {![string match planned_* [string trim $l]]} { append t "- [string trim $l]\n" }
+    }
+    append t "\n"
+    if {[kv $b planned_area_um2] ne "-"} {
+        append t "The floorplan (the cells placed, before routing) would be:\n\n"
+        append t "| width um | height um | area um2 |\n|---|---|---|\n"
+        append t "| [kv $b planned_width_um] | [kv $b planned_height_um] | [kv $b planned_area_um2] |\n\n"
+    }
+}
+append t "| cell | instances | role |\n|---|---|---|\n"
+dict for {c n} $count {
+    set role [dict get {latch "latches (L1..Lk and T of every group)" pgen "pulse generators (one per pulse)" dly "delay stages (the chain, its last stage and the last tap's load)"} \
+        [expr {[string match *ssaspl* $c] ? "latch" : [string match *pgen* $c] ? "pgen" : "dly"}]]
+    append t "| $c | $n | $role |\n"
+}
+append t "\n"
+
+# checks
+append t "## Checks\n\n| check | result |\n|---|---|\n"
+set checks [list build "$top.build" "Magic full DRC (flattened)" "$top.drc_magic" \
+    "KLayout deck (sky130A_mr.drc, feol beol offgrid)" "$top.drc_klayout" \
+    "netgen LVS against the generated schematic" "$top.lvs"]
+foreach c [dict get $opt -corners] {
+    lappend checks "ngspice shift test, extracted with R and C, $c" "$top.sim_$c"
+}
+foreach {name file} $checks {
+    set r [res [file join $out $file]]
+    append t "| $name | [lindex $r 0] [string map {| /} [lindex $r 1]] |\n"
+}
+append t "\n"
+
+# simulation figures
+append t "## Simulation\n\n"
+append t "A pattern (7-bit LFSR) shifted in at SI for bits + 2 clocks; at the end of\n"
+append t "every clock each latch's Q/Q_N is compared with the register's model\n"
+append t "wherever the model knows the bit (scripts/block_slice_sim.tcl).\n\n"
+set rows {}
+foreach c [dict get $opt -corners] {
+    foreach {kind file} [list "extracted (R, C)" $top.sim_$c "slices only (pre-layout)" $top.presim_$c] {
+        set r [res [file join $out $file]]
+        if {[lindex $r 0] eq "MISSING"} continue
+        lappend rows [list $c $kind $r]
+    }
+}
+if {[llength $rows]} {
+    append t "| corner | netlist | result | checks | period ns | narrowest pulse ps | pulses P0..Pk ps | least gap ps | stage rise ps | CLK->SO ps | run s |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        lassign $row c kind r
+        set ps {}
+        for {set p 0} {$p <= $occam::register::k} {incr p} { lappend ps [kv $r pulse_P${p}_ps] }
+        append t "| $c | $kind | [lindex $r 0] | [kv $r checks] | [kv $r period_ns] | [kv $r pulse_min_ps] |\
+            [join $ps { / }] | [kv $r gap_min_ps] | [kv $r stage_rise_ps] | [kv $r clk_to_so_ps] | [kv $r run_s] |\n"
+    }
+} else {
+    append t "No simulation results.\n"
+}
+append t "\n"
+set acc [dict get $opt -access]
+if {$acc ne "" && [file readable $acc]} {
+    append t "## Pin access\n\nEach pin's via stack, found by trial in the slice cell\n"
+    append t "(occam::route::access; x y in Magic units of 0.005 um, pad directions):\n\n```\n"
+    set f [open $acc]
+    append t [string trimright [read $f]] "\n```\n"
+    close $f
+}
+set f [open [dict get $opt -report] w]
+puts -nonewline $f $t
+close $f
+puts "report: [dict get $opt -report]"
