@@ -49,7 +49,8 @@ LIBRARY := rules rules.test bad-input bad_input.test \
            kit-xor kit_xor.check kit-xor:catches-a-kit-copy kit_xor_catches_a_kit_copy.check \
            block-slice:build occam_block_slice.build block-slice:drc_magic occam_block_slice.drc_magic \
            block-slice:drc_klayout occam_block_slice.drc_klayout block-slice:lvs occam_block_slice.lvs \
-           $(foreach c,$(CORNERS),block-slice:sim_$(c) occam_block_slice.sim_$(c))
+           $(foreach c,$(CORNERS),block-slice:sim_$(c) occam_block_slice.sim_$(c)) \
+           block-slice:sim-catches-a-swapped-latch occam_block_slice.sim_catches_a_swapped_latch
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
@@ -84,7 +85,8 @@ help:
 	@echo "  bench-compact time the compaction of every cell; reports/compaction.md"
 	@echo "  block-slice   the tiled 32-bit slice macro, placed and routed in Magic ($(BS)/)"
 	@echo "  block-slice-check   its Magic and KLayout DRC, LVS against the generated schematic,"
-	@echo "                the shift test on its extracted netlist ($(CORNERS))"
+	@echo "                the shift test on its extracted netlist ($(CORNERS)), and the shift"
+	@echo "                test shown to find a register with one latch's inputs swapped"
 	@echo "  block-slice-report  reports/block_slice.md"
 	@echo "  block-slice-presim  (optional) the shift test on the slices alone, before layout"
 	@echo "  kit-xor       no cell equals a kit cell (XOR of diff, poly, met1); reports/kit_xor.md"
@@ -212,9 +214,10 @@ $(R)/$(BSTOP).drc_magic: $(R)/$(BSTOP).build
 $(R)/$(BSTOP).drc_klayout: $(R)/$(BSTOP).build scripts/drc_klayout.tcl
 	@$(BS_IF) $(TCLSH) scripts/drc_klayout.tcl $(BS)/$(BSTOP)/$(BSTOP).gds $(BSTOP) $@ > /dev/null $(BS_FI); \
 	 echo "block-slice drc_klayout: `head -1 $@`"
+# (the flattened macro, for LVS only)
 $(S)/$(BSTOP).extracted: $(R)/$(BSTOP).build scripts/extract.tcl
 	@rm -f $@; head -1 $(R)/$(BSTOP).build | grep -q '^PASS' && \
-	 CELLS=$(BSTOP) BUILD=$(BS)/flat $(MAGIC) scripts/extract.tcl > $(BS)/extract.log 2>&1; \
+	 RC=0 CELLS=$(BSTOP) BUILD=$(BS)/flat $(MAGIC) scripts/extract.tcl > $(BS)/extract.log 2>&1; \
 	 grep -h "^extract " $(BS)/extract.log 2>/dev/null; touch $@
 # the schematic: the slices' schematics from their row cells' hand CDLs
 $(BS)/sch/$(BSTOP).spice: scripts/block_slice_sch.tcl scripts/slice_cdl.tcl tcl/occam/register.tcl \
@@ -226,10 +229,19 @@ $(R)/$(BSTOP).lvs: $(S)/$(BSTOP).extracted $(BS)/sch/$(BSTOP).spice scripts/lvs.
 	@$(BS_IF) $(TCLSH) scripts/lvs.tcl $(BS)/flat/$(BSTOP)/$(BSTOP).spice $(BSTOP) \
 	   $(BS)/sch/$(BSTOP).spice $(BSTOP) $@ > /dev/null $(BS_FI); \
 	 echo "block-slice lvs: `head -1 $@`"
-# the shift test on the extracted netlist with R and C, one ngspice per corner
-$(R)/$(BSTOP).sim_%: $(S)/$(BSTOP).extracted scripts/block_slice_sim.tcl
-	@$(BS_IF) $(TCLSH) scripts/block_slice_sim.tcl -corner $* \
-	   -netlist $(BS)/flat/$(BSTOP)/$(BSTOP)_rc.spice -cell $(BSTOP) -out $@ -work $(BS)/sim > /dev/null $(BS_FI); \
+# the shift test, one ngspice per corner, on the extracted netlist: the
+# macro's hierarchical extraction with its wiring's capacitance (written by
+# the build), each slice's subcircuit its own R-C extraction
+# (scripts/block_slice_simnet.tcl)
+BS_RC := $(foreach c,$(BS_SLICES),$(SL)/$(c)/$(c)_rc.spice)
+$(R)/$(BSTOP).sim_%: $(R)/$(BSTOP).build scripts/block_slice_sim.tcl scripts/block_slice_simnet.tcl \
+	  $(BS_SLICES:%=$(S)/%.sliced)
+	@$(BS_IF) rm -f $@; mkdir -p $(BS)/sim; \
+	   if $(TCLSH) scripts/block_slice_simnet.tcl $(BS)/$(BSTOP)/sim/$(BSTOP)_c.spice $(BSTOP) \
+	        $(BS)/sim/$(BSTOP)_$*.spice $(BS_RC) > $(BS)/sim/simnet_$*.log 2>&1; then \
+	     $(TCLSH) scripts/block_slice_sim.tcl -corner $* -netlist $(BS)/sim/$(BSTOP)_$*.spice \
+	       -cell $(BSTOP) -out $@ -work $(BS)/sim > /dev/null; \
+	   else echo "ERROR `tail -1 $(BS)/sim/simnet_$*.log`" > $@; fi $(BS_FI); \
 	 echo "block-slice sim $*: `head -1 $@`"
 # (optional, not in `make test`) the same test before layout: the register
 # built of the slices' extracted netlists, no wiring
@@ -239,7 +251,21 @@ $(R)/$(BSTOP).presim_%: $(BS)/pre/$(BSTOP).spice scripts/block_slice_sim.tcl
 	@$(TCLSH) scripts/block_slice_sim.tcl -corner $* -netlist $< -cell $(BSTOP) -out $@ -work $(BS)/sim \
 	   -label "slices only, before layout" > /dev/null; echo "block-slice presim $*: `head -1 $@`"
 
-BS_CHECKS := $(R)/$(BSTOP).drc_magic $(R)/$(BSTOP).drc_klayout $(R)/$(BSTOP).lvs $(CORNERS:%=$(R)/$(BSTOP).sim_%)
+# the shift test shown to bite: the generated schematic with L1 of group 1
+# fed D and D_N swapped must show that latch's bit wrong (3 clocks, tt)
+$(R)/$(BSTOP).sim_catches_a_swapped_latch: $(BS)/sch/$(BSTOP).spice scripts/block_slice_sim.tcl | $(R)
+	@mkdir -p $(BS)/dmg; awk '$$1 == "XL1_1" { t = $$3; $$3 = $$4; $$4 = t } { print }' $< > $(BS)/dmg/$(BSTOP)_swap.spice; \
+	 if ! grep -q "^XL1_1 P[0-9]* SI_N SI " $(BS)/dmg/$(BSTOP)_swap.spice; then \
+	   echo "ERROR the damaged copy was not made (no XL1_1 CKP D D_N line in $<)" > $@; \
+	 else $(TCLSH) scripts/block_slice_sim.tcl -corner tt_025C_1v80 -netlist $(BS)/dmg/$(BSTOP)_swap.spice \
+	   -cell $(BSTOP) -cycles 3 -out $(BS)/dmg/sim.txt -work $(BS)/dmg -label "L1_1 D/D_N swapped" > /dev/null; \
+	   if grep -q "^mismatch .* latch L1_1 " $(BS)/dmg/sim.txt; then \
+	     echo "PASS the shift test finds L1_1's bit wrong: `grep -c '^mismatch' $(BS)/dmg/sim.txt` mismatches" > $@; \
+	   else echo "FAIL the shift test did not find the swapped latch: `head -1 $(BS)/dmg/sim.txt 2>/dev/null`" > $@; fi; fi; \
+	 echo "block-slice sim on a damaged register: `head -1 $@`"
+
+BS_CHECKS := $(R)/$(BSTOP).drc_magic $(R)/$(BSTOP).drc_klayout $(R)/$(BSTOP).lvs $(CORNERS:%=$(R)/$(BSTOP).sim_%) \
+             $(R)/$(BSTOP).sim_catches_a_swapped_latch
 block-slice-check: $(BS_CHECKS)
 block-slice-presim: $(CORNERS:%=$(R)/$(BSTOP).presim_%)
 block-slice-report: block-slice-check

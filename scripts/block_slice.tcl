@@ -18,7 +18,8 @@
 #   k+1 rows of height H, row r at y = r*H, odd rows mirrored in y (rails
 #   shared with the neighbours: VGND at even multiples of H, VPWR at odd).
 #   Columns, left to right: the chain's last stage and its load stage
-#   (rows 0 and 1; the rows above are free: the power straps run there),
+#   (rows 0 and 2; the other rows are free: the power straps' vias stand
+#   off the rails into them),
 #   the pulse generators (one per row), the delay stages (one per row),
 #   then one column of latches per group (row r = the latch clocked by
 #   pulse k-r: L1 .. Lk, T at the top). Every column holds one cell at one
@@ -37,7 +38,9 @@
 #         track above T, right to a track at the column boundary, down to
 #         row 0, along a track under the row's CKP stacks to D (met2) /
 #         D_N (met3);
-#   chain tap s (stage s's X, pgen s's A, stage s+1's A, pgen s-1's B):
+#   chain tap s (stage s's X, pgen s's A, stage s+1's A, pgen s-1's B;
+#         stage X's stack ends on met2, its via2 steps left of the first
+#         latch column's CKP stack where it would come too close):
 #         met2 from stage s (row r) down to the rail shared with row r-1
 #         and along it to stage s+1's A; met2 from pgen s's A up to the
 #         rail shared with row r+1 and along it to pgen s-1's B; met3 in
@@ -46,8 +49,9 @@
 #         the bottom; the last stage's X reaches pgen k's B on met2 and the
 #         load stage's A on met3. CLK enters stage 0's A from the top edge;
 #   power: the slices' met1 rails (abutment), extended over the free
-#         column, tied by two vertical met4 straps (VGND, VPWR) at the
-#         macro's left end, which carry the pins VGND and VPWR.
+#         rows of the first column, tied by two vertical met4 straps
+#         (VGND, VPWR) at the macro's left end, which carry the pins VGND
+#         and VPWR (their vias stand off the rails towards the free rows).
 # Pins: CLK (met2, top edge), SI / SI_N (met2 / met3, bottom edge), SO /
 # SO_N (met2 / met3, right edge), VPWR / VGND (met4 straps); internal nets
 # carry their register names as labels (B<n>, T<g>, P<p>, TAP<t>).
@@ -155,9 +159,9 @@ proc gy {r ly} {
 #----------------------------------------------------------------------
 # the top layer each pin is brought to
 set TOPL [dict create \
-    $LATCH {D m2 D_N m3 Q m2 Q_N m3 CKP m4} \
+    $LATCH {D m2 D_N m2 Q m2 Q_N m3 CKP m4} \
     $PGEN  {A m3 B m2 X m4} \
-    $DLY   {A m2 X m3}]
+    $DLY   {A m2 X m2}]
 set accfile [file join $out access.txt]
 set af [open $accfile w]
 set blocked {}
@@ -225,13 +229,32 @@ proc pinxy {name pin} {
     return [list [+ [colx [dict get $i col]] [dict get $a x]] [gy [dict get $i row] [dict get $a y]]]
 }
 proc pinstack {name pin} {
-    global INST ACC TOPL
+    global INST ACC TOPL LATCH
     set i [dict get $INST $name]
     set c [dict get $i cell]
     set a $ACC($c,$pin)
     lassign [pinxy $name $pin] x y
     set net [dict get $i pins $pin]
-    occam::route::stack $net $x $y li [dict get $TOPL $c $pin] [dict get $a dirs] {} 0
+    # a latch's CKP stack grows its met3 pad (met3.6's area) towards the
+    # cell's VGND side only: the hop's met3 run passes over it
+    set grow {}
+    if {$c eq $LATCH && $pin eq "CKP"} {
+        set grow [list {} {} [expr {[dict get $i row] % 2 ? "y+" : "y-"}]]
+    }
+    occam::route::stack $net $x $y li [dict get $TOPL $c $pin] [dict get $a dirs] $grow 0
+    # a latch's D_N stack ends on met2; its via2 to the met3 wiring steps
+    # left (by dnoff) where its met3 pad would come within met3.2 of the
+    # next column's CKP stack
+    if {$c eq $LATCH && $pin eq "D_N"} {
+        global dnoff hv2
+        set x2 [- $x $dnoff]
+        # (the via2 with its met2 surround along x, via2.4a: the pad stays
+        # low, met2.2 under Q's stack in the row above it)
+        set h [/ [R via2.w] 2]
+        if {$dnoff > 0} { occam::route::paint m2 $net $x2 [- $y $h] $x [+ $y $h] }
+        occam::route::stack $net $x2 $y m2 m3 {x} {} 0
+        return [list $x2 $y]
+    }
     return [list $x $y]
 }
 proc wire {layer net pts {w ""}} {
@@ -276,40 +299,54 @@ set w4 [max [R m4.w] [+ [R via3.w] [* 2 [R m4.via3]]]]
 set hv2 [/ [+ [R via2.w] [* 2 [R m2.via2d]]] 2]
 
 # -- latch columns (cell-local x): where a Q riser from an odd row steps
-#    right, and the tracks of the hop from T to the next group's L1 near
-#    the column boundary
+#    left, and the tracks of the hop from T to the next group's L1, right
+#    of the next column's CKP stack
 set qx [dict get $ACC($LATCH,Q) x] ; set dnx [dict get $ACC($LATCH,D_N) x]
 set dx [dict get $ACC($LATCH,D) x] ; set qnx [dict get $ACC($LATCH,Q_N) x]
 set ckx [dict get $ACC($LATCH,CKP) x]
 # half the widest met2 pad of a stack (via1 or via2 pad with its
 # directional surround)
 set hp2 [/ [max [+ [R via1.w] [* 2 [R m2.via1d]]] [+ [R via2.w] [* 2 [R m2.via2d]]]] 2]
-set xesc [+ [max $qx $dnx] $hp2 $s2 [/ $w2 2]]               ;# met2.2 past Q's and D_N's pads
+# (met2.2 right of Q_N's stack; it must stay met2.2 left of Q's pad)
+set xesc [+ $qnx $hp2 $s2 [/ $w2 2]]
+if {$xesc + $w2 / 2 + $s2 > $qx - $hp2} {
+    stop "no room for Q's escape between the Q_N and Q stacks of $LATCH"
+}
 # the D riser into an odd row: met2.2 left of Q_N's stack (its met2 pad)
 set qnb [dict create]
 foreach e [occam::route::stackboxes $qnx [dict get $ACC($LATCH,Q_N) y] li m3 [dict get $ACC($LATCH,Q_N) dirs] {} 0] {
     dict set qnb {*}$e
 }
 set xdr [min $dx [- [lindex [dict get $qnb m2] 0] $s2 [/ $w2 2]]]
-set xhop2 [+ $xesc $w2 $s2]                                  ;# met2.2 past the riser
-set xhop3 [+ [max $qnx $dnx] [/ $p3 2] $s3 [/ $w3 2]]        ;# met3.2 past D_N's pad
-set xhop3 [max $xhop3 [- [+ $WL $ckx] [/ $p3 2] $s3 [/ $w3 2]]]
-# the next column's CKP stack: met2 pad and met3 pad (grown in y) must stay
-# clear of the hop tracks
-if {$xhop2 + $w2 / 2 + $s2 > $WL + $ckx - $hp2} {
-    stop "no room for the met2 hop track between [occam::um $xhop2] and the next CKP stack"
+# the hop tracks: met2.2 (met3.2) right of the next column's CKP stack,
+# and clear of that column's D stack (met2) and Q_N stack (met3)
+set xhop2 [+ $WL $ckx $hp2 $s2 [/ $w2 2]]
+set xhop3 [+ $WL $ckx [/ $p3 2] $s3 [/ $w3 2]]
+if {$xhop2 + $w2 / 2 + $s2 > $WL + $dx - $hp2} {
+    stop "no room for the met2 hop track at [occam::um $xhop2] between the next CKP and D stacks"
 }
-if {$xhop3 + $w3 / 2 + $s3 > $WL + $ckx - $p3 / 2} {
-    stop "no room for the met3 hop track at [occam::um $xhop3] before the next CKP stack"
+if {$xhop3 + $w3 / 2 + $s3 > $WL + $qnx - $p3 / 2} {
+    stop "no room for the met3 hop track at [occam::um $xhop3] between the next CKP and Q_N stacks"
 }
-# under the CKP stacks of row 0: the hop's runs to D (met2) and D_N (met3)
-set ckb [dict create]
-foreach e [occam::route::stackboxes $ckx [dict get $ACC($LATCH,CKP) y] li m4 [dict get $ACC($LATCH,CKP) dirs] {} 0] {
-    dict set ckb {*}$e
+# the top of a CKP stack's met3 pad (cell-local; it grows the other way):
+# the hop's met3 run over row k passes met3.2 above it
+set ckm3 0
+foreach e [occam::route::stackboxes $ckx [dict get $ACC($LATCH,CKP) y] li m4 [dict get $ACC($LATCH,CKP) dirs] {{} {} y-} 0] {
+    if {[lindex $e 0] eq "m3"} { set ckm3 [lindex $e 1 3] }
 }
-set ylow3 [- [lindex [dict get $ckb m3] 1] $s3 [/ $w3 2]]
-set ylow2 [- [lindex [dict get $ckb m2] 1] $s2 [/ $w2 2]]
-if {$ylow3 < $w3 / 2} { stop "no room for the hop's met3 run under row 0's CKP stacks" }
+# D_N's via2 offset (see pinstack): its met3 pad met3.2 left of the next
+# column's CKP stack's met3 pad
+set ckm3x 0
+foreach e [occam::route::stackboxes $ckx [dict get $ACC($LATCH,CKP) y] li m4 [dict get $ACC($LATCH,CKP) dirs] {{} {} y-} 0] {
+    if {[lindex $e 0] eq "m3"} { set ckm3x [lindex $e 1 0] }
+}
+set dnoff [max 0 [- [+ $dnx [/ $p3 2] $s3] [+ $WL $ckm3x]]]
+# in row 0 the hop runs to D on met2 at D's height, and to D_N on met3
+# met3.2 under the Q_N stacks (their met3 pads)
+set qny [dict get $ACC($LATCH,Q_N) y]
+set ylow2 [dict get $ACC($LATCH,D) y]
+set ylow3 [min [dict get $ACC($LATCH,D_N) y] [- $qny [/ $p3 2] $s3 [/ $w3 2]]]
+if {$ylow3 < $w3 / 2} { stop "no room for the hop's met3 run under row 0's Q_N stacks" }
 # D_N's height: the met3 runs that pass over D_N stacks keep met3.2
 set dny [dict get $ACC($LATCH,D_N) y]
 
@@ -357,7 +394,7 @@ for {set g 1} {$g < $G} {incr g} {
     lassign [pinstack $dst D] xd yd
     lassign [pinstack $dst D_N] xdn ydn
     # above T's D_N stack (met3.2)
-    set yt3 [+ [gy $K $dny] [/ $p3 2] $s3 [/ $w3 2]]
+    set yt3 [+ [gy $K [max [+ $dny [/ $p3 2]] $ckm3]] $s3 [/ $w3 2]]
     if {$yt3 + $w3 / 2 > $YH} { stop "no room for the hop's met3 run above T" }
     wire m2 $net [list $xq $yq [+ $x0 $xhop2] $yq [+ $x0 $xhop2] $ylow2 $xd $ylow2 $xd $yd]
     wire m3 $netn [list $xqn $yqn $xqn $yt3 [+ $x0 $xhop3] $yt3 [+ $x0 $xhop3] $ylow3 $xdn $ylow3 $xdn $ydn]
@@ -413,8 +450,12 @@ for {set r 0} {$r <= $K} {incr r} {
     lassign [pinstack $pg A] xpa ypa
     lassign [pinstack $dl A] xda yda
     lassign [pinstack $pg B] xpb ypb
-    # met3 in the row: stage X -> pgen A
-    wire m3 $tap [list $xdx $ydx $xpa $ydx $xpa $ypa]
+    # met3 in the row: stage X -> pgen A, from a via2 met3.2 left of the
+    # first latch column's CKP stack (a met2 jog from X's stack to it)
+    set xv [min $xdx [- [+ [colx 1] $ckx] $p3 $s3]]
+    if {$xv != $xdx} { wire m2 $tap [list $xdx $ydx $xv $ydx] [* 2 $hv2] }
+    vstack $tap $xv $ydx m2 m3
+    wire m3 $tap [list $xv $ydx $xpa $ydx $xpa $ypa]
     netlabel $tap m3 [/ [+ $xdx $xpa] 2] $ydx
     if {$r > 0} {
         # stage s -> stage s+1 (row r-1) along the rail between them
@@ -445,6 +486,7 @@ lassign [pinxy PG$K B] xb yb
 wire m2 $tl [list $xx $yx $xx $yb $xb $yb] [* 2 $hv2]
 lassign [pinstack $DLL A] xa ya
 vstack $tl $xa $ya m2 m3
+vstack $tl $xx $yx m2 m3
 wire m3 $tl [list $xx $yx $xx $ya $xa $ya]
 netlabel $tl m3 $xx [/ [+ $yx $ya] 2]
 
@@ -452,6 +494,11 @@ netlabel $tl m3 $xx [/ [+ $yx $ya] 2]
 # power: rails over the free column, two met4 straps at the left end
 #----------------------------------------------------------------------
 set p4 [+ [R via3.w] [* 2 [R m4.via3]]]
+# the rows of the first column that hold a cell, and how far a via1's
+# met1 pad (via.1a across the rail) reaches beyond the rail
+set USED [dict create]
+dict for {nm i} $INST { if {[dict get $i col] == -2} { dict set USED [dict get $i row] 1 } }
+set voff [max 0 [- [/ [R via1.w] 2] $hr]]
 set xs1 [+ [/ $w4 2] [/ [R m4.s] 2]]
 set xs2 [+ $xs1 $w4 [R m4.s]]
 for {set r 2} {$r <= $NR} {incr r} {
@@ -462,8 +509,15 @@ foreach {net xs par} [list VGND $xs1 0 VPWR $xs2 1] {
     set y2 [expr {$par == $NR % 2 ? $YH : ($NR - 1) * $H}]
     wire m4 $net [list $xs $y1 $xs $y2]
     for {set r $par} {$r <= $NR} {incr r 2} {
-        # via1 and via2 along the rail (x), so their pads stay on it
-        occam::route::stack $net $xs [* $r $H] m1 m4 {x x x} {x x x} 0
+        # via1 and via2 along the rail (x), so their pads stay on it; the
+        # via1's met1 pad is higher than the rail: it stands off the rail
+        # towards a free row of the column (or out of the macro) so that
+        # it comes no closer to a cell's met1 than the rail does
+        set below [expr {$r == 0 ? 0 : [dict exists $USED [- $r 1]]}]
+        set above [expr {$r == $NR ? 0 : [dict exists $USED $r]}]
+        if {$below && $above} { stop "the power strap's via on rail $r lies between two cells of the first column" }
+        set dy [expr {$above ? -$voff : ($below ? $voff : 0)}]
+        occam::route::stack $net $xs [+ [* $r $H] $dy] m1 m4 {x x x} {x x x} 0
     }
 }
 
@@ -473,7 +527,7 @@ foreach {net xs par} [list VGND $xs1 0 VPWR $xs2 1] {
 set portat [dict create \
     CLK  [list m2 [lindex [pinxy DL0 A] 0] [- $YH [/ $w2 2]]] \
     SI   [list m2 [lindex [pinxy L1_1 D] 0] [/ $w2 2]] \
-    SI_N [list m3 [lindex [pinxy L1_1 D_N] 0] [/ $w3 2]] \
+    SI_N [list m3 [- [lindex [pinxy L1_1 D_N] 0] $dnoff] [/ $w3 2]] \
     SO   [list m2 [- $XW [/ $w2 2]] $yso] \
     SO_N [list m3 [- $XW [/ $w3 2]] $ysn] \
     VGND [list m4 $xs1 [/ $H 2]] \
@@ -510,6 +564,27 @@ extract do local
 extract all
 ext2spice lvs
 ext2spice -o $TOP.spice
+cd $here
+#----------------------------------------------------------------------
+# for simulation: the hierarchical macro extracted with capacitance (the
+# wiring's to the substrate, to itself and to the slices' shapes),
+# OUT/<top>/sim/<top>_c.spice; scripts/block_slice_simnet.tcl puts the
+# slices' own R-C netlists in place of their subcircuits. (A flat R-C
+# extraction of the whole macro splits every wire and via into resistors
+# of a few ohms: ngspice then takes tens of minutes per corner.)
+#----------------------------------------------------------------------
+set sdir [file join $out sim]
+file mkdir $sdir
+cd $sdir
+load $TOP -silent
+select top cell
+extract do all
+extract no resistance
+extract all
+ext2spice default
+ext2spice hierarchy on
+ext2spice cthresh 0
+ext2spice -o ${TOP}_c.spice
 cd $here
 set bad [occam::register::netcheck [file join $hdir $TOP.spice] $TOP]
 if {[llength $bad]} {

@@ -60,13 +60,16 @@ append t "share a rail; row r holds the latches of pulse k-r (row 0 = L1 of ever
 append t "group ... row k = T), one column per group; left of them, each row's\n"
 append t "delay stage beside the latches and its pulse generator (the chain runs\n"
 append t "down the rows), and at the far left the chain's last stage and the last\n"
-append t "tap's load stage (rows 0, 1; the power straps run over the free rows\n"
-append t "above). Wiring above the cells only: met4 one pulse line per row and the\n"
-append t "two power straps at the left end (VGND, VPWR; the slices' met1 rails\n"
-append t "join by abutment); met2 Q -> D\n"
-append t "and met3 Q_N -> D_N up each column, and from T of a group down to L1 of\n"
-append t "the next; met2/met3 for the clock chain. Pins: CLK (top), SI/SI_N\n"
-append t "(bottom), SO/SO_N (right), VPWR/VGND (met4 straps).\n\n"
+append t "tap's load stage (rows 0 and 2; the power straps' vias stand off the\n"
+append t "rails into the free rows of that column). Wiring above the cells only,\n"
+append t "landing on each pin's access point (an mcon the row cell draws and the\n"
+append t "compactor keeps clear for a via1, `occam::access`): met4 one pulse line\n"
+append t "per row and the two power straps at the left end (VGND, VPWR; the\n"
+append t "slices' met1 rails join by abutment); met2 Q -> D and met3 Q_N -> D_N\n"
+append t "up each column, and from T of a group down to L1 of the next on two\n"
+append t "tracks right of the next column's CKP stacks; met2/met3 for the clock\n"
+append t "chain. Pins: CLK (top), SI/SI_N (bottom), SO/SO_N (right), VPWR/VGND\n"
+append t "(met4 straps).\n\n"
 
 # cells
 set count [dict create]
@@ -101,8 +104,10 @@ set checks [list build "$top.build" "Magic full DRC (flattened)" "$top.drc_magic
     "KLayout deck (sky130A_mr.drc, feol beol offgrid)" "$top.drc_klayout" \
     "netgen LVS against the generated schematic" "$top.lvs"]
 foreach c [dict get $opt -corners] {
-    lappend checks "ngspice shift test, extracted with R and C, $c" "$top.sim_$c"
+    lappend checks "ngspice shift test on the extracted netlist, $c" "$top.sim_$c"
 }
+lappend checks "the shift test on the schematic with L1_1's D and D_N swapped (must find it)" \
+    "$top.sim_catches_a_swapped_latch"
 foreach {name file} $checks {
     set r [res [file join $out $file]]
     append t "| $name | [lindex $r 0] [string map {| /} [lindex $r 1]] |\n"
@@ -113,10 +118,17 @@ append t "\n"
 append t "## Simulation\n\n"
 append t "A pattern (7-bit LFSR) shifted in at SI for bits + 2 clocks; at the end of\n"
 append t "every clock each latch's Q/Q_N is compared with the register's model\n"
-append t "wherever the model knows the bit (scripts/block_slice_sim.tcl).\n\n"
+append t "wherever the model knows the bit (scripts/block_slice_sim.tcl). The\n"
+append t "extracted netlist: the macro extracted hierarchically with capacitance\n"
+append t "(its wiring to the substrate, to itself and to the slices' shapes) and\n"
+append t "each slice's subcircuit its own R-C extraction\n"
+append t "(scripts/block_slice_simnet.tcl; a coupling capacitor to a node inside\n"
+append t "a slice goes to ground there). A flat R-C extraction of the whole macro\n"
+append t "(every wire and via split into resistors of a few ohms) took ngspice over\n"
+append t "20 minutes per corner; this one takes a few.\n\n"
 set rows {}
 foreach c [dict get $opt -corners] {
-    foreach {kind file} [list "extracted (R, C)" $top.sim_$c "slices only (pre-layout)" $top.presim_$c] {
+    foreach {kind file} [list "extracted (slices R-C, wiring C)" $top.sim_$c "slices only (pre-layout)" $top.presim_$c] {
         set r [res [file join $out $file]]
         if {[lindex $r 0] eq "MISSING"} continue
         lappend rows [list $c $kind $r]

@@ -1,4 +1,5 @@
-# extract.tcl -- Magic extraction of built cells. env: CELLS, BUILD.
+# extract.tcl -- Magic extraction of built cells. env: CELLS, BUILD, RC
+# (optional, default 1; 0 = the LVS netlist only).
 # For each cell, in BUILD/<cell>/: <cell>.spice (LVS netlist) and
 # <cell>_rc.spice (with parasitic R and C, for simulation). A cell that
 # fails is reported and the others go on.
@@ -16,7 +17,7 @@ foreach cell $cells {
         cd [file join $build $cell]
         load $cell -silent
         occam::extract_lvs $cell
-        occam::extract_rc $cell
+        if {![info exists env(RC)] || $env(RC)} { occam::extract_rc $cell }
     } msg]} {
         puts "extract $i/[llength $cells] $cell: FAILED: $msg"
     } else {

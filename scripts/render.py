@@ -11,7 +11,8 @@ view.max_hier()
 # layer: (colour, dither pattern; -1 = outline only)
 colors = {(64, 20): (0x8080ff, -1), (65, 20): (0x30c030, 2), (66, 20): (0xff3030, 3),
           (66, 44): (0xffffff, 0), (65, 44): (0x90ff90, 3), (93, 44): (0x00c0c0, -1), (94, 20): (0xffa000, -1), (67, 20): (0x4090ff, 9), (67, 44): (0xffff00, 0),
-          (68, 20): (0xc000c0, 10), (235, 4): (0xffffff, -1)}
+          (68, 20): (0xc000c0, 10), (235, 4): (0xffffff, -1),
+          (69, 20): (0x30c0c0, -1), (70, 20): (0xffa000, -1), (71, 20): (0x40ff40, -1)}
 view.clear_layers()
 ly = view.cellview(0).layout()
 for li in ly.layer_indexes():

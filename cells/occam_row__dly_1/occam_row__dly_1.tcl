@@ -13,8 +13,9 @@
 # one p in every column and one row of poly contacts (pcrow), between the
 # strips:
 #   A's contact sits on the long gate; N1's contact on the short gate;
-#   N1 rises on li1 at the left (n drain to p drain) and crosses over A's
-#   pad on met1 (mcons on the strap and on N1's pad); X's drains are
+#   N1 rises on li1 at the left (n drain to p drain) and crosses under A's
+#   pad on met1 (mcons on the strap and on N1's pad), clear of A's access
+#   point (an mcon on A's contact, where the tiled macro lands a via1); X's drains are
 #   joined by a li1 strap at the right side, li.3 right of N1's pad.
 # The rail node's contacts keep li.3 (with li.5) from the contact row.
 # Steps: frame, contact row, transistors, gates, N1, X, rails, pins.
@@ -78,10 +79,16 @@ set padN [pcon $gn $yc y y]
 lassign [dict get $n1 c0] sx1 sy1 sx2 -
 lassign [dict get $p1 c0] - - - sy2
 rect li $sx1 $sy1 $sx2 $sy2
+#    (it dips under A's access point, keeping met1.2 from a via1's pad
+#    there: kp is half a via1, via.5a, met1.2)
 set sxm [dict get $n1 n0]
 mcon $sxm $yc x
 mcon $gn $yc x
-run m1 [list $sxm $yc $gn $yc]
+set kp [+ [/ [R via1.w] 2] [R m1.via1d] [R m1.s]]
+set yl [- $yc $kp [/ [R m1.w] 2]]
+run m1 [list $sxm $yc $sxm $yl $gn $yl $gn $yc]
+# A's access point for the tiled slice macro: an mcon on its contact
+access A $ga $yc
 
 # -- X: the drains at the right, joined by a strap li.3 right of N1's pad,
 #    kept half of li.3 inside the cell side

@@ -134,6 +134,34 @@ foreach k {n1 n4} {
 lassign [dict get $p c1] x1 y1 x2 y2
 rect li $x1 $y1 $x2 $H
 
+# -- access points for the tiled slice macro (occam::access): an mcon on
+#    CKP, D and D_N where a via1 lands clear of the other nets' met1 (kp:
+#    half a via1, via.5a, met1.2). D's sits on li1 from its pad, left of
+#    Q_N's riser; CKP's at the left side, on li1 from its pad
+#    (the slice's tap column comes in there; the tiled macro's hop tracks
+#    run between it and D); D_N's on its poly contact (stacked), right
+#    of Q's riser.
+set kp [+ [/ [R via1.w] 2] [R m1.via1d] $ms]
+lassign $pad(g2) dx1 dy1 dx2 dy2
+set ax [- $xqn $hm $kp]
+set ay [+ $yc $hc]                                       ;# half over the contact (stacked)
+if {$ax - $hc < [lindex $pad(g0) 2] + $ls} {
+    fail occam_row__ssaspl_1 li.3 "D's access point comes within li.3 of CKP's pad"
+}
+rect li [- $ax $hc] $dy1 [+ $ax $hc] $ay
+access D $ax $ay
+set cx [+ [/ [+ $ls 1] 2] $hc]                             ;# li.3 (half) from the side
+if {$cx + $kp + [/ [R via1.w] 2] + [R m1.via1d] > $ax} {
+    fail occam_row__ssaspl_1 met1.2 "CKP's access point does not fit left of D's"
+}
+lassign $pad(g0) cx1 cy1 cx2 cy2
+rect li [- $cx $hc] [- $yc $hc] $cx1 [+ $yc $hc]
+access CKP $cx $yc
+lassign $pad(g5) nx1 ny1 nx2 ny2
+set ax [+ $xq $hm $kp]
+rect li $nx1 $ny1 [max $nx2 [+ $ax $hc]] $ny2
+access D_N $ax $yc
+
 # -- pins: input pads and the output drains widened over li1 track crossings
 pin CKP li {*}[pinpad $pad(g0)]
 pin D   li {*}[pinpad $pad(g2)]

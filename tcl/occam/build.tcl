@@ -15,7 +15,8 @@
 #        rule fixes comes from occam::R <key>, with the rule named in a
 #        comment; template positions come from occam::row::T;
 #     3. declares each signal pin of its CDL with occam::pin on li1;
-#     4. may name spots for the damage tests with occam::feature.
+#     4. may name spots for the damage tests with occam::feature, and
+#        access points for the tiled slice macro with occam::access.
 #   It does not save or write anything. occam::build checks the pins
 #   against the CDL (the one source of pin order), makes the ports in CDL
 #   order, and saves <name>.mag and <name>.gds into the output folder,
@@ -116,10 +117,13 @@ proc occam::makeports {cell cdl} {
 #----------------------------------------------------------------------
 proc occam::applyfeatures {} {
     variable features
+    variable access
     foreach f $features {
         lassign $f name layer x1 y1 x2 y2
         property occam_feature_$name [list $layer $x1 $y1 $x2 $y2]
     }
+    # the pins' access points (occam::access): pin x y ...
+    if {[llength $access]} { property occam_access $access }
 }
 
 #----------------------------------------------------------------------
@@ -130,8 +134,10 @@ proc occam::build {cell script cdlfile outdir} {
     variable features
     variable pcs
     variable finisher
+    variable access
     set pins {}
     set features {}
+    set access {}
     set pcs {}
     set finisher {}
     if {![file readable $script]} { fail $cell script "no paint script: $script" }

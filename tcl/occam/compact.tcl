@@ -47,7 +47,7 @@ namespace eval occam::compact {
         pdiff        {active diff diffng pdev}
         ndiffc       {active diff diffng ndev licon dcont li}
         pdiffc       {active diff diffng pdev licon dcont li}
-        scnmos       {active diff ndev poly gate}
+        scnmos       {active diff ndev poly gate ngate}
         scpmoshvt    {active diff pdev poly gate}
         poly         {poly polyng}
         polycont     {poly polyng licon pcont li}
@@ -86,6 +86,7 @@ namespace eval occam::compact {
         mcon   mcon   mcon.s
         dcont  gate   licon.gate
         pcont  diffng pc.ndiff
+        pcont  ngate  pc.ndiff
         pcont  pdev   pc.pdiff
         pcont  ntap   pc.ndiff
         pcont  ptap   pc.pdiff
@@ -100,6 +101,7 @@ namespace eval occam::compact {
         psdmh  psdmh  implant.w
         nsdmh  nsdmh  implant.w
         m1keep m1     {m1.s + m1.via1d}
+        m1keep m1keep {m1.s + m1.via1d + m1.via1d}
     }
     # spacings held in the y passes only: a tap's own implant (psdm.5a
     # round it) against the bands of its kind. The last pass is in y, and
@@ -132,9 +134,11 @@ namespace eval occam::compact {
 #----------------------------------------------------------------------
 proc occam::compact::value {rule} {
     if {$rule eq "-"} { return 0 }
-    if {[llength $rule] == 3} {
-        lassign $rule a op b
-        return [$op [R $a] [R $b]]
+    if {[llength $rule] >= 3} {
+        # key op key op key ... from the left
+        set v [R [lindex $rule 0]]
+        foreach {op k} [lrange $rule 1 end] { set v [$op $v [R $k]] }
+        return $v
     }
     return [R $rule]
 }
@@ -179,23 +183,6 @@ proc occam::compact::readmag {file} {
             }
         }
     }
-    # each signal pin keeps its access: a pseudo square of a via1's size
-    # (the stack from li1 up) at the pin's access point (occam::compact::access; none if the row
-    # cell has none: the access check fails there), held on the pin's li1,
-    # that other met1
-    # keeps met1.2 plus met1.5 away from: room for an mcon and its met1 pad,
-    # as the slices are wired from above
-    set hk [/ [occam::R via1.w] 2]
-    set acc [access [dict create rects $rects labels $labels]]
-    foreach l $labels {
-        lassign $l layer x1 y1 x2 y2 rest port
-        if {$layer eq "locali" && [string match "*signal*" $port]} {
-            set pt [dict get $acc [lindex $rest end]]
-            if {$pt eq ""} continue
-            lassign $pt cx cy
-            lappend rects [list M1KEEP [- $cx $hk] [- $cy $hk] [+ $cx $hk] [+ $cy $hk]]
-        }
-    }
     # the implant hints become rectangles of pseudo layers
     foreach {p t} {MASKHINTS_NSDM NSDMH MASKHINTS_PSDM PSDMH MASKHINTS_HVTP HVTPH} {
         if {![dict exists $props $p]} continue
@@ -203,6 +190,19 @@ proc occam::compact::readmag {file} {
             lappend rects [list $t [* $x1 $scale] [* $y1 $scale] [* $x2 $scale] [* $y2 $scale]]
         }
         dict unset props $p
+    }
+    # each access point (occam::access, the property occam_access: pin x y
+    # ...) becomes a pseudo rectangle M1KEEP of a via1's size (via.1a)
+    # centred on it, tagged with its pin: other met1 keeps met1.2 beyond
+    # the via1's pad (via.5a along either axis) from it, and it rides on
+    # the access point's mcon (occam::compact::pass)
+    if {[dict exists $props occam_access]} {
+        set h [/ [R via1.w] 2]
+        foreach {pin x y} [dict get $props occam_access] {
+            set x [* $x $scale] ; set y [* $y $scale]
+            lappend rects [list M1KEEP [- $x $h] [- $y $h] [+ $x $h] [+ $y $h] $pin]
+        }
+        dict unset props occam_access
     }
     # features carry boxes too
     foreach k [dict keys $props occam_feature_*] {
@@ -575,109 +575,6 @@ proc occam::compact::whole {rects} {
 }
 
 #----------------------------------------------------------------------
-# occam::compact::access -- where each signal pin can be reached from
-# above: for every li1 pin label, the point nearest the label's centre on
-# the pin's li1 (its li1 shapes and everything touching them) where an mcon
-# fits inside that li1 and its met1 pad (met1.4 round it, met1.5 along one
-# axis) keeps met1.2 from every met1 of another net and mcon.2 from every
-# other net's mcon. Returns a dict pin -> {x y} or pin -> "" (no access).
-#----------------------------------------------------------------------
-proc occam::compact::access {geo} {
-    set rects [dict get $geo rects]
-    set hc [/ [R mcon.w] 2]
-    set e4 [R m1.mcon] ; set e5 [R m1.mcond]
-    set ms [R m1.s] ; set cs [R mcon.s]
-    set li {} ; set m1 {} ; set vi {}
-    foreach r $rects {
-        set cl [classes [lindex $r 0]]
-        if {"li" in $cl} { lappend li [lrange $r 1 4] }
-        if {"m1" in $cl} { lappend m1 [lrange $r 1 4] }
-        if {[lindex $r 0] eq "viali"} { lappend vi [lrange $r 1 4] }
-    }
-    set out [dict create]
-    foreach l [dict get $geo labels] {
-        lassign $l layer a b c d rest port
-        if {$layer ne "locali" || ![string match "*signal*" $port]} continue
-        set pin [lindex $rest end]
-        set net [closure $li [list [list [min $a $c] [min $b $d] [max $a $c] [max $b $d]]]]
-        # the pin's own met1: through its mcons, then met1 touching met1
-        set mine {}
-        foreach v $vi { if {[touches $v $net]} { lappend mine $v } }
-        set mine [closure $m1 $mine]
-        set cx0 [/ [+ $a $c] 2] ; set cy0 [/ [+ $b $d] 2]
-        set cands {}
-        foreach r $net {
-            lassign $r x1 y1 x2 y2
-            for {set x [+ $x1 $hc]} {$x <= $x2 - $hc} {incr x 5} {
-                for {set y [+ $y1 $hc]} {$y <= $y2 - $hc} {incr y 5} {
-                    lappend cands [list [+ [abs [- $x $cx0]] [abs [- $y $cy0]]] $x $y]
-                }
-            }
-        }
-        set best ""
-        foreach cnd [lsort -integer -index 0 -unique $cands] {
-            lassign $cnd - x y
-            set cut [list [- $x $hc] [- $y $hc] [+ $x $hc] [+ $y $hc]]
-            if {![covered $net {*}$cut]} continue
-            set ok 0
-            foreach {ex ey} [list [+ $hc $e5] [+ $hc $e4] [+ $hc $e4] [+ $hc $e5]] {
-                set pad [list [- $x $ex] [- $y $ey] [+ $x $ex] [+ $y $ey]]
-                set clear 1
-                foreach q $m1 {
-                    if {$q in $mine} continue
-                    if {[gap $pad $q] < $ms} { set clear 0 ; break }
-                }
-                if {$clear} {
-                    foreach v $vi {
-                        if {$v in $mine} continue
-                        if {[gap $cut $v] < $cs} { set clear 0 ; break }
-                    }
-                }
-                if {$clear} { set ok 1 ; break }
-            }
-            if {$ok} { set best [list $x $y] ; break }
-        }
-        dict set out $pin $best
-    }
-    return $out
-}
-
-#----------------------------------------------------------------------
-# occam::compact::closure, touches, gap -- shapes connected to a seed
-# (touching or overlapping, transitively); does a box touch any of a list;
-# the distance between two boxes (0 when they touch or overlap)
-#----------------------------------------------------------------------
-proc occam::compact::closure {shapes seed} {
-    set got $seed
-    set left $shapes
-    set grew 1
-    while {$grew} {
-        set grew 0
-        set rest {}
-        foreach s $left {
-            if {[touches $s $got]} { lappend got $s ; set grew 1 } else { lappend rest $s }
-        }
-        set left $rest
-    }
-    return [lrange $got [llength $seed] end]
-}
-proc occam::compact::touches {box list} {
-    lassign $box a b c d
-    foreach q $list {
-        lassign $q p r u v
-        if {$p <= $c && $u >= $a && $r <= $d && $v >= $b} { return 1 }
-    }
-    return 0
-}
-proc occam::compact::gap {p q} {
-    lassign $p a b c d
-    lassign $q e f g h
-    set dx [max 0 [- $e $c] [- $a $g]]
-    set dy [max 0 [- $f $d] [- $b $h]]
-    return [max $dx $dy]
-}
-
-#----------------------------------------------------------------------
 # occam::compact::axis -- the directional axis of the inner rectangle that
 # holds an interval (lo..hi along d, band b1..b2 across), or ""
 #----------------------------------------------------------------------
@@ -932,47 +829,26 @@ proc occam::compact::pass {geo d cell {extra {}} {frozen {}}} {
     if {[catch {constraints $geo $d $ids [list b.0 $v0 b.1 $v1] $dirs} cs]} {
         fail $cell compaction "geometry the compactor does not understand: $cs"
     }
-    # a pin's keep-out stays inside the li1 rectangle that holds it, or
-    # else at its pin's label (the label rides on the pin's li1)
-    set k 0
-    set labs [dict get $geo labels]
-    foreach r $rects {
-        if {[lindex $r 0] eq "M1KEEP"} {
-            lassign $r - x1 y1 x2 y2
-            set held 0
-            set m 0
-            foreach q $rects {
-                lassign $q t a b c e
-                if {$t eq "locali" && $a <= $x1 && $b <= $y1 && $c >= $x2 && $e >= $y2} {
-                    lappend cs [list [lindex $ids $m 0] [lindex $ids $k 0] 0 "pin keep-out"] \
-                               [list [lindex $ids $k 1] [lindex $ids $m 1] 0 "pin keep-out"]
-                    set held 1
-                    break
-                }
-                incr m
-            }
-            if {$held} { incr k ; continue }
-            set j 0
-            foreach l $labs {
-                lassign $l layer a b c e - port
-                if {$layer eq "locali" && [string match "*signal*" $port] &&
-                    $a < $x2 && $c > $x1 && $b < $y2 && $e > $y1} {
-                    # inside the label where the label is wide enough, else
-                    # over it
-                    set lo [lindex $l $ia] ; set hi [lindex $l [+ $ia 2]]
-                    if {$hi - $lo >= [lindex $r [+ $ia 2]] - [lindex $r $ia]} {
-                        lappend cs [list [find up l$j.0] [lindex $ids $k 0] 0 "pin keep-out"] \
-                                   [list [lindex $ids $k 1] [find up l$j.1] 0 "pin keep-out"]
-                    } else {
-                        lappend cs [list [lindex $ids $k 0] [find up l$j.0] 0 "pin keep-out"] \
-                                   [list [find up l$j.1] [lindex $ids $k 1] 0 "pin keep-out"]
-                    }
-                    break
-                }
-                incr j
-            }
+    # an access point's keep-out (M1KEEP) keeps its place on its mcon: its
+    # edges stay where they were from the edges of the mcon under its
+    # centre
+    for {set k 0} {$k < $n} {incr k} {
+        set r [lindex $rects $k]
+        if {[lindex $r 0] ne "M1KEEP"} continue
+        set c [/ [+ [lindex $r $ia] [lindex $r [+ $ia 2]]] 2]
+        set cb [/ [+ [lindex $r $ib] [lindex $r [+ $ib 2]]] 2]
+        set home ""
+        for {set m 0} {$m < $n && $home eq ""} {incr m} {
+            set q [lindex $rects $m]
+            if {[lindex $q 0] eq "viali" && [lindex $q $ia] <= $c && [lindex $q [+ $ia 2]] >= $c
+                && [lindex $q $ib] <= $cb && [lindex $q [+ $ib 2]] >= $cb} { set home $m }
         }
-        incr k
+        if {$home eq ""} {
+            fail $cell compaction "the access point of pin [lindex $r 5] lies on no mcon (occam::access)"
+        }
+        set off [- [lindex $r $ia] [lindex $rects $home $ia]]
+        set a [lindex $ids $home 0] ; set b [lindex $ids $k 0]
+        lappend cs [list $a $b $off "access [lindex $r 5]"] [list $b $a [- $off] "access [lindex $r 5]"]
     }
     # an edge on no shape edge stays inside the shape under its box, the
     # box keeping its size
@@ -1326,6 +1202,21 @@ proc occam::compact::writemag {geo name file} {
         dict lappend bytype [lindex $r 0] [lrange $r 1 4]
     }
     set out "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+    # each access point (M1KEEP) goes back to the property occam_access,
+    # and gets its met1 pad again, square, as wide as a via1's pad along
+    # either axis (via.1a, via.5a): compaction may have drawn the pad in to
+    # what the mcon alone needs, below met1.6's area; the keep-out holds
+    # met1.2 round this pad
+    set acc {}
+    set hp [+ [/ [R via1.w] 2] [R m1.via1d]]
+    foreach r [dict get $geo rects] {
+        if {[lindex $r 0] eq "M1KEEP"} {
+            lassign $r - x1 y1 x2 y2 pin
+            set cx [/ [+ $x1 $x2] 2] ; set cy [/ [+ $y1 $y2] 2]
+            lappend acc $pin $cx $cy
+            dict lappend bytype metal1 [list [- $cx $hp] [- $cy $hp] [+ $cx $hp] [+ $cy $hp]]
+        }
+    }
     foreach t [dict keys $bytype] {
         if {$t in {NSDMH PSDMH HVTPH M1KEEP}} continue
         append out "<< $t >>\n"
@@ -1344,6 +1235,7 @@ proc occam::compact::writemag {geo name file} {
             dict set props $k [join [dict get $bytype $t] { }]
         }
     }
+    if {[llength $acc]} { dict set props occam_access $acc }
     dict for {k v} $props {
         if {$k in {GDS_FILE GDS_START GDS_END}} continue
         append out "string $k $v\n"
@@ -1366,7 +1258,7 @@ proc occam::compact::tidy {geo} {
     set rects {}
     foreach r [dict get $geo rects] {
         lassign $r t a b c d
-        lappend rects [list $t [- $a $x0] [- $b $y0] [- $c $x0] [- $d $y0]]
+        lappend rects [lreplace $r 1 4 [- $a $x0] [- $b $y0] [- $c $x0] [- $d $y0]]
     }
     set labels {}
     foreach l [dict get $geo labels] {

@@ -7,6 +7,7 @@ namespace eval occam {
     variable pins {}
     variable features {}
     variable pcs {}
+    variable access {}
 }
 
 #----------------------------------------------------------------------
@@ -207,4 +208,26 @@ proc occam::pin {name layer x1 y1 x2 y2} {
 proc occam::feature {name layer x1 y1 x2 y2} {
     variable features
     lappend features [list $name $layer $x1 $y1 $x2 $y2]
+}
+
+#----------------------------------------------------------------------
+# occam::access -- a pin's access point from above: an mcon (with its li1
+# and met1 pad, see mcon) at (x, y) on the pin's li1, where a via1 and the
+# stack above it can land. The cell keeps every other net's met1 clear of
+# the via1's pad there (via.1a with via.5a along either axis, and met1.2
+# beyond it); the compactor keeps that clearance in the slice form (the
+# cell property occam_access: pin x y ...), and the tiled macro stacks its
+# vias on it (occam::route::access). The met1 pad is a via1's (via.1a,
+# with via.5a along mdir), which also holds met1.6's least area. Returns
+# the met1 pad.
+#----------------------------------------------------------------------
+proc occam::access {pin x y {mdir y}} {
+    variable access
+    mcon $x $y $mdir
+    set h [/ [R via1.w] 2]
+    lassign [overlaps $mdir $h [+ $h [R m1.via1d]]] hx hy
+    set pad [list [- $x $hx] [- $y $hy] [+ $x $hx] [+ $y $hy]]
+    rect m1 {*}$pad
+    lappend access $pin $x $y
+    return $pad
 }

@@ -22,7 +22,7 @@
 # column per group, with the delay stage and the pgen of that pulse at the
 # left (pgen outermost); the chain's first stage is in row k, stage s in
 # row k-s, the last stage (k+1) left of row 0's pgen and the load stage
-# above it. Rows are mirrored in y
+# two rows above it. Rows are mirrored in y
 # alternately (row 0 upright).
 #
 # Net names: bit n (1..N, n = k*(g-1)+i for L_i of group g) is B<n> and
@@ -139,14 +139,16 @@ proc occam::register::instances {} {
                 pins [dict create CKP P$p D $d D_N $dn Q $q Q_N $qn VPWR VPWR VGND VGND]]
         }
     }
-    # the last stage, beside row 0's, and above it one more stage as the
-    # last tap's load (the chain's other taps each drive a stage: without
-    # it the last stage is faster and the last pulse, L1's, the narrowest;
-    # scripts/pulse.tcl states its margin with this load). Its output
-    # drives nothing.
+    # the last stage, beside row 0's, and two rows above it one more stage
+    # as the last tap's load (the chain's other taps each drive a stage:
+    # without it the last stage is faster and the last pulse, L1's, the
+    # narrowest; scripts/pulse.tcl states its margin with this load). Its
+    # output drives nothing. (Row 1 of that column stays free: no rail
+    # there is shared by two cells of the column, so the power straps'
+    # vias, wider than a rail, can stand on every rail there.)
     lappend out [dict create name DL[expr {$k + 1}] cell $dly kind dly row 0 col -2 \
         pins [dict create A TAP$k X TAP[expr {$k + 1}] VPWR VPWR VGND VGND]]
-    lappend out [dict create name DL[expr {$k + 2}] cell $dly kind dly row 1 col -2 \
+    lappend out [dict create name DL[expr {$k + 2}] cell $dly kind dly row [expr {$k >= 2 ? 2 : 1}] col -2 \
         pins [dict create A TAP[expr {$k + 1}] X TAIL VPWR VPWR VGND VGND]]
     return $out
 }

@@ -132,21 +132,28 @@ proc occam::route::via {net n x y {dirs {y y}}} {
 }
 
 #----------------------------------------------------------------------
-# occam::route::grow -- a pad grown along dir (x or y), evenly about its
-# centre, until it holds the layer's least area (on the grid of 2 units)
+# occam::route::grow -- a pad grown along dir until it holds the layer's
+# least area: x or y evenly about its centre (on the grid of 2 units);
+# x-, x+, y-, y+ on one side only (its other edge stays)
 #----------------------------------------------------------------------
 proc occam::route::grow {layer pad dir} {
     lassign $pad x1 y1 x2 y2
     set a [area $layer]
     if {[* [- $x2 $x1] [- $y2 $y1]] >= $a} { return $pad }
-    if {$dir eq "x"} {
+    set axis [string index $dir 0]
+    set side [string range $dir 1 end]
+    if {$axis eq "x"} {
         set need [expr {int(ceil(double($a) / ($y2 - $y1)))}]
-        set e [expr {($need - ($x2 - $x1) + 1) / 2}]
-        return [list [- $x1 $e] $y1 [+ $x2 $e] $y2]
+        set g [- $need [- $x2 $x1]]
+    } else {
+        set need [expr {int(ceil(double($a) / ($x2 - $x1)))}]
+        set g [- $need [- $y2 $y1]]
     }
-    set need [expr {int(ceil(double($a) / ($x2 - $x1)))}]
-    set e [expr {($need - ($y2 - $y1) + 1) / 2}]
-    return [list $x1 [- $y1 $e] $x2 [+ $y2 $e]]
+    set e [expr {($g + 1) / 2}]
+    lassign [dict get {"" {1 1} - {2 0} + {0 2}} $side] lo hi
+    set elo [expr {$lo * $e}] ; set ehi [expr {$hi * $e}]
+    if {$axis eq "x"} { return [list [- $x1 $elo] $y1 [+ $x2 $ehi] $y2] }
+    return [list $x1 [- $y1 $elo] $x2 [+ $y2 $ehi]]
 }
 
 #----------------------------------------------------------------------

@@ -15,7 +15,7 @@ arrives as issues (`issues`).
 
 | path | what |
 |---|---|
-| `tcl/occam/` | the package (`package require occam` with `tcl/` on `auto_path`): `rules.tcl` (design rules asked of Magic), `row.tcl` (the 2.72 um row template), `paint.tcl` (devices, contacts, wires, pins), `build.tcl` (runs a cell script; the cell-script contract is its header), `check.tcl` (tap wrappers, abutment arrays, DRC counts, extraction) |
+| `tcl/occam/` | the package (`package require occam` with `tcl/` on `auto_path`): `rules.tcl` (design rules asked of Magic), `row.tcl` (the 2.72 um row template), `paint.tcl` (devices, contacts, wires, pins, access points), `build.tcl` (runs a cell script; the cell-script contract is its header), `check.tcl` (tap wrappers, abutment arrays, DRC counts, extraction), `compact.tcl` (the compactor), `register.tcl` (the 32-bit register's structure), `route.tcl` (via stacks, wires, pin access for the tiled macro) |
 | `cells/<name>/` | one cell: `<name>.tcl` paint script, `<name>.cdl` hand-written schematic (the one source of pin order, `*.PININFO`), `<name>.v` Verilog model |
 | `cells/row.list` | the row cells; a new cell is a folder and a line here |
 | `scripts/` | Magic batch scripts (build, DRC, extraction, damage copies) and tclsh tools (KLayout DRC, LVS, simulation, margins, summary, report) |
@@ -34,7 +34,7 @@ arrives as issues (`issues`).
 | occam_row__ssaspl_1 | SSASPL 7T pulsed latch: Q follows D while CKP is high | 8 |
 | occam_row__ssaspl_2 | the same at drive 2 (output inverters on the latch core) | 12 |
 | occam_row__ssaspl9t_1 | SSASPL 9T: single-ended D, D_N made inside | 11 |
-| occam_row__pgen_1 | pulse generator X = A & !B | 6 |
+| occam_row__pgen_1 | pulse generator X = A & !B | 7 |
 | occam_row__dly_1 | delay stage (long-L pull-down) | 6 |
 | occam_row__and2_1, or2_1 | dual-rail DCVS AND2 / OR2 (X, X_N) | 7 |
 | occam_row__mux2_1 | dual-rail DCVS MUX2 | 10 |
@@ -53,6 +53,14 @@ Every row cell also ships in slice form, `occam_slice__<x>`, compacted from
 the row cell by `occam::compact` (`make slice`; figures in
 `reports/compaction.md`): 2.04 um high (6 tracks of 0.34 um), its own tap
 column, met1 rails on its top and bottom sides, pins on li1.
+
+The tiled slice macro `occam_block_slice` (`make block-slice`,
+scripts/block_slice.tcl) is a 32-bit shift register of slice latches in
+groups of k = 4, with its pulse generators and delay chain, placed and
+routed in Magic on met2-met4 over the slices: 39.41 x 10.20 um, 401.98 um2
+(`reports/block_slice.md`, docs/slice.md). The latch, pulse generator and
+delay stage give the macro an access point on each pin (`occam::access`: an
+mcon that the compactor keeps clear for a via1).
 
 ## Checks (`make test`; `make check CELL=<name>` for one cell)
 
@@ -94,6 +102,14 @@ column, met1 rails on its top and bottom sides, pins on li1.
 - **kit-xor**: KLayout XOR of diffusion, poly and met1 of every cell against
   every sky130_fd_sc_hd cell: none equal (`reports/kit_xor.md`); a kit cell
   handed in as ours must be found equal.
+- **block-slice**: the tiled macro, built and checked whole: Magic full DRC
+  (flattened), the KLayout deck, netgen LVS against a schematic generated
+  from the register's structure (scripts/block_slice_sch.tcl, never from
+  the layout), and the shift test (scripts/block_slice_sim.tcl: a 7-bit
+  LFSR pattern through all 32 bits, every latch compared with the
+  register's model each clock) at both corners on its extracted netlist
+  (the macro's wiring capacitance with each slice's R-C extraction); the
+  shift test must find a register with one latch's D and D_N swapped.
 - `make bench-compact` times the compaction of every cell at candidate
   pitches and writes `reports/compaction.md`.
 

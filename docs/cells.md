@@ -22,6 +22,11 @@ a comment where it is used. Template values come from `occam::row::T <key>`.
   `pinpad box`: widen a li1 pad over the nearest li1 track crossing (x 0.23 +
   0.46 i, y 0.17 + 0.34 j) so a router's via lands there; use it for pins.
 - `feature name layer box`: a named spot for the damage tests.
+- `access PIN x y ?mdir?`: an access point for the tiled slice macro: an
+  mcon (stacking on a poly contact is allowed) with a via1-sized met1 pad
+  on the pin's li1, every other net's met1 at least half a via1 plus
+  via.5a plus met1.2 from its centre (and two access points a via1 pad
+  plus met1.2 apart); the compactor keeps that clearance in the slice.
 - `row::pcrow`, `row::ntop`, `row::pbot`, `row::cwin n|p`, `row::track x|y i`.
 
 ## Facts the template imposes (learned the hard way)
