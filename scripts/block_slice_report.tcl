@@ -125,7 +125,8 @@ append t "each slice's subcircuit its own R-C extraction\n"
 append t "(scripts/block_slice_simnet.tcl; a coupling capacitor to a node inside\n"
 append t "a slice goes to ground there). A flat R-C extraction of the whole macro\n"
 append t "(every wire and via split into resistors of a few ohms) took ngspice over\n"
-append t "20 minutes per corner; this one takes a few.\n\n"
+append t "20 minutes per corner; this one about 5 on a quiet machine (the run\n"
+append t "times below are as measured, on a shared machine).\n\n"
 set rows {}
 foreach c [dict get $opt -corners] {
     foreach {kind file} [list "extracted (slices R-C, wiring C)" $top.sim_$c "slices only (pre-layout)" $top.presim_$c] {

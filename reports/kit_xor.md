@@ -10,9 +10,9 @@ cell may be equal (all three XORs empty); the nearest kit cell is listed.
 | occam_row__inv_1 | sky130_fd_sc_hd__inv_1 | 0.655 |
 | occam_row__buf_1 | sky130_fd_sc_hd__fill_4 | 1.764 |
 | occam_row__tie_1 | sky130_fd_sc_hd__fill_4 | 2.489 |
-| occam_row__ssaspl_1 | sky130_fd_sc_hd__fill_8 | 5.707 |
-| occam_row__dly_1 | sky130_fd_sc_hd__lpflow_bleeder_1 | 2.828 |
-| occam_row__pgen_1 | sky130_fd_sc_hd__or4_1 | 3.268 |
+| occam_row__ssaspl_1 | sky130_fd_sc_hd__fill_8 | 5.957 |
+| occam_row__dly_1 | sky130_fd_sc_hd__lpflow_bleeder_1 | 3.024 |
+| occam_row__pgen_1 | sky130_fd_sc_hd__nand4b_1 | 4.753 |
 | occam_row__and2_1 | sky130_fd_sc_hd__or3b_2 | 4.780 |
 | occam_row__or2_1 | sky130_fd_sc_hd__or3b_2 | 4.780 |
 | occam_row__mux2_1 | sky130_fd_sc_hd__fill_8 | 6.820 |
@@ -25,9 +25,9 @@ cell may be equal (all three XORs empty); the nearest kit cell is listed.
 | occam_slice__inv_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.004 |
 | occam_slice__buf_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.902 |
 | occam_slice__tie_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 4.106 |
-| occam_slice__ssaspl_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 8.441 |
-| occam_slice__dly_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 6.089 |
-| occam_slice__pgen_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.864 |
+| occam_slice__ssaspl_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 8.826 |
+| occam_slice__dly_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 6.877 |
+| occam_slice__pgen_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 8.018 |
 | occam_slice__and2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.897 |
 | occam_slice__or2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 7.897 |
 | occam_slice__mux2_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 10.358 |

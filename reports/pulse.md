@@ -5,7 +5,7 @@ parasitic R and C; tt_025C_1v80 = tt, 25 C, 1.80 V; ss_100C_1v60 = ss,
 100 C, 1.60 V).
 
 - Path: an ideal clock edge (50 ps) into a chain of occam_row__dly_1; pulse i is
-  occam_row__pgen_1 with A = tap i and B = tap i+1, taps - stage(s) apart;
+  occam_row__pgen_1 with A = tap i and B = tap i+1, taps 1 stage(s) apart;
   5 pulses (k = 4 and the temporary latch), each loading its taps as in the register.
 - Load on each pulse: the CKP pins of 5 extracted latches (5 fF on each Q and Q_N)
   and 5 fF of wire. Widths are 50 % to 50 % at the latch pins; the narrowest
@@ -18,5 +18,5 @@ parasitic R and C; tt_025C_1v80 = tt, 25 C, 1.80 V; ss_100C_1v60 = ss,
 
 | Corner | Result | Delay stage rise / fall (ps) | Pulse (ps) | Pulse edge rise / fall (ps) | Gap to next pulse (ps) | Both high (V) | Latch min PW (ps) | Required (ps) | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | ERROR | - / - | - | - / - | - | - | - | - | - |
-| ss_100C_1v60 | ERROR | - / - | - | - / - | - | - | - | - | - |
+| tt_025C_1v80 | PASS | 483.2 / 225.6 | 411.3 | 400.6 / 136.0 | 19.8 | 0.821 | 191.9 | 239.9 | 114 % |
+| ss_100C_1v60 | PASS | 933.2 / 422.9 | 793.6 | 755.5 / 208.1 | 39.2 | 0.729 | 355.2 | 444.0 | 123 % |

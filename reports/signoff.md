@@ -10,7 +10,7 @@ LVS: netgen against the hand-written CDL; sim: the extracted netlist with R and 
 | occam_row__tie_1 | 5 | 2.30 | 2.72 | 6.26 | 5 | PASS | PASS | PASS | PASS | PASS |
 | occam_row__ssaspl_1 | 8 | 3.68 | 2.72 | 10.01 | 8 | PASS | PASS | PASS | PASS | PASS |
 | occam_row__dly_1 | 6 | 2.76 | 2.72 | 7.51 | 4 | PASS | PASS | PASS | PASS | PASS |
-| occam_row__pgen_1 | 6 | 2.76 | 2.72 | 7.51 | 10 | PASS | PASS | PASS | PASS | PASS |
+| occam_row__pgen_1 | 7 | 3.22 | 2.72 | 8.76 | 10 | PASS | PASS | PASS | PASS | PASS |
 | occam_row__and2_1 | 7 | 3.22 | 2.72 | 8.76 | 6 | PASS | PASS | PASS | PASS | PASS |
 | occam_row__or2_1 | 7 | 3.22 | 2.72 | 8.76 | 6 | PASS | PASS | PASS | PASS | PASS |
 | occam_row__mux2_1 | 10 | 4.60 | 2.72 | 12.51 | 8 | PASS | PASS | PASS | PASS | PASS |
