@@ -12,7 +12,7 @@ set i 0
 foreach cell $cells {
     incr i
     if {[catch {
-        occam::access::check [file join $env(BUILD) $cell $cell.mag] $cell
+        occam::reach::check [file join $env(BUILD) $cell $cell.mag] $cell
     } res]} {
         set res [list ERROR "$cell: $res"]
     }

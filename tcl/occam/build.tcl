@@ -16,7 +16,8 @@
 #        comment; template positions come from occam::row::T;
 #     3. declares each signal pin of its CDL with occam::pin on li1;
 #     4. may name spots for the damage tests with occam::feature, and
-#        inner nets (CDL names, labels without a port) with occam::net.
+#        inner nets (CDL names, labels without a port) with occam::net,
+#        and access points for the tiled slice macro with occam::access.
 #   It does not save or write anything. occam::build checks the pins
 #   against the CDL (the one source of pin order), makes the ports in CDL
 #   order, and saves <name>.mag and <name>.gds into the output folder,
@@ -118,6 +119,7 @@ proc occam::makeports {cell cdl} {
 proc occam::applyfeatures {} {
     variable features
     variable nets
+    variable access
     foreach n $nets {
         lassign $n name layer x1 y1 x2 y2
         box values $x1 $y1 $x2 $y2
@@ -127,6 +129,8 @@ proc occam::applyfeatures {} {
         lassign $f name layer x1 y1 x2 y2
         property occam_feature_$name [list $layer $x1 $y1 $x2 $y2]
     }
+    # the pins' access points (occam::access): pin x y ...
+    if {[llength $access]} { property occam_access $access }
 }
 
 #----------------------------------------------------------------------
@@ -138,9 +142,11 @@ proc occam::build {cell script cdlfile outdir} {
     variable nets
     variable pcs
     variable finisher
+    variable access
     set pins {}
     set features {}
     set nets {}
+    set access {}
     set pcs {}
     set finisher {}
     if {![file readable $script]} { fail $cell script "no paint script: $script" }

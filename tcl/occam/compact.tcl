@@ -47,7 +47,7 @@ namespace eval occam::compact {
         pdiff        {active diff diffng pdev}
         ndiffc       {active diff diffng ndev licon dcont li}
         pdiffc       {active diff diffng pdev licon dcont li}
-        scnmos       {active diff ndev poly gate}
+        scnmos       {active diff ndev poly gate ngate}
         scpmoshvt    {active diff pdev poly gate}
         poly         {poly polyng}
         polycont     {poly polyng licon pcont li}
@@ -63,11 +63,12 @@ namespace eval occam::compact {
         NSDMH        {nsdmh}
         PSDMH        {psdmh}
         HVTPH        {hvtph}
+        M1KEEP       {m1keep}
     }
     # types whose rectangles keep their size in both directions (contacts,
     # gates, and the taps, drawn at their least area, nsd.10b / psd.10b)
     variable fixed {ndiffc pdiffc polycont psubdiffcont nsubdiffcont viali scnmos scpmoshvt
-                    psubdiff nsubdiff}
+                    psubdiff nsubdiff M1KEEP}
     # layer: minimum width (rule key); pseudo layers keep the implant width
     variable widths {
         active diff.w  poly poly.w  li li.w  m1 m1.w  nwell nwell.w
@@ -85,6 +86,7 @@ namespace eval occam::compact {
         mcon   mcon   mcon.s
         dcont  gate   licon.gate
         pcont  diffng pc.ndiff
+        pcont  ngate  pc.ndiff
         pcont  pdev   pc.pdiff
         pcont  ntap   pc.ndiff
         pcont  ptap   pc.pdiff
@@ -98,6 +100,8 @@ namespace eval occam::compact {
         psdmh  pcont  {pc.pdiff - psdm.pdiff}
         psdmh  psdmh  implant.w
         nsdmh  nsdmh  implant.w
+        m1keep m1     {m1.s + m1.via1d}
+        m1keep m1keep {m1.s + m1.via1d + m1.via1d}
     }
     # spacings held in the y passes only: a tap's own implant (psdm.5a
     # round it) against the bands of its kind. The last pass is in y, and
@@ -130,9 +134,11 @@ namespace eval occam::compact {
 #----------------------------------------------------------------------
 proc occam::compact::value {rule} {
     if {$rule eq "-"} { return 0 }
-    if {[llength $rule] == 3} {
-        lassign $rule a op b
-        return [$op [R $a] [R $b]]
+    if {[llength $rule] >= 3} {
+        # key op key op key ... from the left
+        set v [R [lindex $rule 0]]
+        foreach {op k} [lrange $rule 1 end] { set v [$op $v [R $k]] }
+        return $v
     }
     return [R $rule]
 }
@@ -184,6 +190,19 @@ proc occam::compact::readmag {file} {
             lappend rects [list $t [* $x1 $scale] [* $y1 $scale] [* $x2 $scale] [* $y2 $scale]]
         }
         dict unset props $p
+    }
+    # each access point (occam::access, the property occam_access: pin x y
+    # ...) becomes a pseudo rectangle M1KEEP of a via1's size (via.1a)
+    # centred on it, tagged with its pin: other met1 keeps met1.2 beyond
+    # the via1's pad (via.5a along either axis) from it, and it rides on
+    # the access point's mcon (occam::compact::pass)
+    if {[dict exists $props occam_access]} {
+        set h [/ [R via1.w] 2]
+        foreach {pin x y} [dict get $props occam_access] {
+            set x [* $x $scale] ; set y [* $y $scale]
+            lappend rects [list M1KEEP [- $x $h] [- $y $h] [+ $x $h] [+ $y $h] $pin]
+        }
+        dict unset props occam_access
     }
     # features carry boxes too
     foreach k [dict keys $props occam_feature_*] {
@@ -810,6 +829,27 @@ proc occam::compact::pass {geo d cell {extra {}} {frozen {}}} {
     if {[catch {constraints $geo $d $ids [list b.0 $v0 b.1 $v1] $dirs} cs]} {
         fail $cell compaction "geometry the compactor does not understand: $cs"
     }
+    # an access point's keep-out (M1KEEP) keeps its place on its mcon: its
+    # edges stay where they were from the edges of the mcon under its
+    # centre
+    for {set k 0} {$k < $n} {incr k} {
+        set r [lindex $rects $k]
+        if {[lindex $r 0] ne "M1KEEP"} continue
+        set c [/ [+ [lindex $r $ia] [lindex $r [+ $ia 2]]] 2]
+        set cb [/ [+ [lindex $r $ib] [lindex $r [+ $ib 2]]] 2]
+        set home ""
+        for {set m 0} {$m < $n && $home eq ""} {incr m} {
+            set q [lindex $rects $m]
+            if {[lindex $q 0] eq "viali" && [lindex $q $ia] <= $c && [lindex $q [+ $ia 2]] >= $c
+                && [lindex $q $ib] <= $cb && [lindex $q [+ $ib 2]] >= $cb} { set home $m }
+        }
+        if {$home eq ""} {
+            fail $cell compaction "the access point of pin [lindex $r 5] lies on no mcon (occam::access)"
+        }
+        set off [- [lindex $r $ia] [lindex $rects $home $ia]]
+        set a [lindex $ids $home 0] ; set b [lindex $ids $k 0]
+        lappend cs [list $a $b $off "access [lindex $r 5]"] [list $b $a [- $off] "access [lindex $r 5]"]
+    }
     # an edge on no shape edge stays inside the shape under its box, the
     # box keeping its size
     foreach l $loose {
@@ -1162,8 +1202,23 @@ proc occam::compact::writemag {geo name file} {
         dict lappend bytype [lindex $r 0] [lrange $r 1 4]
     }
     set out "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+    # each access point (M1KEEP) goes back to the property occam_access,
+    # and gets its met1 pad again, square, as wide as a via1's pad along
+    # either axis (via.1a, via.5a): compaction may have drawn the pad in to
+    # what the mcon alone needs, below met1.6's area; the keep-out holds
+    # met1.2 round this pad
+    set acc {}
+    set hp [+ [/ [R via1.w] 2] [R m1.via1d]]
+    foreach r [dict get $geo rects] {
+        if {[lindex $r 0] eq "M1KEEP"} {
+            lassign $r - x1 y1 x2 y2 pin
+            set cx [/ [+ $x1 $x2] 2] ; set cy [/ [+ $y1 $y2] 2]
+            lappend acc $pin $cx $cy
+            dict lappend bytype metal1 [list [- $cx $hp] [- $cy $hp] [+ $cx $hp] [+ $cy $hp]]
+        }
+    }
     foreach t [dict keys $bytype] {
-        if {$t in {NSDMH PSDMH HVTPH}} continue
+        if {$t in {NSDMH PSDMH HVTPH M1KEEP}} continue
         append out "<< $t >>\n"
         foreach b [dict get $bytype $t] { append out "rect [join $b { }]\n" }
     }
@@ -1180,6 +1235,7 @@ proc occam::compact::writemag {geo name file} {
             dict set props $k [join [dict get $bytype $t] { }]
         }
     }
+    if {[llength $acc]} { dict set props occam_access $acc }
     dict for {k v} $props {
         if {$k in {GDS_FILE GDS_START GDS_END}} continue
         append out "string $k $v\n"
@@ -1202,7 +1258,7 @@ proc occam::compact::tidy {geo} {
     set rects {}
     foreach r [dict get $geo rects] {
         lassign $r t a b c d
-        lappend rects [list $t [- $a $x0] [- $b $y0] [- $c $x0] [- $d $y0]]
+        lappend rects [lreplace $r 1 4 [- $a $x0] [- $b $y0] [- $c $x0] [- $d $y0]]
     }
     set labels {}
     foreach l [dict get $geo labels] {

@@ -1,4 +1,4 @@
-# access.tcl -- occam::access: can a router reach each signal pin of a
+# reach.tcl -- occam::reach: can a router reach each signal pin of a
 # cell from above?
 #
 # A cell's signal pins are li1 shapes; a router reaches one with an mcon
@@ -14,19 +14,19 @@
 # Every value comes from occam::rules (asked of Magic). The geometry is the
 # built .mag (occam::compact::readmag).
 #
-# occam::access::points <geo> [cell]   -> dict pin -> {x y} (the point
+# occam::reach::points <geo> [cell]   -> dict pin -> {x y} (the point
 #                                         nearest the label's centre) or ""
-# occam::access::check <magfile> <cell> -> {status text}: PASS when every
+# occam::reach::check <magfile> <cell> -> {status text}: PASS when every
 #                                         signal pin has a point
 
-namespace eval occam::access {
+namespace eval occam::reach {
     namespace path {::tcl::mathop ::tcl::mathfunc ::occam}
 }
 
 #----------------------------------------------------------------------
-# occam::access::points -- the access point of every signal pin
+# occam::reach::points -- the access point of every signal pin
 #----------------------------------------------------------------------
-proc occam::access::points {geo {bbox ""}} {
+proc occam::reach::points {geo {bbox ""}} {
     set rects [dict get $geo rects]
     set hc [/ [R mcon.w] 2]                                ;# mcon.1
     set e4 [R m1.mcon] ; set e5 [R m1.mcond]               ;# met1.4, met1.5
@@ -96,9 +96,9 @@ proc occam::access::points {geo {bbox ""}} {
 }
 
 #----------------------------------------------------------------------
-# occam::access::check -- PASS/FAIL of one built cell
+# occam::reach::check -- PASS/FAIL of one built cell
 #----------------------------------------------------------------------
-proc occam::access::check {magfile cell} {
+proc occam::reach::check {magfile cell} {
     set geo [occam::compact::readmag $magfile]
     set props [dict get $geo props]
     set bbox ""
@@ -124,7 +124,7 @@ proc occam::access::check {magfile cell} {
 # helpers: closure (shapes touching the seed, transitively), touches,
 # gap (the larger of the x and y gaps between two boxes; 0 if they touch)
 #----------------------------------------------------------------------
-proc occam::access::closure {shapes seed} {
+proc occam::reach::closure {shapes seed} {
     set got $seed
     set left $shapes
     set grew 1
@@ -138,7 +138,7 @@ proc occam::access::closure {shapes seed} {
     }
     return [lrange $got [llength $seed] end]
 }
-proc occam::access::touches {box list} {
+proc occam::reach::touches {box list} {
     lassign $box a b c d
     foreach q $list {
         lassign $q p r u v
@@ -146,7 +146,7 @@ proc occam::access::touches {box list} {
     }
     return 0
 }
-proc occam::access::gap {p q} {
+proc occam::reach::gap {p q} {
     lassign $p a b c d
     lassign $q e f g h
     set dx [max 0 [- $e $c] [- $a $g]]
