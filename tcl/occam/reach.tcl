@@ -55,10 +55,12 @@ proc occam::reach::points {geo {bbox ""}} {
         set mine [concat $mine [closure $m1 $mine]]
         set cx0 [/ [+ $a $c] 2] ; set cy0 [/ [+ $b $d] 2]
         set cands {}
+        # (centres anywhere on the pin's li1: an mcon may straddle the
+        # pieces Magic cuts the li1 into; `covered` asks for the whole)
         foreach r $net {
             lassign $r x1 y1 x2 y2
-            for {set x [+ $x1 $hc]} {$x <= $x2 - $hc} {incr x} {
-                for {set y [+ $y1 $hc]} {$y <= $y2 - $hc} {incr y} {
+            for {set x $x1} {$x <= $x2} {incr x} {
+                for {set y $y1} {$y <= $y2} {incr y} {
                     lappend cands [list [+ [abs [- $x $cx0]] [abs [- $y $cy0]]] $x $y]
                 }
             }
