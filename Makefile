@@ -50,7 +50,11 @@ LIBRARY := rules rules.test bad-input bad_input.test \
            block-slice:build occam_block_slice.build block-slice:drc_magic occam_block_slice.drc_magic \
            block-slice:drc_klayout occam_block_slice.drc_klayout block-slice:lvs occam_block_slice.lvs \
            $(foreach c,$(CORNERS),block-slice:sim_$(c) occam_block_slice.sim_$(c)) \
-           block-slice:sim-catches-a-swapped-latch occam_block_slice.sim_catches_a_swapped_latch
+           block-slice:sim-catches-a-swapped-latch occam_block_slice.sim_catches_a_swapped_latch \
+           block-row:route occam_block_row.route block-row:drc_magic occam_block_row.drc_magic \
+           block-row:drc_klayout occam_block_row.drc_klayout block-row:lvs occam_block_row.lvs \
+           $(foreach c,$(CORNERS),block-row:sta_$(c) occam_block_row.sta_$(c)) \
+           $(foreach c,$(CORNERS),block-row:sim_$(c) occam_block_row.sim_$(c))
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
@@ -59,7 +63,8 @@ DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{p
 .PHONY: all help build extract test results check report clean rules drc drc-magic pulse \
         drc-klayout lvs access sim margins array damage summary bad-input slice slice-drc \
         slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor \
-        block-slice block-slice-check block-slice-presim block-slice-report
+        block-slice block-slice-check block-slice-presim block-slice-report \
+        block-row block-row-check block-row-report
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
 # which make does not search for phony targets)
 
@@ -89,6 +94,10 @@ help:
 	@echo "                the shift test on its extracted netlist ($(CORNERS)), and the shift"
 	@echo "                test shown to find a register with one latch's inputs swapped"
 	@echo "  block-slice-report  reports/block_slice.md"
+	@echo "  block-row     the row block placed and routed by OpenROAD (ORFS sky130hd): $(BR)/"
+	@echo "  block-row-check     its Magic and KLayout DRC, LVS against the powered netlist,"
+	@echo "                OpenSTA and the shift test on its extraction ($(CORNERS))"
+	@echo "  block-row-report    reports/block_row.md"
 	@echo "  block-slice-presim  (optional) the shift test on the slices alone, before layout"
 	@echo "  kit-xor       no cell equals a kit cell (XOR of diff, poly, met1); reports/kit_xor.md"
 	@echo "  report        reports/signoff.md"
@@ -279,6 +288,73 @@ block-slice-report: block-slice-check
 	@$(TCLSH) scripts/block_slice_report.tcl -out $(R) -report reports/block_slice.md \
 	   -access $(BS)/$(BSTOP)/access.txt
 
+# ---- the row block: a 32-bit register and every other row cell, placed
+#      and routed by OpenROAD (ORFS, platform sky130hd) with our LEF,
+#      Liberty and GDS; signed off here (Magic DRC, KLayout, netgen LVS,
+#      OpenSTA at both corners, ngspice shift test on the extraction)
+FLOW_HOME ?= /opt/orfs/flow
+BR := $(B)/block_row
+BRTOP := occam_block_row
+BR_RES = $(BR)/orfs/results/sky130hd/$(BRTOP)/base
+ROW_LEF ?= lef/occam_row.lef
+BR_IF = if head -1 $(R)/$(BRTOP).route | grep -q '^PASS'; then
+BR_FI = ; else echo "ERROR the block was not routed (`head -1 $(R)/$(BRTOP).route | cut -d' ' -f2-`)" > $@; fi
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+$(BR)/$(BRTOP).v: tcl/occam/block_row.tcl tcl/occam/register.tcl scripts/block_row_netlist.tcl \
+	  $(foreach c,$(ROW),cells/$(c)/$(c).cdl)
+	@mkdir -p $(BR); $(TCLSH) scripts/block_row_netlist.tcl $@
+# the flow: one run (about 2 minutes on 2 cores); PASS when it ends with a
+# routed GDS and the detailed router left no violation
+block-row: $(R)/$(BRTOP).route
+$(R)/$(BRTOP).route: $(BR)/$(BRTOP).v $(ROW:%=$(S)/%.built) $(ROW_LEF) $(CORNERS:%=lib/occam_row__%.lib) \
+	  blocks/row/config.mk blocks/row/constraint.sdc blocks/row/protect.tcl | $(R)
+	@echo "block-row: OpenROAD flow on $(BRTOP) (log $(BR)/flow.log)"
+	@rm -rf $(BR)/orfs $(BR)/gds; mkdir -p $(BR)/gds; cp $(foreach c,$(ROW),$(C)/$(c)/$(c).gds) $(BR)/gds/; \
+	 $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/row/config.mk \
+	   WORK_HOME=$(CURDIR)/$(BR)/orfs OCCAM_ROOT=$(CURDIR) OCCAM_BLOCK=$(CURDIR)/$(BR) NUM_CORES=2 \
+	   > $(BR)/flow.log 2>&1; rc=$$?; \
+	 v=`grep "Number of violations" $(BR)/flow.log | tail -1 | awk '{print $$NF}' | tr -d .`; \
+	 if [ $$rc -eq 0 ] && [ -s $(BR_RES)/6_final.gds ] && [ "$$v" = 0 ]; then \
+	   echo "PASS routed, 0 router violations" > $@; \
+	 elif [ -s $(BR_RES)/6_final.gds ]; then echo "FAIL routed with $$v router violations" > $@; \
+	 else echo "ERROR the flow stopped (exit $$rc): `grep -m1 -E '^\[ERROR|^Error' $(BR)/flow.log`" > $@; fi; \
+	 echo "block-row route: `head -1 $@`"
+# Magic: DRC and the two extractions; the powered netlist and the figures
+$(R)/$(BRTOP).drc_magic: $(R)/$(BRTOP).route scripts/gds_signoff.tcl
+	@$(BR_IF) rm -rf $(BR)/signoff; GDS=$(BR_RES)/6_final.gds TOP=$(BRTOP) OUT=$(BR)/signoff RESULT=$@ \
+	   $(MAGIC) scripts/gds_signoff.tcl > $(BR)/signoff.log 2>&1; test -f $@ || echo "ERROR Magic did not run" > $@ \
+	 $(BR_FI); echo "block-row drc_magic: `head -1 $@`"
+$(R)/$(BRTOP).drc_klayout: $(R)/$(BRTOP).route scripts/drc_klayout.tcl
+	@$(BR_IF) $(TCLSH) scripts/drc_klayout.tcl $(BR_RES)/6_final.gds $(BRTOP) $@ > /dev/null $(BR_FI); \
+	 echo "block-row drc_klayout: `head -1 $@`"
+$(BR)/$(BRTOP)_pwr.v: $(R)/$(BRTOP).route scripts/block_row_odb.tcl
+	@ODB=$(BR_RES)/6_final.odb VERILOG=$@ FIGURES=$(BR)/figures.txt \
+	   openroad -no_init -exit scripts/block_row_odb.tcl > $(BR)/odb.log 2>&1 || rm -f $@
+# LVS: the extracted GDS against the powered netlist with our CDLs and the
+# kit's SPICE
+$(R)/$(BRTOP).lvs: $(R)/$(BRTOP).drc_magic $(BR)/$(BRTOP)_pwr.v scripts/v2spice.tcl scripts/lvs.tcl
+	@$(BR_IF) $(TCLSH) scripts/v2spice.tcl -verilog $(BR)/$(BRTOP)_pwr.v -top $(BRTOP) -out $(BR)/$(BRTOP)_sch.spice \
+	   -lib "$(foreach c,$(ROW),cells/$(c)/$(c).cdl) $(KIT_SPICE)" > /dev/null && \
+	 $(TCLSH) scripts/lvs.tcl $(BR)/signoff/$(BRTOP).spice $(BRTOP) $(BR)/$(BRTOP)_sch.spice $(BRTOP) $@ > /dev/null \
+	 $(BR_FI); test -f $@ || echo "ERROR no schematic" > $@; echo "block-row lvs: `head -1 $@`"
+# OpenSTA with our Liberty and the kit's, the router's parasitics
+$(R)/$(BRTOP).sta_%: $(R)/$(BRTOP).route scripts/block_row_sta.tcl
+	@$(BR_IF) CORNER=$* OCCAM_LIB=lib/occam_row__$*.lib KIT_LIB=$(call KIT_LIB,$*) NETLIST=$(BR_RES)/6_final.v \
+	   SPEF=$(BR_RES)/6_final.spef SDC=blocks/row/constraint.sdc TOP=$(BRTOP) OUT=$@ REPORT=$(BR)/sta_$*.rpt \
+	   sta -no_init -exit scripts/block_row_sta.tcl > $(BR)/sta_$*.log 2>&1; test -f $@ || echo "ERROR OpenSTA did not run" > $@ \
+	 $(BR_FI); echo "block-row sta $*: `head -1 $@`"
+# the shift test on the extracted netlist (with capacitance), one ngspice per corner
+$(R)/$(BRTOP).sim_%: $(R)/$(BRTOP).drc_magic scripts/block_row_sim.tcl scripts/block_slice_sim.tcl
+	@$(BR_IF) $(TCLSH) scripts/block_row_sim.tcl -corner $* -netlist $(BR)/signoff/$(BRTOP)_c.spice -cell $(BRTOP) \
+	   -out $@ -work $(BR)/sim > /dev/null $(BR_FI); echo "block-row sim $*: `head -1 $@ | cut -c1-100`"
+BR_CHECKS := $(R)/$(BRTOP).route $(R)/$(BRTOP).drc_magic $(R)/$(BRTOP).drc_klayout $(R)/$(BRTOP).lvs \
+             $(CORNERS:%=$(R)/$(BRTOP).sta_%) $(CORNERS:%=$(R)/$(BRTOP).sim_%)
+block-row-check: $(BR_CHECKS)
+block-row-report: block-row-check
+	@$(TCLSH) scripts/block_row_report.tcl -out $(R) -figures $(BR)/figures.txt -report reports/block_row.md
+
 # ---- compactor properties and figures --------------------------------------
 compaction: $(CELLS:%=$(R)/%.widen) $(SLICES:%=$(R)/%.recompact)
 $(R)/occam_row__%.widen: $(S)/occam_row__%.built $(PKG) tests/60_compaction_a_widened_rule_never_gives_a_smaller_cell.tcl | $(R)
@@ -362,7 +438,7 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	@touch $@
 
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs access sim margins pulse array damage slice-check slice-array compaction kit-xor block-slice-check
+results: rules bad-input drc lvs access sim margins pulse array damage slice-check slice-array compaction kit-xor block-slice-check block-row-check
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test

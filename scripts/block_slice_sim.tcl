@@ -389,5 +389,8 @@ proc main {argv} {
     if {!$keep} { file delete -force $work }
 }
 
-main $argv
-exit 0
+# (scripts/block_row_sim.tcl sources this file for its helpers)
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    main $argv
+    exit 0
+}

@@ -38,6 +38,7 @@ if {[catch {
     ext2spice lvs
     # flat: the hierarchical writer drops capacitance (magic issue #557)
     ext2spice hierarchy off
+    ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice -o ${top}_c.spice
     puts "gds_signoff $top: netlist with capacitance ([expr {[exec date +%s] - $t0}] s)"

@@ -31,3 +31,11 @@ export TNS_END_PERCENT  = 100
 # pulse generators), which the resizer must not touch: clock-tree synthesis
 # works on the pin net CLK alone
 export CTS_ARGS = -clk_nets CLK -repair_clock_nets
+
+# one free site beside every cell: without it the detailed router ends
+# with met1 spacing faults (6 to 10, after 40 rounds) beside the delay
+# stage's output X, whose wire on the track at the cell's right side passes
+# 0.075 um from the cell's inner mcon pad of N1 (met1.2 wants 0.14). The
+# delay stage's drawing, not the flow, is to blame: see reports/block_row.md
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -1,10 +1,11 @@
 # protect.tcl -- ORFS PRE_FLOORPLAN_TCL of occam_block_row: connect the
-# power pins of our cells, then keep the resizer off them. global_connect
+# power pins of our cells to the platform's nets (VDD, VSS, as its
+# pdn.tcl names them), then keep the resizer off our cells. global_connect
 # skips dont_touch instances, so it runs first (../shared/NOTES.md).
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -pin_pattern {^VNB$}
+add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set n 0
 foreach inst [[ord::get_db_block] getInsts] {

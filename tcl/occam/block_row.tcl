@@ -130,7 +130,7 @@ proc occam::blockrow::verilog {root {pwr 0}} {
             if {!$pwr && $p in {VPWR VGND VPB VNB}} continue
             lappend conn ".${p}([dict get $i pins $p])"
         }
-        append o "  $cell [dict get $i name] ([join $conn {, }]);\n"
+        append o "  (* keep *) $cell [dict get $i name] ([join $conn {, }]);\n"
     }
     append o "endmodule\n"
     return $o
