@@ -1,0 +1,86 @@
+# 55_views_openroad_reads_lef_with_kit_techlef.tcl -- OpenROAD reads the
+# kit's technology LEF and the row library's LEF, and every row cell is a
+# master on SITE unithd with the CDL's pins (tclsh driving openroad).
+#
+#   tclsh tests/55_views_openroad_reads_lef_with_kit_techlef.tcl -lef <lef>
+#         -cells "c1 c2 ..." -out <result.test> [-techlef <tlef>]
+#
+# FAIL: OpenROAD reports an error reading, a cell is missing, its site is
+# not unithd, its height is not 2.72 um, its width not a whole number of
+# 0.46 um sites, or its pins are not the CDL's. Warnings are listed (the
+# kit's own LEF draws the same NOWIREEXTENSIONATPIN warning). ERROR:
+# openroad could not be run.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set opt [dict create -lef "" -cells "" -out "" \
+    -techlef [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
+    dict set opt $k $v
+}
+set out [dict get $opt -out]
+file mkdir [file dirname $out]
+proc result {status summary {lines {}}} {
+    global out
+    set f [open $out w]
+    puts $f "$status $summary"
+    foreach l $lines { puts $f $l }
+    close $f
+    puts "views openroad: $status $summary"
+    foreach l [lrange $lines 0 30] { puts "  $l" }
+    exit 0
+}
+proc cdl_pins {file cell} {
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $cell} {
+            return [lsearch -all -inline -not -regexp $rest {=}]
+        }
+    }
+    return {}
+}
+foreach f [list [dict get $opt -lef] [dict get $opt -techlef]] {
+    if {![file readable $f]} { result ERROR "no LEF $f" }
+}
+set script [file join [file dirname $out] views_openroad.tcl]
+set f [open $script w]
+puts $f "read_lef [file normalize [dict get $opt -techlef]]"
+puts $f "read_lef [file normalize [dict get $opt -lef]]"
+puts $f {foreach lib [[ord::get_db] getLibs] {
+    foreach m [$lib getMasters] {
+        set pins {}
+        foreach t [$m getMTerms] { lappend pins [$t getName] }
+        puts "MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName] [lsort $pins]"
+    }
+}
+puts "DBU [[[ord::get_db] getTech] getDbUnitsPerMicron]"
+exit}
+close $f
+set rc [catch {exec timeout 300 openroad -no_init -exit $script 2>@1} log]
+if {![string match "*DBU*" $log]} { result ERROR "openroad did not finish: [string range $log end-400 end]" }
+set lines {}
+set fails 0
+foreach l [split $log \n] {
+    if {[regexp {\[ERROR} $l]} { incr fails; lappend lines $l }
+    if {[regexp {\[WARNING} $l]} { lappend lines "(warning) $l" }
+}
+regexp {DBU (\d+)} $log -> dbu
+set masters [dict create]
+foreach l [split $log \n] {
+    if {[regexp {^MASTER (\S+) (\d+) (\d+) (\S+) (.*)$} $l -> m w h site pins]} {
+        dict set masters $m [list $w $h $site $pins]
+    }
+}
+foreach c [dict get $opt -cells] {
+    if {![dict exists $masters $c]} { incr fails; lappend lines "$c: not a master"; continue }
+    lassign [dict get $masters $c] w h site pins
+    set want [lsort [cdl_pins [file join $root cells $c $c.cdl] $c]]
+    set ok 1
+    if {$site ne "unithd"} { incr fails; set ok 0; lappend lines "$c: site $site, not unithd" }
+    if {$h != round(2.72 * $dbu)} { incr fails; set ok 0; lappend lines "$c: height [expr {double($h) / $dbu}] um, not 2.72" }
+    if {$w % round(0.46 * $dbu) != 0} { incr fails; set ok 0; lappend lines "$c: width [expr {double($w) / $dbu}] um is not whole sites" }
+    if {$pins ne $want} { incr fails; set ok 0; lappend lines "$c: pins '$pins', CDL '$want'" }
+    if {$ok} { lappend lines [format "%s: %.2f x %.2f um, site unithd, %d pins" $c [expr {double($w) / $dbu}] [expr {double($h) / $dbu}] [llength $pins]] }
+}
+if {$fails} { result FAIL "$fails problems with [llength [dict get $opt -cells]] cells" $lines }
+result PASS "OpenROAD read the kit tech LEF and the row LEF: [llength [dict get $opt -cells]] masters on unithd with the CDL's pins" $lines
