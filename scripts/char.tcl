@@ -5,6 +5,7 @@
 # Usage:
 #   tclsh scripts/char.tcl -corner tt_025C_1v80 -build build -out build/views/char
 #         -cells "c1 c2 ..." [-keep 0|1] [-timeout s] [-netlists <dir>]
+#         [-results <dir>] [-tmax ns] [-spiceopt "ngspice options"]
 #
 # Inputs per cell c:
 #   netlist      <netlists>/c/c_rc.spice (default <build>/cells), .subckt c
@@ -14,8 +15,10 @@
 #   description  cells/c/c.char, else tests/cases/char/c.char (below)
 # Output: <out>/<corner>/c.chr, a Tcl dict of every measured number (SI
 # units, full precision), read by scripts/liberty.tcl; <out>/<corner>/char.log
-# (timings). A cell whose inputs are bad gets c.chr holding `error <why>`;
-# an ngspice failure does that for every cell.
+# (timings); with -results, <dir>/c.char_<corner>: PASS, FAIL (the cell's
+# measurements failed a condition below) or ERROR, for the summary. A cell
+# whose inputs are bad gets c.chr holding `error <why>`; an ngspice failure
+# does that for every cell.
 #
 # Description (line oriented, '#' starts a comment):
 #   kind comb | latch | tie
@@ -36,36 +39,49 @@
 # Conditions (library-wide, the L(...) values below):
 #   input transitions L(slews) ns (20-80 %; linear ramps of transition/0.6
 #   from rail to rail); output loads L(loads) pF (or the description's) on
-#   every output of a bench; delays 50 % in to 50 % out; transitions 20-80 %.
+#   the outputs; delays 50 % in to 50 % out; transitions 20-80 %.
 #
 # One circuit holds every bench of every cell: one ngspice process, the
 # models loaded once. ngspice evaluates every device at every time point,
-# idle or not, so the work is (devices) x (time points); the benches are
-# laid out in time to keep both small:
-#   delay timeline: m load periods; period j holds 5 slots, slot k carries
-#     input transition k (rising at tA, falling at half the slot plus tA),
-#     and lasts 2 (2 ramp_k + L(settle_ns)); each delay bench switches its
-#     outputs' load capacitors in one per period (ideal switches, 1 ohm on),
-#     so an arc takes ceil(5/m) benches;
-#   trial timeline: rounds of L(trial_ns); one bisection trial (setup, hold,
-#     minimum pulse width) of every trial bench per round. The transient
-#     stops at the end of each round (a `stop when time > t`, t a time point
-#     forced by a breakpoint source), Tcl judges the round's trials, writes
-#     the next round's stimulus (alter of the PWL sources), and resumes.
-#   m is chosen to minimize devices x max(delay timeline, trial timeline).
+# idle or not, so the work is (devices) x (time points), and the time
+# points are the union of every instance's events. Benches side by side
+# multiply the devices, and benches whose events do not line up (bisection
+# trials) multiply the time points too; so the benches run one after the
+# other on a few instances per cell (18 instances, 145 devices for the 15
+# row cells), in two serial timelines that share the transient:
+#   delay timeline: per cell one instance; one block per condition (below),
+#     a block being a preparation window (the other inputs take their
+#     levels, every load capacitor connected; a latch first stores 0), then
+#     one period per output load, the load's capacitor switched in (ideal
+#     switches, 1 ohm on); a period holds 5 slots, slot k carrying input
+#     transition k (rising at tA, falling at half the slot plus tA), lasting
+#     2 (2 ramp_k + L(settle_ns)). Every cell's slots fall on one time grid.
+#   trial timeline: per latch one instance; rounds, a round holding one slot
+#     of L(trial_ns) per bisection trial (setup, hold, minimum pulse width:
+#     14 per latch) one after the other. The transient stops at the end of
+#     each round (a `stop when time > t`, t a time point forced by a
+#     breakpoint source), Tcl judges the round's trials, writes the next
+#     round's stimulus (alter of the PWL sources), and resumes.
+#   Both start after L(lead) ns, the leakage runs' window.
+# Accuracy: ngspice's default charge tolerance (chgtol 1e-14 C) is above a
+# cell node's whole charge, which leaves the time step to tmax alone (a 20 ps
+# tmax put fast transitions 25 % off a 2 ps run); L(options) sets chgtol
+# 1e-17 and trtol 3, so the truncation error governs: within about 2 % of a
+# run with a 2 ps step, delays and constraints (powers and near-zero
+# delays a little more).
 # The simulated copy of each netlist is canonical (canon_netlist): Magic
 # names parasitic nodes and orders elements differently from run to run,
 # and the simulator's last digits follow that order.
 #
-#   comb: per input (a pair counts once), one bench condition: the first
+#   comb: per input (a pair counts once), one condition: the first
 #     assignment of the other inputs (counting in CDL order) under which
 #     every output that depends on the input follows it; per (input,
 #     output) the sense over all assignments (positive_unate,
 #     negative_unate, non_unate), the tables measured under that condition.
-#     Benches toggle: every measured edge follows the opposite one.
-#   latch: CKP->Q: D set while CKP is low, CKP pulses writing 1 then 0 (the
-#     initial state held by .ic); D->Q: CKP held high, D (with D_N) rising
-#     then falling.
+#     Slots toggle: every measured edge follows the opposite one.
+#   latch: CKP->Q: D set while CKP is low, CKP pulses writing 1 then 0 (a
+#     pulse in the preparation window stores 0 first); D->Q: CKP held high,
+#     D (with D_N) rising then falling.
 #     setup (D against falling CKP): D is !V while a CKP pulse (flat top
 #     L(H)) writes !V, then goes to V with its 50 % point s before CKP's
 #     falling 50 % point; passes when Q, Q_N end within L(glitch) of V, !V
@@ -91,11 +107,13 @@
 #     1/2 C VDD^2 per switching output; shared by the outputs that switch.
 #   Input capacitance: the charge its source delivers over the event window
 #     / VDD, at slew index L(cidx) and load index L(cidx) (rise and fall).
-#   Leakage: before the transient, the inputs of one bench per input state
-#     are set to the state (latches: per enable, data and stored state, the
-#     stored state an initial condition, checked at the end), a 3 ns quiet
-#     transient: VDD * the bench's supply current at its end. (An operating
-#     point alone lands latches on their metastable point.)
+#   Leakage: DC, before the transient; one `dc` sweep per run, each run
+#     setting one input state on every instance that has one left (a comb
+#     cell: its input assignments; a latch: enable, data and stored state,
+#     the stored 0 on the delay instance, 1 on the trial instance). A
+#     latch's state is tracked by continuation, not guessed: CKP high with
+#     D at the state, then CKP to its level, then D to its level; the
+#     outputs are checked at the end. VDD * the instance's supply current.
 #   Every output must be settled (within L(settle) of its rail) at the end of
 #   its event window; otherwise the cell's results are an ERROR.
 #   Waveforms are read back with wrdata and measured in Tcl (tmeas).
@@ -124,8 +142,17 @@ set L(settle)  0.02      ;# of VDD: an output at the end of its event window
 set L(cidx)    2         ;# slew and load index for the input capacitance
 set L(dslew)   1         ;# slew index of D edges that are not a table index
 set L(tload)   1         ;# load index on the latch trial benches
-set L(grid)    0         ;# ns: time grid near the delay benches' edges (0: none)
-set L(tmax)    0.02      ;# ns: largest time step
+set L(leak_ns) 4         ;# ns: the leakage runs' transient (a latch written, then quiet)
+set L(lead)    4.5       ;# ns: both timelines start after it
+set L(prep)    1         ;# settling times: a delay block's preparation window
+set L(tmax)    0.1       ;# ns: largest time step
+set L(hsa)     1
+# simulator accuracy: the default charge tolerance (1e-14 C) is above the
+# charge of a whole cell node (fF x V), which leaves the time step to tmax
+# alone; with chgtol below it the local truncation error governs (trtol
+# 3: about 2 % of a 1 ps fixed step's delays, see the Makefile's views
+# rules)
+set L(options) "chgtol=1e-17 trtol=3"
 
 proc usage {{msg ""}} {
     if {$msg ne ""} { puts stderr "char.tcl: $msg" }
@@ -629,38 +656,58 @@ proc tm_integ {j a b} {
 }
 
 # ---- timelines ------------------------------------------------------------------
-# Two timelines share the transient.
-#   Delay timeline: m load periods; period j holds the 5 delay slots, slot k
-#   carrying input transition k; a delay bench has one output load per
-#   period (its loads are switched in one after the other), so a cell needs
-#   ceil(5/m) benches per arc. Slot k lasts 2 (2 ramp_k + settle).
-#   Trial timeline: rounds of L(trial_ns), one bisection trial of every
-#   trial bench per round; the transient stops at the end of each round.
-# delay_slots -- list of {base len} for period j, slot k: index j*5+k
-proc delay_slots {ramps m S} {
-    set out {}
-    set t 0.0
-    for {set j 0} {$j < $m} {incr j} {
-        foreach r $ramps {
-            set len [expr {round(2 * (2 * $r + $S) * 1e12) * 1e-12}]
-            lappend out [list $t $len]
-            set t [expr {$t + $len}]
-        }
+# Both timelines are serial: each cell is instantiated a few times only, and
+# an instance runs its benches one after the other. ngspice evaluates every
+# device at every time point, and the time points are the union of all the
+# instances' events, so the work is (devices) x (time points): benches side
+# by side multiply the devices, and benches whose events do not line up
+# (bisection trials) multiply the time points as well.
+#   Delay timeline: blocks, one per condition (a comb cell's input with the
+#     other inputs at a sensitizing assignment; a latch's CKP->Q, then
+#     D->Q). Block c: a preparation window of L(prep) settling times (the
+#     other inputs take their levels at its start; every load connected, so
+#     that all of them rest at the condition's level), then one load period
+#     per output load (its load capacitor switched in), each period 5
+#     slots, slot k carrying input transition k (rising at tA, falling at
+#     half the slot plus tA) and lasting 2 (2 ramp_k + settle). The events of
+#     every cell fall on the same slot grid. A cell with fewer conditions
+#     rests after its last block.
+#   Trial timeline: rounds; a round holds one slot of L(trial_ns) for each
+#     bisection trial of a latch (setup, hold, minimum pulse width), run one
+#     after the other on the latch's trial instance. The transient stops at
+#     the end of each round, Tcl judges the round's trials and writes the
+#     next round's stimulus (alter of the PWL sources), and resumes.
+# timing -- dict of the delay timeline: lens (the 5 slot lengths), offs
+# (their offsets in a period), dlen (a period), P (preparation), blen (a
+# block), nld (load periods per block)
+proc timing {ramps S nld} {
+    global L
+    set lens {}; set offs {}; set t 0.0
+    foreach r $ramps {
+        set len [expr {round(2 * (2 * $r + $S) * 1e12) * 1e-12}]
+        lappend lens $len; lappend offs $t
+        set t [expr {$t + $len}]
     }
-    return $out
+    set P [expr {round($L(prep) * $S * 1e12) * 1e-12}]
+    return [dict create lens $lens offs $offs dlen $t P $P nld $nld blen [expr {$P + $nld * $t}] \
+        lead [expr {$L(lead) * 1e-9}]]
 }
-proc rounds {n Tt} {
-    set out {}
-    for {set k 0} {$k < $n} {incr k} { lappend out [list [expr {$k * $Tt}] $Tt] }
-    return $out
+# dslot -- {base len} of block c, load period j, slot k
+proc dslot {T c j k} {
+    set base [expr {[dict get $T lead] + $c * [dict get $T blen] + [dict get $T P] + $j * [dict get $T dlen] + [lindex [dict get $T offs] $k]}]
+    return [list $base [lindex [dict get $T lens] $k]]
 }
 
 # ---- benches ----------------------------------------------------------------------
-# A bench: dict with id, cell, kind (comb ckq dq setup hold mpw static),
-# conn (pin -> node), srcs (pin -> source dict; every input pin has its own
-# source, so that leakage states can be set on any bench), lis (the load
-# indices it carries, one per load period; trial benches one load), and
-# kind-specific keys. nodeset: node -> volts.
+# A bench is an instance of a cell: dict with id, cell, kind (delay, trial,
+# static), conn (pin -> node), srcs (input pin -> PWL source dict), and
+#   delay: conds, the list of its conditions (dicts: kind comb|ckq|dq;
+#          comb: var, comp, asg, follow);
+#   trial: its trials (indices into the trial list), in slot order.
+# Every input has its own PWL source V<id>_<pin> on node <id>_<pin>_w and,
+# in series, a behavioural source BL<id>_<pin> whose offset, set by the DC
+# sources Vlk[oabc]_<id>_<pin> and the sweep source Vlks, is 0 V but in the
+# leakage runs.
 set ::nb 0
 proc bench_new {cell kind pins dir} {
     global power_sup power_gnd
@@ -671,14 +718,14 @@ proc bench_new {cell kind pins dir} {
         } elseif {$p in $power_gnd} { dict set conn $p 0
         } else { dict set conn $p ${id}_$p }
     }
-    return [dict create id $id cell $cell kind $kind conn $conn srcs {} nodeset {} lis {}]
+    return [dict create id $id cell $cell kind $kind conn $conn srcs {}]
 }
 # bench_src -- give input pin its own source at level v (volts)
 proc bench_src {bVar pin v} {
     upvar $bVar b
     if {$pin eq ""} return
     set id [dict get $b id]
-    dict set b srcs $pin [src_new V${id}_$pin ${id}_$pin $v]
+    dict set b srcs $pin [src_new V${id}_$pin ${id}_${pin}_w $v]
 }
 proc bench_ramp {bVar pin t dur v} {
     upvar $bVar b
@@ -687,20 +734,30 @@ proc bench_ramp {bVar pin t dur v} {
     ramp s $t $dur $v
     dict set b srcs $pin $s
 }
+# bench_restart -- every source of b keeps its present level from time 0
+# on (the stimulus of the rounds to come is written after it)
+proc bench_restart {bVar} {
+    upvar $bVar b
+    dict for {p s} [dict get $b srcs] {
+        dict set s pts [list 0 [dict get $s value]]
+        dict set b srcs $p $s
+    }
+}
 
-# trial_slot -- write round {base len}'s stimulus of a trial bench for trial
-# value x (s); returns the bench with td (the trial edge's 50 % time), tend
-# (judging time), tcheck (old state checked, just before the trial's first
-# edge)
-proc trial_slot {b slot x ramps vdd desc} {
+# trial_slot -- write trial t's stimulus, in slot {base len}, for trial value
+# x (s), on the sources of its instance (bVar); returns t with x, td (the
+# trial edge's 50 % time), tend (judging time), tcheck (old state checked,
+# just before the trial's first edge)
+proc trial_slot {bVar t slot x ramps vdd desc} {
     global L
+    upvar $bVar b
     lassign $slot base len
     lassign [dict get $desc latch] en data
     set dn [expr {[dict exists $desc pairs $data] ? [dict get $desc pairs $data] : ""}]
-    set r [lindex $ramps [dict get $b ik]]
-    set V [dict get $b V]
+    set r [lindex $ramps [dict get $t ik]]
+    set V [dict get $t V]
     set H [expr {$L(H) * 1e-9}]
-    set kind [dict get $b kind]
+    set kind [dict get $t kind]
     switch -- $kind {
         setup - hold {
             set rd [lindex $ramps $L(cdslew)]
@@ -734,18 +791,18 @@ proc trial_slot {b slot x ramps vdd desc} {
             set tcheck [expr {$t1 - 0.05e-9}]
         }
     }
-    dict set b x $x
-    dict set b td $td
-    dict set b tend [expr {$base + $len - 0.1e-9}]
-    dict set b tcheck $tcheck
-    return $b
+    dict set t x $x
+    dict set t td $td
+    dict set t tend [expr {$base + $len - 0.1e-9}]
+    dict set t tcheck $tcheck
+    return $t
 }
 # trial_range -- {lo hi} (s): lo must fail, hi must pass
-proc trial_range {b ramps} {
+proc trial_range {t ramps} {
     global L
-    set r [lindex $ramps [dict get $b ik]]
+    set r [lindex $ramps [dict get $t ik]]
     set H [expr {$L(H) * 1e-9}]
-    switch -- [dict get $b kind] {
+    switch -- [dict get $t kind] {
         setup {
             set rd [lindex $ramps $L(cdslew)]
             return [list [expr {-($r / 2 + 0.8e-9)}] [expr {$H + $r / 2 - 1.0e-9 - $rd / 2}]]
@@ -767,12 +824,12 @@ proc alters {b} {
     return $out
 }
 
-# comb_arcs -- the benches and arcs of a comb cell. Per input (a pair counts
-# once): the first assignment of the other inputs (counting in CDL order)
-# under which every output that depends on the input follows it (else, per
-# output, the first under which it does) is a bench condition. Per (input,
-# output): the sense over all assignments (positive_unate, negative_unate,
-# or non_unate), measured under that condition.
+# comb_arcs -- the conditions and arcs of a comb cell. Per input (a pair
+# counts once): the first assignment of the other inputs (counting in CDL
+# order) under which every output that depends on the input follows it
+# (else, per output, the first under which it does) is a condition. Per
+# (input, output): the sense over all assignments (positive_unate,
+# negative_unate, or non_unate), measured under that condition.
 # Returns {conds arcs}: conds = list of {var asg}, arcs = list of
 # {var asg out sense}.
 proc comb_arcs {desc} {
@@ -820,11 +877,46 @@ proc comb_arcs {desc} {
     return [list $conds $arcs]
 }
 
+# cond_levels -- {pin volts ...}: the input levels at rest under a delay
+# condition (comb: the assignment, the switching input low; ckq: all low;
+# dq: CKP high, D low); complements inverse
+proc cond_levels {cond desc vdd} {
+    set pairs [dict get $desc pairs]
+    set lv [dict create]
+    switch -- [dict get $cond kind] {
+        comb {
+            dict for {o x} [dict get $cond asg] { dict set lv $o $x }
+            dict set lv [dict get $cond var] 0
+        }
+        ckq - dq {
+            lassign [dict get $desc latch] en data
+            dict set lv $en [expr {[dict get $cond kind] eq "dq"}]
+            dict set lv $data 0
+        }
+    }
+    set out {}
+    dict for {p x} $lv {
+        lappend out $p [expr {$x * $vdd}]
+        if {[dict exists $pairs $p]} { lappend out [dict get $pairs $p] [expr {!$x * $vdd}] }
+    }
+    return $out
+}
+
+# cell_result -- the per-cell check result <results>/<cell>.char_<corner>
+# (first line PASS or FAIL), if -results was given
+proc cell_result {cell status text} {
+    global RES CORNER
+    if {$RES eq ""} return
+    set f [open [file join $RES $cell.char_$CORNER] w]
+    puts $f "$status $text"
+    close $f
+}
+
 # ---- main ------------------------------------------------------------------------
 proc main {argv} {
     global root env L power_sup power_gnd
     set opt [dict create -corner "" -build "" -out "" -cells "" -keep 0 -timeout 3600 -netlists "" \
-        -tmax "" -grid "" -periods ""]
+        -tmax "" -spiceopt "" -results ""]
     if {[llength $argv] % 2} { usage "odd number of arguments" }
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { usage "unknown option $k" }
@@ -832,10 +924,13 @@ proc main {argv} {
     }
     foreach k {-corner -build -out} { if {[dict get $opt $k] eq ""} { usage "$k is required" } }
     if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
-    if {[dict get $opt -grid] ne ""} { set L(grid) [dict get $opt -grid] }
     if {[dict get $opt -tmax] ne ""} { set L(tmax) [dict get $opt -tmax] }
+    if {[dict get $opt -spiceopt] ne ""} { set L(options) [dict get $opt -spiceopt] }
     set corner [dict get $opt -corner]
     set cfg [parse_corner $corner]
+    set ::CORNER $corner
+    set ::RES [dict get $opt -results]
+    if {$::RES ne ""} { set ::RES [file normalize $::RES]; file mkdir $::RES }
     set vdd [dict get $cfg vdd]
     set build [file normalize [dict get $opt -build]]
     set netlists [dict get $opt -netlists]
@@ -854,13 +949,14 @@ proc main {argv} {
     file mkdir $work
     set t0 [clock milliseconds]
     set ::charlog [open [file join $outdir char.log] w]
-    say "char $corner: $mlib models, [dict get $cfg temp] C, $vdd V; [llength $cells] cells; work $work"
+    say "char $corner: $mlib models, [dict get $cfg temp] C, $vdd V; [llength $cells] cells"
 
     set slews [lmap s $L(slews) {expr {$s * 1e-9}}]
     set ramps [lmap s $slews {expr {$s / 0.6}}]
     set libloads [lmap c $L(loads) {expr {$c * 1e-12}}]
     set nsl [llength $slews]
     set nld [llength $libloads]
+    set rd [lindex $ramps $L(dslew)]
 
     # 1. cells: CDL, description, netlist
     set cellinfo [dict create]
@@ -877,6 +973,7 @@ proc main {argv} {
         } msg]} {
             say "cell $c: ERROR ($msg)"
             set f [open [file join $outdir $c.chr] w]; puts $f [list error $msg]; close $f
+            cell_result $c ERROR "cannot characterize $c: $msg"
             continue
         }
         set loads $libloads
@@ -885,40 +982,12 @@ proc main {argv} {
             width $w height $h descfile [file tail $dfile] loads $loads ndev [count_devices $cnet]]
     }
 
-    # 2. the number of load periods m: the delay benches' time (m periods)
-    # against the trials' (rounds); m minimizes devices x simulated time
-    set nbis [expr {int(ceil(log($L(range) / $L(res)) / log(2)))}]
-    set dlen 0.0
-    foreach r $ramps { set dlen [expr {$dlen + 2 * (2 * $r + $S)}] }
-    set dd 0; set dt 0; set latches 0
-    dict for {c ci} $cellinfo {
-        set desc [dict get $ci desc]
-        set n [dict get $ci ndev]
-        switch -- [dict get $desc kind] {
-            comb { incr dd [expr {$n * [llength [lindex [comb_arcs $desc] 0]]}] }
-            latch { incr dd [expr {2 * $n}]; incr dt [expr {14 * $n}]; incr latches }
-            default { incr dt $n }
-        }
-    }
-    set nrounds [expr {$latches ? 2 + $nbis : 0}]
-    set ttrial [expr {$nrounds * $Tt}]
-    if {[dict get $opt -periods] ne ""} {
-        set m [dict get $opt -periods]
-    } else {
-        set best ""
-        for {set mm 1} {$mm <= $nld} {incr mm} {
-            set cost [expr {($dd * int(ceil(double($nld) / $mm)) + $dt) * max($mm * $dlen, $ttrial)}]
-            if {$best eq "" || $cost < $best} { set best $cost; set m $mm }
-        }
-    }
-    set nper [expr {int(ceil(double($nld) / $m))}]
-    set dslots [delay_slots $ramps $m $S]
-    set trounds [rounds $nrounds $Tt]
-    set tstop [expr {max($m * $dlen, $ttrial)}]
-    set tstop [expr {round($tstop * 1e12) * 1e-12}]
-
-    # 3. benches
+    # 2. benches (instances), trials and leakage runs
     set benches {}
+    set trials {}
+    set leakruns [dict create]   ;# run -> list of {bench index, state dict, stored state or ""}
+    set nconds 0
+    set nsub 0
     dict for {c ci} $cellinfo {
         set desc [dict get $ci desc]
         set pins [dict get $ci pins]
@@ -927,186 +996,169 @@ proc main {argv} {
         set pairs [dict get $desc pairs]
         set vars [dict get $desc vars]
         set outs [dict get $desc outs]
-        set cb {}
-        # load index sets, one per bench: {0 .. m-1}, {m .. 2m-1}, ...
-        set lsets {}
-        for {set i 0} {$i < $nld} {incr i $m} {
-            lappend lsets [lrange [lsearch -all [lrepeat $nld x] x] $i [expr {min($i + $m, $nld) - 1}]]
-        }
-        if {$kind eq "comb"} {
-            lassign [comb_arcs $desc] conds arcs
-            dict set cellinfo $c arcs $arcs
-            foreach cd $conds {
-                lassign $cd v asg
-                set comp [expr {[dict exists $pairs $v] ? [dict get $pairs $v] : ""}]
-                set follow {}
-                foreach out $outs {
-                    set f [dict get $desc functions $out]
-                    set y1 [evalf $f [dict merge $asg [dict create $v 1]]]
-                    set y0 [evalf $f [dict merge $asg [dict create $v 0]]]
-                    if {$y0 != $y1} { dict set follow $out $y1 }
-                }
-                foreach ls $lsets {
-                    set b [bench_new $c comb $pins $dir]
-                    dict set b var $v; dict set b comp $comp; dict set b asg $asg
-                    dict set b follow $follow; dict set b lis $ls
-                    dict for {o x} $asg {
-                        bench_src b $o [expr {$x * $vdd}]
-                        if {[dict exists $pairs $o]} { bench_src b [dict get $pairs $o] [expr {!$x * $vdd}] }
+        switch -- $kind {
+            comb {
+                lassign [comb_arcs $desc] conds arcs
+                dict set cellinfo $c arcs $arcs
+                set b [bench_new $c delay $pins $dir]
+                set cl {}
+                foreach cd $conds {
+                    lassign $cd v asg
+                    set comp [expr {[dict exists $pairs $v] ? [dict get $pairs $v] : ""}]
+                    set follow {}
+                    foreach out $outs {
+                        set f [dict get $desc functions $out]
+                        set y1 [evalf $f [dict merge $asg [dict create $v 1]]]
+                        set y0 [evalf $f [dict merge $asg [dict create $v 0]]]
+                        if {$y0 != $y1} { dict set follow $out $y1 }
                     }
-                    bench_src b $v 0
-                    bench_src b $comp $vdd
-                    lappend cb $b
+                    lappend cl [dict create kind comb var $v comp $comp asg $asg follow $follow]
+                }
+                dict set b conds $cl
+                foreach p [dict get $desc ins] { bench_src b $p 0 }
+                foreach {p v} [cond_levels [lindex $cl 0] $desc $vdd] { bench_src b $p $v }
+                set nconds [expr {max($nconds, [llength $cl])}]
+                lappend benches $b
+                # leakage: one state per run on the delay instance
+                set bi [expr {[llength $benches] - 1}]
+                set n [llength $vars]
+                for {set a 0} {$a < (1 << $n)} {incr a} {
+                    set asg [dict create]
+                    set i 0
+                    foreach v $vars { dict set asg $v [expr {($a >> ($n - 1 - $i)) & 1}]; incr i }
+                    dict lappend leakruns $a [list $bi $asg ""]
                 }
             }
-        } elseif {$kind eq "latch"} {
-            lassign [dict get $desc latch] en data
-            set dn [expr {[dict exists $pairs $data] ? [dict get $pairs $data] : ""}]
-            set trialb {}
-            foreach type {setup hold} {
-                foreach ik $L(cslews) {
-                    foreach V {1 0} {
-                        set b [bench_new $c $type $pins $dir]
-                        dict set b lis [list $L(tload)]; dict set b ik $ik; dict set b V $V
-                        bench_src b $en 0; bench_src b $data 0; bench_src b $dn $vdd
-                        lappend trialb $b
+            latch {
+                lassign [dict get $desc latch] en data
+                set dn [expr {[dict exists $pairs $data] ? [dict get $pairs $data] : ""}]
+                # delay instance: CKP->Q, then D->Q; starts storing 0
+                set b [bench_new $c delay $pins $dir]
+                dict set b conds [list [dict create kind ckq] [dict create kind dq]]
+                bench_src b $en 0; bench_src b $data 0; bench_src b $dn $vdd
+                set nconds [expr {max($nconds, 2)}]
+                lappend benches $b
+                set bd [expr {[llength $benches] - 1}]
+                # trial instance: every trial of the latch, one per slot of a
+                # round; starts storing 1
+                set b [bench_new $c trial $pins $dir]
+                bench_src b $en 0; bench_src b $data 0; bench_src b $dn $vdd
+                set bt [llength $benches]
+                set mine {}
+                set sub 0
+                foreach type {setup hold} {
+                    foreach ik $L(cslews) {
+                        foreach V {1 0} {
+                            lappend mine [llength $trials]
+                            lappend trials [dict create inst $bt cell $c kind $type ik $ik V $V sub $sub]
+                            incr sub
+                        }
                     }
                 }
-            }
-            foreach V {1 0} {
-                set b [bench_new $c mpw $pins $dir]
-                dict set b lis [list $L(tload)]; dict set b ik $L(mpwslew); dict set b V $V
-                bench_src b $en 0; bench_src b $data 0; bench_src b $dn $vdd
-                lappend trialb $b
-            }
-            # trial benches first: leakage states (and their stored state)
-            # go on them, whose rounds set their own state
-            lappend cb {*}$trialb
-            foreach ls $lsets {
-                set b [bench_new $c ckq $pins $dir]
-                dict set b lis $ls
-                bench_src b $en 0; bench_src b $data 0; bench_src b $dn $vdd
-                foreach o $outs {
-                    dict set b ic "[dict get $b id]_$o" [expr {[dict get $desc state $o] eq "IQ" ? 0 : $vdd}]
+                foreach V {1 0} {
+                    lappend mine [llength $trials]
+                    lappend trials [dict create inst $bt cell $c kind mpw ik $L(mpwslew) V $V sub $sub]
+                    incr sub
                 }
-                lappend cb $b
-            }
-            foreach ls $lsets {
-                set b [bench_new $c dq $pins $dir]
-                dict set b lis $ls
-                bench_src b $en $vdd; bench_src b $data 0; bench_src b $dn $vdd
-                lappend cb $b
-            }
-        } else {
-            set b [bench_new $c static $pins $dir]
-            dict set b lis {}
-            lappend cb $b
-        }
-        # leakage states: on distinct benches of the cell
-        set states {}
-        if {$kind eq "latch"} {
-            lassign [dict get $desc latch] en data
-            foreach {e dv q} {0 0 0 0 0 1 0 1 0 0 1 1 1 0 0 1 1 1} {
-                lappend states [list [dict create $en $e $data $dv] $q]
-            }
-        } else {
-            set n [llength $vars]
-            for {set a 0} {$a < (1 << $n)} {incr a} {
-                set asg [dict create]
-                set i 0
-                foreach v $vars { dict set asg $v [expr {($a >> ($n - 1 - $i)) & 1}]; incr i }
-                lappend states [list $asg ""]
-            }
-        }
-        # a comb cell with fewer benches than states gets leakage benches
-        while {[llength $states] > [llength $cb]} {
-            set b [bench_new $c static $pins $dir]
-            foreach p [dict get $desc ins] { bench_src b $p 0 }
-            lappend cb $b
-        }
-        set i 0
-        foreach st $states {
-            lassign $st asg q
-            set b [lindex $cb $i]
-            dict set b leak $asg
-            if {$q ne ""} {
-                dict set b leakq $q
-                foreach o $outs {
-                    set iq [dict get $desc state $o]
-                    dict set b ic "[dict get $b id]_$o" [expr {($iq eq "IQ") == $q ? $vdd : 0}]
+                dict set b trials $mine
+                set nsub [expr {max($nsub, $sub)}]
+                lappend benches $b
+                # leakage: the stored state 0 on the delay instance, 1 on
+                # the trial instance (their initial conditions)
+                foreach {run e dv q inst} [list 0 0 0 0 $bd 0 0 0 1 $bt 1 0 1 0 $bd 1 0 1 1 $bt 2 1 0 0 $bd 2 1 1 1 $bt] {
+                    dict lappend leakruns $run [list $inst [dict create $en $e $data $dv] $q]
                 }
             }
-            lset cb $i $b
-            incr i
+            tie {
+                set b [bench_new $c static $pins $dir]
+                lappend benches $b
+                dict lappend leakruns 0 [list [expr {[llength $benches] - 1}] [dict create] ""]
+            }
         }
-        lappend benches {*}$cb
     }
 
-    # delay benches: stimulus over the load periods
+    # 3. timelines
+    set T [timing $ramps $S $nld]
+    set nbis [expr {int(ceil(log($L(range) / $L(res)) / log(2)))}]
+    set nrounds [expr {[llength $trials] ? 2 + $nbis : 0}]
+    set Rlen [expr {$nsub * $Tt}]
+    # the trial timeline starts after the leakage runs' quiet window
+    set Toff [expr {$L(lead) * 1e-9}]
+    if {$Toff < $L(leak_ns) * 1e-9 || [dict get $T P] < 1.5e-9} {
+        error "char.tcl: the timelines must start after the leakage window ($L(leak_ns) ns); a preparation window holds a 1 ns write"
+    }
+    set tdelay [expr {$L(lead) * 1e-9 + $nconds * [dict get $T blen]}]
+    set tstop [expr {max($tdelay, $Toff + $nrounds * $Rlen)}]
+    set tstop [expr {round($tstop * 1e12) * 1e-12}]
+    # delay stimulus
     set i 0
     foreach b $benches {
-        set kind [dict get $b kind]
-        if {$kind in {comb ckq dq}} {
+        if {[dict get $b kind] eq "delay"} {
             set c [dict get $b cell]
             set desc [dict get $cellinfo $c desc]
             set pairs [dict get $desc pairs]
-            switch -- $kind {
-                comb { set v [dict get $b var]; set comp [dict get $b comp] }
-                dq {
-                    lassign [dict get $desc latch] en v
-                    set comp [expr {[dict exists $pairs $v] ? [dict get $pairs $v] : ""}]
+            lassign [dict get $desc latch] en data
+            set dn [expr {[dict exists $pairs $data] ? [dict get $pairs $data] : ""}]
+            set ci 0
+            foreach cond [dict get $b conds] {
+                set B [expr {$Toff + $ci * [dict get $T blen]}]
+                foreach {p v} [cond_levels $cond $desc $vdd] { bench_ramp b $p $B $rd $v }
+                set ck [dict get $cond kind]
+                if {$ck eq "ckq"} {
+                    # the latch stores 0 before the first edge (it writes 1)
+                    bench_ramp b $en [expr {$B + 0.2e-9}] $rd $vdd
+                    bench_ramp b $en [expr {$B + 1.0e-9}] $rd 0
                 }
-                ckq {
-                    lassign [dict get $desc latch] en data
-                    set dn [expr {[dict exists $pairs $data] ? [dict get $pairs $data] : ""}]
-                    set rd [lindex $ramps $L(dslew)]
-                }
-            }
-            for {set j 0} {$j < [llength [dict get $b lis]]} {incr j} {
-                for {set k 0} {$k < $nsl} {incr k} {
-                    lassign [lindex $dslots [expr {$j * $nsl + $k}]] base len
-                    set half [expr {$len / 2}]
-                    set r [lindex $ramps $k]
-                    if {$kind eq "ckq"} {
-                        bench_ramp b $data [expr {$base + 0.05e-9}] $rd $vdd
-                        bench_ramp b $dn [expr {$base + 0.05e-9}] $rd 0
-                        bench_ramp b $en [expr {$base + $tA}] $r $vdd
-                        bench_ramp b $en [expr {$base + $half - 0.4e-9 - $r}] $r 0
-                        bench_ramp b $data [expr {$base + $half - 0.3e-9}] $rd 0
-                        bench_ramp b $dn [expr {$base + $half - 0.3e-9}] $rd $vdd
-                        bench_ramp b $en [expr {$base + $half + $tA}] $r $vdd
-                        bench_ramp b $en [expr {$base + $len - 0.4e-9 - $r}] $r 0
-                    } else {
-                        bench_ramp b $v [expr {$base + $tA}] $r $vdd
-                        bench_ramp b $v [expr {$base + $half + $tA}] $r 0
-                        bench_ramp b $comp [expr {$base + $tA}] $r 0
-                        bench_ramp b $comp [expr {$base + $half + $tA}] $r $vdd
+                if {$ck ne "ckq"} {
+                    if {$ck eq "comb"} { set v [dict get $cond var]; set comp [dict get $cond comp] } else {
+                        set v $data; set comp $dn
                     }
                 }
+                for {set j 0} {$j < $nld} {incr j} {
+                    for {set k 0} {$k < $nsl} {incr k} {
+                        lassign [dslot $T $ci $j $k] base len
+                        set half [expr {$len / 2}]
+                        set r [lindex $ramps $k]
+                        if {$ck eq "ckq"} {
+                            bench_ramp b $data [expr {$base + 0.05e-9}] $rd $vdd
+                            bench_ramp b $dn [expr {$base + 0.05e-9}] $rd 0
+                            bench_ramp b $en [expr {$base + $tA}] $r $vdd
+                            bench_ramp b $en [expr {$base + $half - 0.4e-9 - $r}] $r 0
+                            bench_ramp b $data [expr {$base + $half - 0.3e-9}] $rd 0
+                            bench_ramp b $dn [expr {$base + $half - 0.3e-9}] $rd $vdd
+                            bench_ramp b $en [expr {$base + $half + $tA}] $r $vdd
+                            bench_ramp b $en [expr {$base + $len - 0.4e-9 - $r}] $r 0
+                        } else {
+                            bench_ramp b $v [expr {$base + $tA}] $r $vdd
+                            bench_ramp b $v [expr {$base + $half + $tA}] $r 0
+                            bench_ramp b $comp [expr {$base + $tA}] $r 0
+                            bench_ramp b $comp [expr {$base + $half + $tA}] $r $vdd
+                        }
+                    }
+                }
+                incr ci
             }
             lset benches $i $b
         }
         incr i
     }
-    # trial benches: round 0 at the upper end of the range
-    set trials {}
-    set i 0
-    foreach b $benches {
-        if {[dict get $b kind] in {setup hold mpw}} {
-            lassign [trial_range $b $ramps] lo hi
-            set desc [dict get $cellinfo [dict get $b cell] desc]
-            set b [trial_slot $b [lindex $trounds 0] $hi $ramps $vdd $desc]
-            dict set b lo $lo; dict set b hi $hi; dict set b lo_end $lo; dict set b hi_end $hi
-            dict set b status ok; dict set b ref ""; dict set b why ""
-            lset benches $i $b
-            lappend trials $i
-        }
-        incr i
+    # trials: round 0 at the upper end of each range
+    set k 0
+    foreach t $trials {
+        lassign [trial_range $t $ramps] lo hi
+        set desc [dict get $cellinfo [dict get $t cell] desc]
+        set b [lindex $benches [dict get $t inst]]
+        set t [trial_slot b $t [list [expr {$Toff + [dict get $t sub] * $Tt}] $Tt] $hi $ramps $vdd $desc]
+        lset benches [dict get $t inst] $b
+        dict set t lo $lo; dict set t hi $hi; dict set t lo_end $lo; dict set t hi_end $hi
+        dict set t status ok; dict set t ref ""; dict set t why ""
+        lset trials $k $t
+        incr k
     }
     set ndev 0
     foreach b $benches { incr ndev [dict get $cellinfo [dict get $b cell] ndev] }
-    say [format "char %s: %d benches, %d devices (%d bisection trials, %d rounds of %.3g ns); %d load periods of %.4g ns; tran to %.4g ns" \
-        $corner [llength $benches] $ndev [llength $trials] $nrounds [* $Tt 1e9] $m [* $dlen 1e9] [* $tstop 1e9]]
+    say [format "char %s: %d instances, %d devices; delay timeline %d blocks of %.4g ns; %d trials in %d rounds of %.4g ns; tran to %.4g ns" \
+        $corner [llength $benches] $ndev $nconds [* [dict get $T blen] 1e9] [llength $trials] $nrounds [* $Rlen 1e9] [* $tstop 1e9]]
 
     # 4. the deck
     set deck [file join $work char_$corner.spice]
@@ -1116,49 +1168,51 @@ proc main {argv} {
     puts $f ".param mc_mm_switch=0"
     puts $f ".temp [dict get $cfg temp]"
     puts $f ".option temp=[dict get $cfg temp] tnom=25"
-    puts $f ".option noinit klu"
+    puts $f ".option noinit klu $L(options)"
     dict for {c ci} $cellinfo { puts $f ".include [dict get $ci netlist]" }
-    # load selection: a switch per load period (on during it); the switch
-    # model's on resistance is far below the cell's
+    # load selection: a switch per load index, on during its load period of
+    # every block and during every block's preparation; the switch's on
+    # resistance is far below the cell's
     puts $f ".model occam_loadsw sw vt=[expr {$vdd / 2}] vh=0 ron=1 roff=1e15"
-    for {set j 0} {$j < $m} {incr j} {
-        set a [expr {$j * $dlen}]; set z [expr {($j + 1) * $dlen}]
-        set pts [list 0 [expr {$j == 0 ? $vdd : 0}]]
-        if {$j > 0} { lappend pts [expr {$a - 2e-12}] 0 $a $vdd }
-        if {$j < $m - 1} { lappend pts [expr {$z - 2e-12}] $vdd $z 0 }
+    set blen [dict get $T blen]; set dlen [dict get $T dlen]; set P [dict get $T P]
+    for {set j 0} {$j < $nld} {incr j} {
+        set iv {}
+        for {set c 0} {$c < $nconds} {incr c} {
+            set a [expr {$Toff + $c * $blen}]
+            lappend iv [list [expr {$c ? $a : 0}] [expr {$a + $P}]]
+            lappend iv [list [expr {$a + $P + $j * $dlen}] [expr {$a + $P + ($j + 1) * $dlen}]]
+        }
+        # merge touching intervals
+        set m {}
+        foreach x $iv {
+            if {[llength $m] && abs([lindex $m end 1] - [lindex $x 0]) < 1e-15} {
+                lset m end 1 [lindex $x 1]
+            } else { lappend m $x }
+        }
+        set pts {}
+        set on 0
+        foreach x $m {
+            lassign $x a z
+            if {$a <= 0} { lappend pts 0 $vdd } else {
+                if {![llength $pts]} { lappend pts 0 0 }
+                lappend pts [expr {$a - 2e-12}] 0 $a $vdd
+            }
+            lappend pts [expr {$z - 2e-12}] $vdd $z 0
+        }
         puts $f "Vsel$j sel$j 0 PWL([pwl_text $pts])"
     }
     # breakpoints: a source that drives nothing; its corners are time points:
-    # the trial rounds' stops (80 ps before each round's end), and, if
-    # L(grid) > 0, a grid of L(grid) after each delay event until
-    # 0.8 ramp + 0.3 ns after it
-    set gp [dict create]
-    if {$L(grid) > 0} {
-        set g [expr {$L(grid) * 1e-9}]
-        for {set s 0} {$s < [llength $dslots]} {incr s} {
-            lassign [lindex $dslots $s] base len
-            set r [lindex $ramps [expr {$s % $nsl}]]
-            set nstep [expr {int(ceil((0.8 * $r + 0.3e-9) / $g))}]
-            foreach te [list [expr {$base + $tA}] [expr {$base + $len / 2 + $tA}]] {
-                for {set j 0} {$j <= $nstep} {incr j} { dict set gp [format %.12g [expr {$te + $j * $g}]] 1 }
-            }
-        }
-    }
-    foreach sl [lrange $trounds 0 end-1] {
-        lassign $sl base len
-        dict set gp [format %.12g [expr {$base + $len - 0.08e-9}]] 1
-    }
+    # the trial rounds' stops (80 ps before each round's end)
     set gpts [list 0 0]
     set gv 0
-    foreach t [lsort -real [dict keys $gp]] {
-        if {$t <= 0} continue
+    for {set k 1} {$k < $nrounds} {incr k} {
         set gv [expr {1 - $gv}]
-        lappend gpts $t $gv
+        lappend gpts [expr {$Toff + $k * $Rlen - 0.08e-9}] $gv
     }
     puts $f "Vgrid vgrid 0 PWL([pwl_text $gpts])"
+    # the leakage runs' control (0 V in the transient)
+    puts $f "Vlks lks 0 DC 0"
     puts $f "Rgrid vgrid 0 1e6"
-    set nodesets {}
-    set ics {}
     foreach b $benches {
         set id [dict get $b id]
         set c [dict get $b cell]
@@ -1169,39 +1223,28 @@ proc main {argv} {
         puts $f "X$id [join [lmap p $pins {dict get $b conn $p}] { }] $c"
         dict for {p s} [dict get $b srcs] {
             puts $f "[dict get $s name] [dict get $s node] 0 PWL([pwl_text [dict get $s pts]])"
+            set n ${id}_$p
+            puts $f "BL$n $n [dict get $s node] V = V(lko_$n) + V(lka_$n) * min(max(V(lks), 0), 1) + V(lkb_$n) * min(max(V(lks) - 1, 0), 1) + V(lkc_$n) * min(max(V(lks) - 2, 0), 1)"
+            foreach x {lko lka lkb lkc} { puts $f "V${x}_$n ${x}_$n 0 DC 0" }
         }
-        set lis [dict get $b lis]
         foreach o [dict get $cellinfo $c desc outs] {
-            if {![llength $lis]} {
-                puts $f "R${id}_$o ${id}_$o 0 1e12"
-            } elseif {[dict get $b kind] in {setup hold mpw}} {
-                puts $f "C${id}_$o ${id}_$o 0 [format %.6g [lindex $loads [lindex $lis 0]]]"
-            } else {
-                set j 0
-                foreach li $lis {
-                    puts $f "S${id}_${o}_$j ${id}_$o ${id}_${o}_c$j sel$j 0 occam_loadsw"
-                    puts $f "C${id}_${o}_$j ${id}_${o}_c$j 0 [format %.6g [lindex $loads $li]]"
-                    incr j
+            switch -- [dict get $b kind] {
+                static { puts $f "R${id}_$o ${id}_$o 0 1e12" }
+                trial { puts $f "C${id}_$o ${id}_$o 0 [format %.6g [lindex $loads $L(tload)]]" }
+                delay {
+                    for {set j 0} {$j < $nld} {incr j} {
+                        puts $f "S${id}_${o}_$j ${id}_$o ${id}_${o}_c$j sel$j 0 occam_loadsw"
+                        puts $f "C${id}_${o}_$j ${id}_${o}_c$j 0 [format %.6g [lindex $loads $j]]"
+                    }
                 }
             }
         }
-        dict for {n v} [dict get $b nodeset] { lappend nodesets "v($n)=$v" }
-        if {[dict exists $b ic]} { dict for {n v} [dict get $b ic] { lappend ics "v($n)=$v" } }
-    }
-    # .ic: the latch delay benches' state at the start of the transient,
-    # and the latches' stored leakage states (forced at the start of the
-    # leakage run and of the main transient; a .nodeset is only a guess)
-    for {set i 0} {$i < [llength $nodesets]} {incr i 8} {
-        puts $f ".nodeset [join [lrange $nodesets $i $i+7] { }]"
-    }
-    for {set i 0} {$i < [llength $ics]} {incr i 8} {
-        puts $f ".ic [join [lrange $ics $i $i+7] { }]"
     }
     puts $f ".end"
     close $f
     set f [open [file join $work .spiceinit] w]
     puts $f "* written by char.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
+    if {$L(hsa)} { puts $f "set ngbehavior=hsa" }
     puts $f "set num_threads=1"
     puts $f "set ng_nomodcheck"
     close $f
@@ -1221,61 +1264,98 @@ proc main {argv} {
             "set wr_singlescale" "set wr_vecnames"]
         say [format "char %s: models and deck loaded in %.1f s" $corner [/ [- [clock milliseconds] $ts] 1000.0]]
 
-        # leakage: the sources of the benches that carry a state are set to
-        # it (DC), one operating point, then the stimulus is put back
+        # leakage: DC, one `dc` sweep per run of the control source Vlks from
+        # 0 to 3 (continuation: each point starts from the last). The series
+        # source of every input adds lko + lka clamp(s, 0, 1) + lkb clamp(s
+        # - 1, 0, 1) + lkc clamp(s - 2, 0, 1) to its main stimulus (flat at
+        # its first level before the timelines start); per run, the
+        # instances that carry a state get offsets that bring their inputs
+        # to it. A latch's stored state is tracked, not guessed: at s = 0 CKP
+        # is high with D (and D_N) at the state (one solution); from 0 to 1
+        # CKP goes to its level; from 1 to 2 the data pin that falls falls,
+        # from 2 to 3 the one that rises rises (D and D_N half way together
+        # would join Q and Q_N through X, which no real edge holds long);
+        # the last point gives the currents. (An operating point alone can
+        # land a latch on its metastable point, and a short transient leaves
+        # its floating nodes far from DC.)
         set ts [clock milliseconds]
-        set cmds {}
-        set lk {}
-        foreach b $benches {
-            if {![dict exists $b leak]} continue
-            set desc [dict get $cellinfo [dict get $b cell] desc]
-            set pairs [dict get $desc pairs]
-            dict for {v x} [dict get $b leak] {
-                lappend cmds "alter @[lc [dict get $b srcs $v name]]\[pwl\] = \[ 0 [expr {$x * $vdd}] \]"
-                if {[dict exists $pairs $v]} {
-                    set p [dict get $pairs $v]
-                    lappend cmds "alter @[lc [dict get $b srcs $p name]]\[pwl\] = \[ 0 [expr {!$x * $vdd}] \]"
-                }
-            }
-            lappend lk "i(v[lc [dict get $b id]]_vdd)"
-            # a held state: its outputs are printed and checked
-            if {[dict exists $b leakq]} { dict for {n v} [dict get $b ic] { lappend lk "v([lc $n])" } }
-        }
-        if {[llength $lk]} {
-            # an operating point alone can land a latch on its metastable
-            # point (ngspice's gmin stepping does); the stored states are
-            # initial conditions (.ic) of a short quiet transient instead,
-            # whose last point gives the currents
-            lappend cmds "tran 1p 3n 0 0.1n"
-            foreach x $lk { lappend cmds "print $x\[length(time)-1\]" }
-            set lkv [dict create]
-            foreach l [ng_cmd $cmds] {
-                if {[regexp {^\s*([iv]\(\S+\))\[length\(time\)-1\]\s*=\s*(\S+)} $l -> k v]} { dict set lkv [string tolower $k] $v }
-            }
-            foreach b $benches {
-                if {![dict exists $b leakq]} continue
-                dict for {n v} [dict get $b ic] {
-                    set k "v([lc $n])"
-                    if {![dict exists $lkv $k] || abs([dict get $lkv $k] - $v) > 0.1 * $vdd} {
-                        error "leakage state of [dict get $b cell] ([dict get $b leak], state [dict get $b leakq]) not held ($k)"
+        set leak [dict create]   ;# bench index -> list of {state q watts}
+        # ngspice's HSPICE compatibility (ngbehavior=hsa, the kit's setting,
+        # needed to read its models) solves every point of a `dc` sweep from
+        # scratch, which loses the tracked state; the flags are read again
+        # when a file is sourced, so it is off for the leakage runs only
+        set compat [file join $work compat.sp]
+        set cf [open $compat w]; puts $cf "*ng_script"; puts $cf "echo compatibility flags read again"; close $cf
+        if {$L(hsa)} { ng_cmd [list "unset ngbehavior" "source $compat"] }
+        foreach run [lsort -integer [dict keys $leakruns]] {
+            set cmds {}; set undo {}; set lk {}
+            foreach e [dict get $leakruns $run] {
+                lassign $e bi asg q
+                set b [lindex $benches $bi]
+                set id [lc [dict get $b id]]
+                set desc [dict get $cellinfo [dict get $b cell] desc]
+                set pairs [dict get $desc pairs]
+                # levels (0/1): pin -> {at s=0, change over 0..1, 1..2, 2..3}
+                set lvl [dict create]
+                if {$q eq ""} {
+                    dict for {v x} $asg {
+                        dict set lvl $v [list $x 0 0 0]
+                        if {[dict exists $pairs $v]} { dict set lvl [dict get $pairs $v] [list [expr {!$x}] 0 0 0] }
+                    }
+                } else {
+                    lassign [dict get $desc latch] en data
+                    set x [dict get $asg $en]
+                    set dv [dict get $asg $data]
+                    dict set lvl $en [list 1 [expr {$x - 1}] 0 0]
+                    set ch [list $data [expr {$dv - $q}]]
+                    if {[dict exists $pairs $data]} { lappend ch [dict get $pairs $data] [expr {$q - $dv}] }
+                    foreach {p d} $ch {
+                        set l0 [expr {$p eq $data ? $q : !$q}]
+                        dict set lvl $p [list $l0 0 [expr {$d < 0 ? $d : 0}] [expr {$d > 0 ? $d : 0}]]
                     }
                 }
-            }
-            set cmds {"destroy all"}
-            set i 0
-            foreach b $benches {
-                if {[dict exists $b leak]} {
-                    set k "i(v[lc [dict get $b id]]_vdd)"
-                    if {![dict exists $lkv $k]} { error "the leakage run printed no $k" }
-                    dict set b ileak [expr {-[dict get $lkv $k]}]
-                    lset benches $i $b
-                    lappend cmds {*}[alters $b]
+                dict for {p l} $lvl {
+                    lassign $l l0 la lb lc
+                    set v0 [lindex [dict get $b srcs $p pts] 1]
+                    set n [lc ${id}_$p]
+                    lappend cmds "alter @vlko_$n\[dc\] = [format %.6g [expr {$l0 * $vdd - $v0}]]"
+                    foreach x {la lb lc} {
+                        lappend cmds "alter @vlk[string index $x 1]_$n\[dc\] = [format %.6g [expr {[set $x] * $vdd}]]"
+                    }
+                    foreach x {o a b c} { lappend undo "alter @vlk${x}_$n\[dc\] = 0" }
                 }
-                incr i
+                lappend lk "i(v${id}_vdd)"
+                if {$q ne ""} { foreach o [dict get $desc outs] { lappend lk "v(${id}_[lc $o])" } }
             }
-            ng_cmd $cmds
+            lappend cmds "dc vlks 0 3 0.05"
+            foreach x $lk { lappend cmds "print $x\[length($x)-1\]" }
+            set lkv [dict create]
+            foreach l [ng_cmd $cmds] {
+                if {[regexp {^\s*([iv]\([^)]+\))\[length.*=\s*(\S+)\s*$} $l -> k v]} { dict set lkv [string tolower $k] $v }
+            }
+            foreach e [dict get $leakruns $run] {
+                lassign $e bi asg q
+                set b [lindex $benches $bi]
+                set id [lc [dict get $b id]]
+                set desc [dict get $cellinfo [dict get $b cell] desc]
+                if {$q ne ""} {
+                    foreach o [dict get $desc outs] {
+                        set want [expr {(([dict get $desc state $o] eq "IQ") == $q) * $vdd}]
+                        set k "v(${id}_[lc $o])"
+                        if {![dict exists $lkv $k] || abs([dict get $lkv $k] - $want) > 0.1 * $vdd} {
+                            error "leakage state of [dict get $b cell] ($asg, state $q) not held ($k)"
+                        }
+                    }
+                }
+                set k "i(v${id}_vdd)"
+                if {![dict exists $lkv $k]} { error "the leakage run printed no $k" }
+                dict lappend leak $bi [list $asg $q [expr {-$vdd * [dict get $lkv $k]}]]
+            }
+            lappend undo "destroy all"
+            ng_cmd $undo
         }
-        say [format "char %s: leakage %.1f s" $corner [/ [- [clock milliseconds] $ts] 1000.0]]
+        if {$L(hsa)} { ng_cmd [list "set ngbehavior=hsa" "source $compat"] }
+        say [format "char %s: leakage (%d runs) %.1f s" $corner [dict size $leakruns] [/ [- [clock milliseconds] $ts] 1000.0]]
 
         # transient, round by round
         set ts [clock milliseconds]
@@ -1285,7 +1365,7 @@ proc main {argv} {
             if {[dict get $b kind] eq "static"} continue
             set c [dict get $b cell]
             foreach o [dict get $cellinfo $c desc outs] { lappend save "v(${id}_[lc $o])" }
-            if {[dict get $b kind] in {comb ckq dq}} {
+            if {[dict get $b kind] eq "delay"} {
                 lappend save "i(v${id}_vdd)"
                 dict for {p s} [dict get $b srcs] { lappend save "i([lc [dict get $s name]])" }
             }
@@ -1296,8 +1376,7 @@ proc main {argv} {
         # (`stop when time = t` proved unreliable: it can let a run pass)
         set cmds [list "save [join $save { }]"]
         if {$nrounds > 1} {
-            lassign [lindex $trounds 0] base len
-            lappend cmds "stop when time > [format %.12g [expr {$base + $len - 0.08e-9}]]"
+            lappend cmds "stop when time > [format %.12g [expr {$Toff + $Rlen - 0.08e-9}]]"
         }
         lappend cmds "tran 1p [format %.12g $tstop] 0 [format %.4g [expr {$L(tmax) * 1e-9}]]"
         set out [ng_cmd $cmds]
@@ -1305,35 +1384,37 @@ proc main {argv} {
             set tk [clock milliseconds]
             # judge the trials of round k
             set ms {}
-            foreach i $trials {
-                set b [lindex $benches $i]
-                if {[dict get $b status] ne "ok"} continue
+            set i 0
+            foreach t $trials {
+                if {[dict get $t status] ne "ok"} { incr i; continue }
+                set b [lindex $benches [dict get $t inst]]
                 set id [lc [dict get $b id]]
-                set desc [dict get $cellinfo [dict get $b cell] desc]
-                set tc [format %.12g [dict get $b tcheck]]
-                set te [format %.12g [dict get $b tend]]
+                set desc [dict get $cellinfo [dict get $t cell] desc]
+                set tc [format %.12g [dict get $t tcheck]]
+                set te [format %.12g [dict get $t tend]]
                 foreach o [dict get $desc outs] {
                     set vo "v(${id}_[lc $o])"
-                    set nm [mname]; dict set b m_end_$o $nm; lappend ms [list $nm "find $vo at=$te"]
-                    set nm [mname]; dict set b m_pre_$o $nm; lappend ms [list $nm "find $vo at=$tc"]
-                    if {[dict get $b kind] eq "hold"} {
-                        set nm [mname]; dict set b m_max_$o $nm; lappend ms [list $nm "max $vo from=$tc to=$te"]
-                        set nm [mname]; dict set b m_min_$o $nm; lappend ms [list $nm "min $vo from=$tc to=$te"]
+                    set nm [mname]; dict set t m_end_$o $nm; lappend ms [list $nm "find $vo at=$te"]
+                    set nm [mname]; dict set t m_pre_$o $nm; lappend ms [list $nm "find $vo at=$tc"]
+                    if {[dict get $t kind] eq "hold"} {
+                        set nm [mname]; dict set t m_max_$o $nm; lappend ms [list $nm "max $vo from=$tc to=$te"]
+                        set nm [mname]; dict set t m_min_$o $nm; lappend ms [list $nm "min $vo from=$tc to=$te"]
                     }
-                    if {[dict get $b kind] eq "setup"} {
-                        set nm [mname]; dict set b m_x_$o $nm
+                    if {[dict get $t kind] eq "setup"} {
+                        set nm [mname]; dict set t m_x_$o $nm
                         lappend ms [list $nm "when $vo=[expr {$vdd / 2}] cross=last from=$tc to=$te"]
                     }
                 }
-                lset benches $i $b
+                lset trials $i $t
+                incr i
             }
             set res [meas $ms]
-            foreach i $trials {
-                set b [lindex $benches $i]
-                if {[dict get $b status] ne "ok"} continue
-                set desc [dict get $cellinfo [dict get $b cell] desc]
-                set kind [dict get $b kind]
-                set V [dict get $b V]
+            set i 0
+            foreach t $trials {
+                if {[dict get $t status] ne "ok"} { incr i; continue }
+                set desc [dict get $cellinfo [dict get $t cell] desc]
+                set kind [dict get $t kind]
+                set V [dict get $t V]
                 set old [expr {$kind eq "hold" ? $V : !$V}]
                 set new [expr {!$old}]
                 set pass 1; set valid 1
@@ -1345,22 +1426,22 @@ proc main {argv} {
                     set want_old [expr {($old ^ $inv) * $vdd}]
                     set want_new [expr {($new ^ $inv) * $vdd}]
                     foreach mk {end pre} {
-                        if {![dict exists $res [dict get $b m_${mk}_$o]]} { error "trial measurement failed ([dict get $b id] $o $mk)" }
+                        if {![dict exists $res [dict get $t m_${mk}_$o]]} { error "trial measurement failed ([dict get $t cell] $kind $o $mk)" }
                     }
-                    set pre [dict get $res [dict get $b m_pre_$o]]
-                    set end [dict get $res [dict get $b m_end_$o]]
+                    set pre [dict get $res [dict get $t m_pre_$o]]
+                    set end [dict get $res [dict get $t m_end_$o]]
                     if {abs($pre - $want_old) >= $hf} { set valid 0 }
                     switch -- $kind {
                         setup {
                             if {abs($end - $want_new) > $g} { set pass 0 } elseif {!$inv} {
-                                if {![dict exists $res [dict get $b m_x_$o]]} { set pass 0 } else {
-                                    set dly [expr {[dict get $res [dict get $b m_x_$o]] - [dict get $b td]}]
+                                if {![dict exists $res [dict get $t m_x_$o]]} { set pass 0 } else {
+                                    set dly [expr {[dict get $res [dict get $t m_x_$o]] - [dict get $t td]}]
                                 }
                             }
                         }
                         hold {
-                            set mx [dict get $res [dict get $b m_max_$o]]
-                            set mn [dict get $res [dict get $b m_min_$o]]
+                            set mx [dict get $res [dict get $t m_max_$o]]
+                            set mn [dict get $res [dict get $t m_min_$o]]
                             if {abs($mx - $want_old) >= $hf || abs($mn - $want_old) >= $hf \
                                     || abs($end - $want_old) > $g} { set pass 0 }
                         }
@@ -1368,60 +1449,74 @@ proc main {argv} {
                     }
                 }
                 if {$kind eq "setup" && $pass} {
-                    if {[dict get $b ref] eq ""} {
-                        dict set b ref $dly
-                    } elseif {$dly > (1 + $L(degrade)) * [dict get $b ref]} {
+                    if {[dict get $t ref] eq ""} {
+                        dict set t ref $dly
+                    } elseif {$dly > (1 + $L(degrade)) * [dict get $t ref]} {
                         set pass 0
                     }
                 }
-                set x [dict get $b x]
+                set x [dict get $t x]
                 if {!$valid} {
-                    dict set b status error
-                    dict set b why "round $k: the old state was not held before the trial (x = [format %.4g [* $x 1e9]] ns)"
+                    dict set t status error
+                    dict set t why "round $k: the old state was not held before the trial (x = [format %.4g [* $x 1e9]] ns)"
                 } elseif {$k == 0} {
                     if {!$pass} {
-                        dict set b status error
-                        dict set b why "fails at the upper end of its range ([format %.4g [* $x 1e9]] ns)"
+                        dict set t status error
+                        dict set t why "fails at the upper end of its range ([format %.4g [* $x 1e9]] ns)"
                     }
                 } elseif {$k == 1} {
                     if {$pass} {
-                        if {$kind eq "mpw"} { dict set b hi $x; dict set b atlow 1 } else {
-                            dict set b status error
-                            dict set b why "passes at the lower end of its range ([format %.4g [* $x 1e9]] ns)"
+                        if {$kind eq "mpw"} { dict set t hi $x; dict set t atlow 1 } else {
+                            dict set t status error
+                            dict set t why "passes at the lower end of its range ([format %.4g [* $x 1e9]] ns)"
                         }
                     }
                 } elseif {$pass} {
-                    dict set b hi $x
+                    dict set t hi $x
                 } else {
-                    dict set b lo $x
+                    dict set t lo $x
                 }
-                lset benches $i $b
+                lset trials $i $t
+                incr i
             }
             # (the last round has no stop: the transient has run to its end)
             if {$k == $nrounds - 1} break
-            # the next round's trials
+            # the next round's trials: each trial instance's sources start
+            # again from their present levels
             set cmds {}
             set kn [expr {$k + 1}]
-            foreach i $trials {
-                set b [lindex $benches $i]
-                if {[dict get $b status] ne "ok"} {
-                    set x [dict get $b hi]
-                } elseif {$kn == 1} {
-                    set x [dict get $b lo_end]
-                } elseif {[dict exists $b atlow]} {
-                    set x [dict get $b hi]
-                } else {
-                    set x [expr {([dict get $b lo] + [dict get $b hi]) / 2.0}]
+            set i 0
+            foreach b $benches {
+                if {[dict get $b kind] eq "trial"} {
+                    bench_restart b
+                    foreach ti [dict get $b trials] {
+                        set t [lindex $trials $ti]
+                        if {[dict get $t status] ne "ok"} {
+                            set x [dict get $t hi]
+                        } elseif {$kn == 1} {
+                            set x [dict get $t lo_end]
+                        } elseif {[dict exists $t atlow]} {
+                            set x [dict get $t hi]
+                        } else {
+                            set x [expr {([dict get $t lo] + [dict get $t hi]) / 2.0}]
+                        }
+                        set desc [dict get $cellinfo [dict get $t cell] desc]
+                        set slot [list [expr {$Toff + $kn * $Rlen + [dict get $t sub] * $Tt}] $Tt]
+                        lset trials $ti [trial_slot b $t $slot $x $ramps $vdd $desc]
+                    }
+                    lappend cmds {*}[alters $b]
+                    lset benches $i $b
                 }
-                set desc [dict get $cellinfo [dict get $b cell] desc]
-                set b [trial_slot $b [lindex $trounds $kn] $x $ramps $vdd $desc]
-                lappend cmds {*}[alters $b]
-                lset benches $i $b
+                incr i
             }
             # the transient must have stopped at the end of round k
             set now ""
-            foreach l [ng_cmd [list "print time\[length(time)-1\]"]] { regexp {=\s*(\S+)} $l -> now }
-            lassign [lindex $trounds $kn] nbase
+            set npk ?
+            foreach l [ng_cmd [list "print time\[length(time)-1\] length(time)"]] {
+                regexp {^time.*=\s*(\S+)} $l -> now
+                regexp {length\(time\)\s*=\s*(\S+)} $l -> npk
+            }
+            set nbase [expr {$Toff + $kn * $Rlen}]
             set tstopk [expr {$nbase - 0.08e-9}]
             if {![string is double -strict $now] || $now >= $nbase || $now < $tstopk - 1e-12} {
                 error "the transient did not stop at the end of round $k (at $now s, not [format %.6g $tstopk] s)"
@@ -1431,12 +1526,13 @@ proc main {argv} {
             if {$dbn eq ""} { error "round $k: no stop fired" }
             set cmds [linsert $cmds 0 "delete $dbn"]
             if {$kn < $nrounds - 1} {
-                lassign [lindex $trounds $kn] base len
-                lappend cmds "stop when time > [format %.12g [expr {$base + $len - 0.08e-9}]]"
+                lappend cmds "stop when time > [format %.12g [expr {$Toff + ($kn + 1) * $Rlen - 0.08e-9}]]"
             }
             lappend cmds resume
             set out [ng_cmd $cmds]
-            say [format "char %s: round %d of %d, %.1f s" $corner [+ $k 1] $nrounds [/ [- [clock milliseconds] $tk] 1000.0]]
+            if {[string is double -strict $npk]} { set npk [expr {int($npk)}] }
+            say [format "char %s: round %d of %d, %.1f s (%s time points so far)" $corner [+ $k 1] $nrounds \
+                [/ [- [clock milliseconds] $tk] 1000.0] $npk]
         }
         set npts ?
         foreach l [ng_cmd [list "print time\[length(time)-1\] length(time)"]] {
@@ -1447,70 +1543,74 @@ proc main {argv} {
         if {[string is double -strict $npts]} { set npts [expr {int($npts)}] }
         say [format "char %s: transient %.1f s, %s time points" $corner [/ [- [clock milliseconds] $ts] 1000.0] $npts]
 
-        # 6. delay benches: measurements
+        # 6. delay instances: measurements
         set ts [clock milliseconds]
         set ms {}
         set i 0
         foreach b $benches {
-            set kind [dict get $b kind]
-            if {$kind ni {comb ckq dq}} { incr i; continue }
+            if {[dict get $b kind] ne "delay"} { incr i; continue }
             set id [lc [dict get $b id]]
             set c [dict get $b cell]
             set desc [dict get $cellinfo $c desc]
             set ev {}
-            for {set j 0} {$j < [llength [dict get $b lis]]} {incr j} {
-                for {set k 0} {$k < $nsl} {incr k} {
-                    lassign [lindex $dslots [expr {$j * $nsl + $k}]] base len
-                    set half [expr {$len / 2}]
-                    set r [lindex $ramps $k]
-                    foreach e {r f} {
-                        set tstart [expr {$base + ($e eq "f" ? $half : 0) + $tA}]
-                        if {$kind eq "ckq"} {
-                            set wend [expr {$tstart - $tA + $half - 0.41e-9 - $r}]
-                        } else {
-                            set wend [expr {$tstart - $tA + $half - 0.05e-9}]
-                        }
-                        set tin [expr {$tstart + $r / 2}]
-                        set sw [dict create]
-                        if {$kind eq "comb"} {
-                            dict for {o y1} [dict get $b follow] { dict set sw $o [expr {$e eq "r" ? $y1 : !$y1}] }
-                        } else {
+            set ci 0
+            foreach cond [dict get $b conds] {
+                set ck [dict get $cond kind]
+                for {set j 0} {$j < $nld} {incr j} {
+                    for {set k 0} {$k < $nsl} {incr k} {
+                        lassign [dslot $T $ci $j $k] base len
+                        set half [expr {$len / 2}]
+                        set r [lindex $ramps $k]
+                        foreach e {r f} {
+                            set tstart [expr {$base + ($e eq "f" ? $half : 0) + $tA}]
+                            if {$ck eq "ckq"} {
+                                set wend [expr {$tstart - $tA + $half - 0.41e-9 - $r}]
+                            } else {
+                                set wend [expr {$tstart - $tA + $half - 0.05e-9}]
+                            }
+                            set tin [expr {$tstart + $r / 2}]
+                            set sw [dict create]
+                            if {$ck eq "comb"} {
+                                dict for {o y1} [dict get $cond follow] { dict set sw $o [expr {$e eq "r" ? $y1 : !$y1}] }
+                            } else {
+                                foreach o [dict get $desc outs] {
+                                    set inv [expr {[dict get $desc state $o] eq "IQN"}]
+                                    dict set sw $o [expr {($e eq "r") ^ $inv}]
+                                }
+                            }
+                            set mm [dict create tstart $tstart wend $wend tin $tin sw $sw]
+                            set f1 [format %.12g $tstart]; set f2 [format %.12g $wend]
+                            dict for {o y} $sw {
+                                set dir [expr {$y ? "rise" : "fall"}]
+                                foreach pct {50 20 80} {
+                                    set nm [mname]; dict set mm t${pct}_$o $nm
+                                    lappend ms [list $nm "when v(${id}_[lc $o])=[format %.6g [expr {$vdd * $pct / 100.0}]] $dir=1 from=$f1"]
+                                }
+                            }
                             foreach o [dict get $desc outs] {
-                                set inv [expr {[dict get $desc state $o] eq "IQN"}]
-                                dict set sw $o [expr {($e eq "r") ^ $inv}]
+                                set nm [mname]; dict set mm end_$o $nm
+                                lappend ms [list $nm "find v(${id}_[lc $o]) at=$f2"]
                             }
-                        }
-                        set mm [dict create tstart $tstart wend $wend tin $tin sw $sw]
-                        set f1 [format %.12g $tstart]; set f2 [format %.12g $wend]
-                        dict for {o y} $sw {
-                            set dir [expr {$y ? "rise" : "fall"}]
-                            foreach pct {50 20 80} {
-                                set nm [mname]; dict set mm t${pct}_$o $nm
-                                lappend ms [list $nm "when v(${id}_[lc $o])=[format %.6g [expr {$vdd * $pct / 100.0}]] $dir=1 from=$f1"]
+                            set nm [mname]; dict set mm e $nm
+                            lappend ms [list $nm "integ i(v${id}_vdd) from=$f1 to=$f2"]
+                            set nm [mname]; dict set mm iend $nm
+                            lappend ms [list $nm "find i(v${id}_vdd) at=$f2"]
+                            dict for {p s} [dict get $b srcs] {
+                                set nm [mname]; dict set mm q_$p $nm
+                                lappend ms [list $nm "integ i([lc [dict get $s name]]) from=$f1 to=$f2"]
                             }
+                            if {$ck eq "ckq" && $e eq "r"} {
+                                # the falling CKP edge after it (fall capacitance)
+                                set en [lindex [dict get $desc latch] 0]
+                                set fs [expr {$wend + 0.01e-9}]
+                                set nm [mname]; dict set mm qckfall $nm
+                                lappend ms [list $nm "integ i([lc [dict get $b srcs $en name]]) from=[format %.12g $fs] to=[format %.12g [expr {$fs + $r + 0.05e-9}]]"]
+                            }
+                            dict set ev $ci,$j,$k$e $mm
                         }
-                        foreach o [dict get $desc outs] {
-                            set nm [mname]; dict set mm end_$o $nm
-                            lappend ms [list $nm "find v(${id}_[lc $o]) at=$f2"]
-                        }
-                        set nm [mname]; dict set mm e $nm
-                        lappend ms [list $nm "integ i(v${id}_vdd) from=$f1 to=$f2"]
-                        set nm [mname]; dict set mm iend $nm
-                        lappend ms [list $nm "find i(v${id}_vdd) at=$f2"]
-                        dict for {p s} [dict get $b srcs] {
-                            set nm [mname]; dict set mm q_$p $nm
-                            lappend ms [list $nm "integ i([lc [dict get $s name]]) from=$f1 to=$f2"]
-                        }
-                        if {$kind eq "ckq" && $e eq "r"} {
-                            # the falling CKP edge after it (fall capacitance)
-                            set en [lindex [dict get $desc latch] 0]
-                            set fs [expr {$wend + 0.01e-9}]
-                            set nm [mname]; dict set mm qckfall $nm
-                            lappend ms [list $nm "integ i([lc [dict get $b srcs $en name]]) from=[format %.12g $fs] to=[format %.12g [expr {$fs + $r + 0.05e-9}]]"]
-                        }
-                        dict set ev $j,$k$e $mm
                     }
                 }
+                incr ci
             }
             dict set b ev $ev
             lset benches $i $b
@@ -1529,6 +1629,7 @@ proc main {argv} {
         say "char $corner: ERROR ngspice: $failed; work files kept in $work"
         dict for {c ci} $cellinfo {
             set f [open [file join $outdir $c.chr] w]; puts $f [list error "ngspice failed: $failed"]; close $f
+            cell_result $c ERROR "ngspice failed: $failed"
         }
         close $::charlog
         return
@@ -1543,122 +1644,131 @@ proc main {argv} {
             lib $mlib kind [dict get $desc kind] width [dict get $ci width] height [dict get $ci height] \
             slews $slews loads $loads pins [dict get $ci pins] dirs [dict get $ci dir] \
             desc $desc descfile [dict get $ci descfile]]
-        set leak {}
+        set lk {}
+        set i 0
         foreach b $benches {
-            if {[dict get $b cell] ne $c || ![dict exists $b leak]} continue
-            set st [dict get $b leak]
-            if {[dict exists $b leakq]} { dict set st IQ [dict get $b leakq] }
-            lappend leak [list $st [expr {$vdd * [dict get $b ileak]}]]
+            if {[dict get $b cell] eq $c && [dict exists $leak $i]} {
+                foreach e [dict get $leak $i] {
+                    lassign $e st q w
+                    if {$q ne ""} { dict set st IQ $q }
+                    lappend lk [list $st $w]
+                }
+            }
+            incr i
         }
-        dict set data leakage $leak
+        # states in a fixed order: by the state's values
+        set lk [lsort -command {apply {{a b} {string compare [dict values [lindex $a 0]] [dict values [lindex $b 0]]}}} $lk]
+        dict set data leakage $lk
         set tabs [dict create]
         set caps [dict create]
         foreach b $benches {
-            if {[dict get $b cell] ne $c || [dict get $b kind] ni {comb ckq dq}} continue
-            set kind [dict get $b kind]
-            switch -- $kind {
-                comb { set key [list comb [dict get $b var] [dict get $b asg]] }
-                ckq { set key [list ckq [lindex [dict get $desc latch] 0] {}] }
-                dq { set key [list dq [lindex [dict get $desc latch] 1] {}] }
-            }
-            set j 0
-            foreach li [dict get $b lis] {
-                set cl [lindex $loads $li]
-                for {set k 0} {$k < $nsl} {incr k} {
-                    foreach e {r f} {
-                        set mm [dict get $b ev $j,$k$e]
-                        set sw [dict get $mm sw]
-                        foreach o [dict get $desc outs] {
-                            set nm [dict get $mm end_$o]
-                            if {![dict exists $mv $nm]} { lappend errs "$kind $o: no value at window end"; continue }
-                            set vend [dict get $mv $nm]
-                            if {[dict exists $sw $o]} {
-                                set want [expr {[dict get $sw $o] * $vdd}]
-                                if {abs($vend - $want) > $L(settle) * $vdd} {
-                                    lappend errs [format "%s %s load %d slew %d: not settled at %.3f ns (%.3f V, want %.2f V): window too short" \
-                                        $kind $o $li $k [* [dict get $mm wend] 1e9] $vend $want]
-                                }
-                            }
-                        }
-                        set n [dict size $sw]
-                        set eint ""
-                        if {[dict exists $mv [dict get $mm e]] && [dict exists $mv [dict get $mm iend]]} {
-                            set dur [expr {[dict get $mm wend] - [dict get $mm tstart]}]
-                            set edyn [expr {-$vdd * ([dict get $mv [dict get $mm e]] - [dict get $mv [dict get $mm iend]] * $dur)}]
-                            set eint [expr {$edyn - $n * 0.5 * $cl * $vdd * $vdd}]
-                        } else {
-                            lappend errs "$kind: energy not measured"
-                        }
-                        dict for {o y} $sw {
-                            set miss 0
-                            foreach pct {50 20 80} {
-                                if {![dict exists $mv [dict get $mm t${pct}_$o]]} { set miss 1 } else {
-                                    set t$pct [dict get $mv [dict get $mm t${pct}_$o]]
-                                }
-                            }
-                            if {$miss} { lappend errs "$kind $o: output edge not found (load $li slew $k $e)"; continue }
-                            set rf [expr {$y ? "rise" : "fall"}]
-                            dict set tabs $key $o cell_$rf $k,$li [expr {$t50 - [dict get $mm tin]}]
-                            dict set tabs $key $o ${rf}_transition $k,$li [expr {abs($t80 - $t20)}]
-                            if {$eint ne ""} { dict set tabs $key $o ${rf}_power $k,$li [expr {$eint / $n}] }
-                        }
-                        # input capacitance at slew and load index L(cidx)
-                        if {$k == $L(cidx) && $li == $L(cidx)} {
-                            set moving {}
-                            switch -- $kind {
-                                comb {
-                                    lappend moving [dict get $b var] [expr {$e eq "r"}]
-                                    if {[dict get $b comp] ne ""} { lappend moving [dict get $b comp] [expr {$e ne "r"}] }
-                                }
-                                dq {
-                                    set dpin [lindex [dict get $desc latch] 1]
-                                    lappend moving $dpin [expr {$e eq "r"}]
-                                    if {[dict exists $desc pairs $dpin]} {
-                                        lappend moving [dict get $desc pairs $dpin] [expr {$e ne "r"}]
+            if {[dict get $b cell] ne $c || [dict get $b kind] ne "delay"} continue
+            set cn 0
+            foreach cond [dict get $b conds] {
+                set kind [dict get $cond kind]
+                switch -- $kind {
+                    comb { set key [list comb [dict get $cond var] [dict get $cond asg]] }
+                    ckq { set key [list ckq [lindex [dict get $desc latch] 0] {}] }
+                    dq { set key [list dq [lindex [dict get $desc latch] 1] {}] }
+                }
+                for {set li 0} {$li < $nld} {incr li} {
+                    set cl [lindex $loads $li]
+                    for {set k 0} {$k < $nsl} {incr k} {
+                        foreach e {r f} {
+                            set mm [dict get $b ev $cn,$li,$k$e]
+                            set sw [dict get $mm sw]
+                            foreach o [dict get $desc outs] {
+                                set nm [dict get $mm end_$o]
+                                if {![dict exists $mv $nm]} { lappend errs "$kind $o: no value at window end"; continue }
+                                set vend [dict get $mv $nm]
+                                if {[dict exists $sw $o]} {
+                                    set want [expr {[dict get $sw $o] * $vdd}]
+                                    if {abs($vend - $want) > $L(settle) * $vdd} {
+                                        lappend errs [format "%s %s load %d slew %d: not settled at %.3f ns (%.3f V, want %.2f V): window too short" \
+                                            $kind $o $li $k [* [dict get $mm wend] 1e9] $vend $want]
                                     }
                                 }
-                                ckq {
-                                    if {$e eq "r"} { lappend moving [lindex [dict get $desc latch] 0] 1 }
-                                }
                             }
-                            foreach {p rises} $moving {
-                                set nm [dict get $mm q_$p]
-                                if {![dict exists $mv $nm]} continue
-                                set rf [expr {$rises ? "rise" : "fall"}]
-                                if {![dict exists $caps $p $rf]} {
-                                    dict set caps $p $rf [expr {abs([dict get $mv $nm]) / $vdd}]
-                                }
+                            set n [dict size $sw]
+                            set eint ""
+                            if {[dict exists $mv [dict get $mm e]] && [dict exists $mv [dict get $mm iend]]} {
+                                set dur [expr {[dict get $mm wend] - [dict get $mm tstart]}]
+                                set edyn [expr {-$vdd * ([dict get $mv [dict get $mm e]] - [dict get $mv [dict get $mm iend]] * $dur)}]
+                                set eint [expr {$edyn - $n * 0.5 * $cl * $vdd * $vdd}]
+                            } else {
+                                lappend errs "$kind: energy not measured"
                             }
-                            if {$kind eq "ckq" && $e eq "r" && [dict exists $mv [dict get $mm qckfall]]} {
-                                set p [lindex [dict get $desc latch] 0]
-                                if {![dict exists $caps $p fall]} {
-                                    dict set caps $p fall [expr {abs([dict get $mv [dict get $mm qckfall]]) / $vdd}]
+                            dict for {o y} $sw {
+                                set miss 0
+                                foreach pct {50 20 80} {
+                                    if {![dict exists $mv [dict get $mm t${pct}_$o]]} { set miss 1 } else {
+                                        set t$pct [dict get $mv [dict get $mm t${pct}_$o]]
+                                    }
+                                }
+                                if {$miss} { lappend errs "$kind $o: output edge not found (load $li slew $k $e)"; continue }
+                                set rf [expr {$y ? "rise" : "fall"}]
+                                dict set tabs $key $o cell_$rf $k,$li [expr {$t50 - [dict get $mm tin]}]
+                                dict set tabs $key $o ${rf}_transition $k,$li [expr {abs($t80 - $t20)}]
+                                if {$eint ne ""} { dict set tabs $key $o ${rf}_power $k,$li [expr {$eint / $n}] }
+                            }
+                            # input capacitance at slew and load index L(cidx)
+                            if {$k == $L(cidx) && $li == $L(cidx)} {
+                                set moving {}
+                                switch -- $kind {
+                                    comb {
+                                        lappend moving [dict get $cond var] [expr {$e eq "r"}]
+                                        if {[dict get $cond comp] ne ""} { lappend moving [dict get $cond comp] [expr {$e ne "r"}] }
+                                    }
+                                    dq {
+                                        set dpin [lindex [dict get $desc latch] 1]
+                                        lappend moving $dpin [expr {$e eq "r"}]
+                                        if {[dict exists $desc pairs $dpin]} {
+                                            lappend moving [dict get $desc pairs $dpin] [expr {$e ne "r"}]
+                                        }
+                                    }
+                                    ckq {
+                                        if {$e eq "r"} { lappend moving [lindex [dict get $desc latch] 0] 1 }
+                                    }
+                                }
+                                foreach {p rises} $moving {
+                                    set nm [dict get $mm q_$p]
+                                    if {![dict exists $mv $nm]} continue
+                                    set rf [expr {$rises ? "rise" : "fall"}]
+                                    if {![dict exists $caps $p $rf]} {
+                                        dict set caps $p $rf [expr {abs([dict get $mv $nm]) / $vdd}]
+                                    }
+                                }
+                                if {$kind eq "ckq" && $e eq "r" && [dict exists $mv [dict get $mm qckfall]]} {
+                                    set p [lindex [dict get $desc latch] 0]
+                                    if {![dict exists $caps $p fall]} {
+                                        dict set caps $p fall [expr {abs([dict get $mv [dict get $mm qckfall]]) / $vdd}]
+                                    }
                                 }
                             }
                         }
                     }
                 }
-                incr j
+                incr cn
             }
         }
         dict set data tables $tabs
         dict set data caps $caps
         if {[dict get $desc kind] eq "comb"} { dict set data arcs [dict get $ci arcs] }
         set cons {}
-        foreach b $benches {
-            if {[dict get $b cell] ne $c || [dict get $b kind] ni {setup hold mpw}} continue
-            if {[dict get $b status] ne "ok"} {
-                lappend errs "[dict get $b kind] ckp slew [dict get $b ik] V=[dict get $b V]: [dict get $b why]"
+        foreach t $trials {
+            if {[dict get $t cell] ne $c} continue
+            if {[dict get $t status] ne "ok"} {
+                lappend errs "[dict get $t kind] ckp slew [dict get $t ik] V=[dict get $t V]: [dict get $t why]"
                 continue
             }
-            set lo [dict get $b lo]; set hi [dict get $b hi]
-            if {![dict exists $b atlow] && $hi - $lo > 2 * $L(res) * 1e-9} {
-                lappend errs "[dict get $b kind] ckp slew [dict get $b ik] V=[dict get $b V]: bisection did not converge"
+            set lo [dict get $t lo]; set hi [dict get $t hi]
+            if {![dict exists $t atlow] && $hi - $lo > 2 * $L(res) * 1e-9} {
+                lappend errs "[dict get $t kind] ckp slew [dict get $t ik] V=[dict get $t V]: bisection did not converge"
                 continue
             }
-            set rec [dict create kind [dict get $b kind] ik [dict get $b ik] V [dict get $b V] \
-                value $hi lo $lo ref [dict get $b ref]]
-            if {[dict exists $b atlow]} { dict set rec atlow 1 }
+            set rec [dict create kind [dict get $t kind] ik [dict get $t ik] V [dict get $t V] \
+                value $hi lo $lo ref [dict get $t ref]]
+            if {[dict exists $t atlow]} { dict set rec atlow 1 }
             lappend cons $rec
         }
         dict set data constraints $cons
@@ -1670,12 +1780,17 @@ proc main {argv} {
         if {[llength $errs]} {
             say "cell $c: ERROR [llength $errs] problems: [lindex $errs 0]"
             set f [open [file join $outdir $c.chr] w]; puts $f [list error [join $errs "; "]]; close $f
+            cell_result $c FAIL "$c at $corner: [llength $errs] problems: [join [lrange $errs 0 2] {; }]"
             continue
         }
         set f [open [file join $outdir $c.chr] w]
         puts $f $data
         close $f
         say "cell $c: ok"
+        set ntab 0
+        dict for {k v} [dict get $data tables] { dict for {o t} $v { incr ntab [dict size $t] } }
+        cell_result $c PASS [format "%s at %s: %d tables, %d constraints, %d leakage states (%s)" $c $corner \
+            $ntab [llength [dict get $data constraints]] [llength [dict get $data leakage]] [dict get $ci descfile]]
     }
     if {![dict get $opt -keep]} { file delete -force $work }
     say [format "char %s: done in %.1f s" $corner [/ [- [clock milliseconds] $t0] 1000.0]]
