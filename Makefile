@@ -41,12 +41,21 @@ SLATCHES := $(LATCHES:occam_row__%=occam_slice__%)
 ALLSLICES := $(ROW:occam_row__%=occam_slice__%)
 SLICE_AS := $(foreach c,$(CELLS),$(c:occam_row__%=occam_slice__%)=$(c))
 
+# views damage cases (tests/cases/views_damage.list): name file damage checks...
+VIEWS_DMG := $(shell grep -v '^\#' tests/cases/views_damage.list | awk 'NF{print $$1}')
+
 # whole-library checks for the summary: name result-file
 LIBRARY := rules rules.test bad-input bad_input.test \
            array:drc_magic occam_row_array.drc_magic array:drc_klayout occam_row_array.drc_klayout \
            slice-array:drc_magic occam_slice_array.drc_magic \
            slice-array:drc_klayout occam_slice_array.drc_klayout \
-           kit-xor kit_xor.check kit-xor:catches-a-kit-copy kit_xor_catches_a_kit_copy.check
+           kit-xor kit_xor.check kit-xor:catches-a-kit-copy kit_xor_catches_a_kit_copy.check \
+           views:lef-pins-on-drawn-shapes views_lef_pins.test \
+           views:committed-equal-regenerated views_equal.test \
+           $(foreach k,$(CORNERS),views:arc-resimulated-$(k) views_resim_$(k).test) \
+           views:opensta-reads-liberty views_sta.test views:yosys-reads-liberty views_yosys.test \
+           views:openroad-reads-lef views_openroad.test \
+           $(foreach d,$(VIEWS_DMG),views-damage:$(d) views_damage_$(d).test)
 
 # damage cases: name cell damage checks...
 DMG_LINES := $(shell grep -v '^\#' tests/cases/damage.list | awk 'NF{print $$2"__dmg_"$$1}')
@@ -54,7 +63,8 @@ DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{p
 
 .PHONY: all help build extract test results check report clean rules drc drc-magic pulse \
         drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
-        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor
+        slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor \
+        views lef liberty char views-check views-update io
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
 # which make does not search for phony targets)
 
@@ -79,6 +89,15 @@ help:
 	@echo "                a compacted cell does not shrink again"
 	@echo "  bench-compact time the compaction of every cell; reports/compaction.md"
 	@echo "  kit-xor       no cell equals a kit cell (XOR of diff, poly, met1); reports/kit_xor.md"
+	@echo "  views         regenerate the row library's views into $(V)/: lef and liberty"
+	@echo "  lef           $(V)/lef/occam_row.lef, written by Magic's lef write"
+	@echo "  char          ngspice characterization, one session per corner ($(V)/char/<corner>/)"
+	@echo "  liberty       $(V)/lib/occam_row__<corner>.lib from the characterization"
+	@echo "  views-check   the committed lef/ and lib/ files: pins on drawn shapes, equal to the"
+	@echo "                regenerated ones, one arc per cell re-simulated, read by OpenSTA, Yosys"
+	@echo "                and OpenROAD; damaged copies caught"
+	@echo "  views-update  copy the regenerated LEF and Liberty over the committed lef/ and lib/"
+	@echo "  io            d2s delay and splitter skew (bound checked); reports/io.md"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
 
@@ -261,8 +280,84 @@ $(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/dr
 	 done; wait
 	@touch $@
 
+# ---- views of the row library: LEF (Magic) and Liberty (our characterization)
+#      Always the whole row library (CELL= does not apply). Regenerated into
+#      build/views/; the committed copies in lef/ and lib/ are what the checks
+#      read, and they must equal the regenerated ones (views-update copies).
+V := $(B)/views
+ROW_LEF := lef/occam_row.lef
+ROW_LIBS := $(CORNERS:%=lib/occam_row__%.lib)
+REGEN_LEF := $(V)/lef/occam_row.lef
+REGEN_LIBS := $(CORNERS:%=$(V)/lib/occam_row__%.lib)
+CHAR_IN := $(wildcard tests/cases/char/*.char cells/*/*.char) $(foreach c,$(ROW),cells/$(c)/$(c).cdl)
+
+views: lef liberty
+lef: $(REGEN_LEF)
+$(REGEN_LEF): $(ROW:%=$(S)/%.built) scripts/lef.tcl
+	@mkdir -p $(@D); CELLS="$(ROW)" BUILD=$(C) OUT=$@ $(MAGIC) scripts/lef.tcl > $(V)/lef.log 2>&1; \
+	 grep -h "^lef" $(V)/lef.log | grep -v ": ok$$"; test -s $@
+
+# one ngspice session per corner holds every cell (scripts/char.tcl); the
+# per-cell results <cell>.char_<corner> go to the summary
+char: $(CORNERS:%=$(S)/char_%.done)
+$(S)/char_%.done: $(ROW:%=$(S)/%.extracted) scripts/char.tcl $(CHAR_IN) | $(R)
+	@echo "char $*: $(words $(ROW)) cells in one ngspice session"
+	@rm -rf $(V)/char/$*; $(TCLSH) scripts/char.tcl -corner $* -build $(B) -out $(V)/char -results $(R) \
+	   -cells "$(ROW)" > $(V)/char_$*.log 2>&1; \
+	 grep -h "done in\|ERROR" $(V)/char_$*.log; grep -q "done in" $(V)/char_$*.log && touch $@
+
+liberty: $(REGEN_LIBS)
+$(V)/lib/occam_row__%.lib: $(S)/char_%.done scripts/liberty.tcl
+	@$(TCLSH) scripts/liberty.tcl -corner $* -char $(V)/char -cells "$(ROW)" -out $@
+
+views-update: views
+	@mkdir -p lef lib; cp $(REGEN_LEF) $(ROW_LEF); for k in $(CORNERS); do \
+	   cp $(V)/lib/occam_row__$$k.lib lib/occam_row__$$k.lib; done; \
+	 echo "views-update: $(ROW_LEF) $(ROW_LIBS) replaced by the regenerated views"
+
+views-check: $(R)/views_lef_pins.test $(R)/views_equal.test $(CORNERS:%=$(R)/views_resim_%.test) \
+             $(R)/views_sta.test $(R)/views_yosys.test $(R)/views_openroad.test $(R)/views_damage.test
+
+$(R)/views_lef_pins.test: $(ROW_LEF) $(ROW:%=$(S)/%.built) tests/50_views_lef_pins_lie_on_drawn_pin_shapes.tcl \
+                          scripts/lefread.tcl scripts/gdsread.tcl | $(R)
+	@$(TCLSH) tests/50_views_lef_pins_lie_on_drawn_pin_shapes.tcl -lef $(ROW_LEF) -build $(C) \
+	   -cells "$(ROW)" -out $@ > /dev/null; echo "views lef pins: `head -1 $@`"
+$(R)/views_equal.test: $(ROW_LEF) $(ROW_LIBS) $(REGEN_LEF) $(REGEN_LIBS) tests/51_views_lef_and_liberty_equal_regenerated.tcl | $(R)
+	@$(TCLSH) tests/51_views_lef_and_liberty_equal_regenerated.tcl \
+	   -pairs "$(ROW_LEF) $(REGEN_LEF) $(foreach k,$(CORNERS),lib/occam_row__$(k).lib $(V)/lib/occam_row__$(k).lib)" \
+	   -out $@ > /dev/null; echo "views equal regenerated: `head -1 $@`"
+$(R)/views_resim_%.test: lib/occam_row__%.lib $(ROW:%=$(S)/%.extracted) scripts/libread.tcl \
+                         tests/52_views_liberty_arc_resimulated_within_10pct.tcl | $(R)
+	@$(TCLSH) tests/52_views_liberty_arc_resimulated_within_10pct.tcl -lib $< -corner $* -build $(B) \
+	   -cells "$(ROW)" -out $@ > /dev/null; echo "views resim $*: `head -1 $@`"
+$(R)/views_sta.test: $(ROW_LIBS) tests/53_views_opensta_reads_both_liberty_files.tcl | $(R)
+	@$(TCLSH) tests/53_views_opensta_reads_both_liberty_files.tcl -libs "$(ROW_LIBS)" -cells "$(ROW)" \
+	   -out $@ -work $(V)/sta > /dev/null; echo "views opensta: `head -1 $@`"
+$(R)/views_yosys.test: $(ROW_LIBS) tests/54_views_yosys_reads_both_liberty_files.tcl | $(R)
+	@$(TCLSH) tests/54_views_yosys_reads_both_liberty_files.tcl -libs "$(ROW_LIBS)" -cells "$(ROW)" \
+	   -out $@ > /dev/null; echo "views yosys: `head -1 $@`"
+$(R)/views_openroad.test: $(ROW_LEF) tests/55_views_openroad_reads_lef_with_kit_techlef.tcl | $(R)
+	@$(TCLSH) tests/55_views_openroad_reads_lef_with_kit_techlef.tcl -lef $(ROW_LEF) -cells "$(ROW)" \
+	   -out $@ > /dev/null; echo "views openroad: `head -1 $@`"
+# damaged copies of the committed views, each caught by every listed check
+$(R)/views_damage.test: $(ROW_LEF) $(firstword $(ROW_LIBS)) $(REGEN_LEF) $(firstword $(REGEN_LIBS)) \
+                        $(ROW:%=$(S)/%.extracted) tests/cases/views_damage.list \
+                        tests/5[0-2]_views_*.tcl tests/56_views_damaged_lef_and_liberty_are_caught.tcl | $(R)
+	@$(TCLSH) tests/56_views_damaged_lef_and_liberty_are_caught.tcl -cases tests/cases/views_damage.list \
+	   -lef $(ROW_LEF) -lef-regen $(REGEN_LEF) -lib $(firstword $(ROW_LIBS)) -lib-regen $(firstword $(REGEN_LIBS)) \
+	   -corner $(firstword $(CORNERS)) -build $(B) -cells "$(ROW)" -out $@ > /dev/null; \
+	 echo "views damage: `head -1 $@`"
+
+# ---- interface cells: d2s delay, splitter skew (bound stated in the script)
+IO_CELLS := occam_row__d2s_1 occam_row__split_1
+io: $(R)/io.done
+$(R)/io.done: $(IO_CELLS:%=$(S)/%.extracted) scripts/measure_io.tcl | $(R)
+	@$(TCLSH) scripts/measure_io.tcl -build $(B) -out $(R) -report reports/io.md \
+	   -corners "$(CORNERS)" > $(R)/io.log 2>&1; grep -h "^measure_io" $(R)/io.log; touch $@
+
 # ---- everything -----------------------------------------------------------
-results: rules bad-input drc lvs sim margins pulse array damage slice-check slice-array compaction kit-xor
+results: rules bad-input drc lvs sim margins pulse array damage slice-check slice-array compaction kit-xor \
+         views-check io
 
 # ---- bad input stops with an error naming the cell and the problem -------
 bad-input: $(R)/bad_input.test
@@ -270,16 +365,21 @@ $(R)/bad_input.test: $(PKG) scripts/build_cell.tcl tests/20_bad_input.tcl $(wild
 	@$(TCLSH) tests/20_bad_input.tcl $@ > $(R)/bad_input.log 2>&1; \
 	 test -f $@ || echo "ERROR the test did not run" > $@; echo "bad input: `head -1 $@`"
 
+CELLCHECKS := occam_row__*:widen occam_slice__*:recompact \
+   $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%)) \
+   $(CORNERS:%=occam_row__*:char_%) \
+   $(foreach c,$(filter $(IO_CELLS),$(CELLS)),$(CORNERS:%=$(c):io_%))
+
 test:
 	@$(MAKE) -k --no-print-directory results; \
 	 $(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
 	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
-	   -cellchecks "occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -cellchecks "$(CELLCHECKS)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 summary:
 	@$(TCLSH) scripts/summary.tcl -out $(R) -cells "$(CELLS) $(SLICES)" -corners "$(CORNERS)" \
 	   -latches "$(LATCHES) $(SLATCHES)" -library "$(LIBRARY)" \
-	   -cellchecks "occam_row__*:widen occam_slice__*:recompact $(if $(filter occam_row__pgen_1,$(CELLS)),$(CORNERS:%=occam_row__pgen_1:pulse_%))" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
+	   -cellchecks "$(CELLCHECKS)" -damage tests/cases/damage.list $(if $(CELL),-cell $(CELL))
 
 report: results
 	@$(TCLSH) scripts/report.tcl -out $(R) -build $(C) -cells "$(ROW)" -corners "$(CORNERS)" \

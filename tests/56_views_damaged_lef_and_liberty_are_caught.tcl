@@ -12,12 +12,14 @@
 #   move-pin:<cell>:<pin>   the first RECT of the pin's PORT moves by its own
 #                           width plus one site (0.46 um) along x (to the
 #                           left if that would leave the cell): off its shape
+#   nudge-pin:<cell>:<pin>:<dx>  the same RECT moves by dx um: partly off
 #   halve:<cell>:<table>    every value of the cell's first <table> group
 #                           (e.g. cell_rise) is halved
 # Checks run on the copy: lef_pins (test 50), equal (test 51, the copy
 # against the regenerated file), resim (test 52 on the damaged cell). A case
 # is caught when every listed check FAILs. Results of the checks go to
-# <out dir>/views_damage/<case>.<check>.test.
+# <out dir>/views_damage/<case>.<check>.test; one result per case to
+# <out dir>/views_damage_<case>.test (PASS: caught by every listed check).
 # PASS: every case caught. FAIL: a check passed (or errored) on a damaged
 # copy. ERROR: a copy could not be made.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -29,6 +31,7 @@ foreach {k v} $argv {
 set out [dict get $opt -out]
 set dir [file join [file dirname $out] views_damage]
 file delete -force $dir
+foreach f [glob -nocomplain [file join [file dirname $out] views_damage_*.test]] { file delete $f }
 file mkdir $dir
 proc result {status summary {lines {}}} {
     global out
@@ -43,8 +46,9 @@ proc result {status summary {lines {}}} {
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; fconfigure $h -translation lf; puts -nonewline $h $t; close $h }
 
-# move_pin -- text of a LEF with the first RECT of cell's pin moved
-proc move_pin {text cell pin} {
+# move_pin -- text of a LEF with the first RECT of cell's pin moved by its
+# width plus a site, or by dx um if given
+proc move_pin {text cell pin {dx ""}} {
     set lines [split $text \n]
     set inm 0; set inp 0; set w ""
     for {set i 0} {$i < [llength $lines]} {incr i} {
@@ -53,8 +57,10 @@ proc move_pin {text cell pin} {
         if {$inm && [regexp {^\s*SIZE (\S+) BY} $l -> w]} {}
         if {$inm && [regexp {^\s*PIN (\S+)} $l -> p]} { set inp [expr {$p eq $pin}] }
         if {$inm && $inp && [regexp {^(\s*RECT )(\S+) (\S+) (\S+) (\S+)( ;.*)$} $l -> a x1 y1 x2 y2 z]} {
-            set dx [expr {($x2 - $x1) + 0.46}]
-            if {$x2 + $dx > $w} { set dx [expr {-$dx}] }
+            if {$dx eq ""} {
+                set dx [expr {($x2 - $x1) + 0.46}]
+                if {$x2 + $dx > $w} { set dx [expr {-$dx}] }
+            }
             lset lines $i [format "%s%.3f %s %.3f %s%s" $a [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2 $z]
             return [list [join $lines \n] "RECT $x1 $y1 $x2 $y2 of $cell $pin moved by [format %.3f $dx] um in x"]
         }
@@ -73,7 +79,7 @@ proc halve {text cell table} {
         if {$intab && [info exists invals]} {
             set new [regsub -all {(-?[0-9]+\.[0-9]+)} $l {[format %.6f [expr {\1 / 2.0}]]}]
             set new [subst -nobackslashes -novariables $new]
-            incr n [regexp -all {-?[0-9]+\.[0-9]+} $l]
+            incr n [regexp -all -- {-?[0-9]+\.[0-9]+} $l]
             lset lines $i $new
             if {[string match *\;* $l]} { set intab 0; set done 1; unset invals }
         }
@@ -96,9 +102,10 @@ foreach c $cases {
         set parts [split $damage :]
         switch -- $kind {
             lef {
-                lassign $parts how cell pin
-                if {$how ne "move-pin"} { error "unknown LEF damage $how" }
-                lassign [move_pin [slurp [dict get $opt -lef]] $cell $pin] text what
+                lassign $parts how cell pin dx
+                if {$how ni {move-pin nudge-pin}} { error "unknown LEF damage $how" }
+                if {$how eq "nudge-pin" && ![string is double -strict $dx]} { error "nudge-pin:<cell>:<pin>:<dx um>" }
+                lassign [move_pin [slurp [dict get $opt -lef]] $cell $pin $dx] text what
                 set copy [file join $dir $name.lef]
                 set regen [dict get $opt -lef-regen]
             }
@@ -116,6 +123,7 @@ foreach c $cases {
         result ERROR "case $name: the damaged copy could not be made: $msg" $lines
     }
     lappend lines "case $name: $what"
+    set cl {}; set cmiss 0
     foreach ck $checks {
         set res [file join $dir $name.$ck.test]
         switch -- $ck {
@@ -136,11 +144,20 @@ foreach c $cases {
         if {$st eq "FAIL"} {
             incr caught
             lappend lines "  $ck: caught ($first)"
+            lappend cl "$ck: caught ($first)"
         } else {
-            incr missed
+            incr missed; incr cmiss
             lappend lines "  $ck: MISSED ($first)"
+            lappend cl "$ck: MISSED ($first)"
         }
     }
+    # one result per case, for the summary: PASS when every check caught it
+    set f [open [file join [file dirname $out] views_damage_$name.test] w]
+    if {$cmiss} { puts $f "FAIL $what: $cmiss of [llength $checks] checks missed it" } else {
+        puts $f "PASS $what: caught by [join $checks {, }]"
+    }
+    foreach l $cl { puts $f $l }
+    close $f
 }
 if {$missed} { result FAIL "$missed of [expr {$missed + $caught}] damage checks did not catch their damaged copy" $lines }
 result PASS "[llength $cases] damaged copies, each caught by every listed check ($caught checks)" $lines
