@@ -64,7 +64,7 @@ DMG_MARGINS := $(shell grep -v '^\#' tests/cases/damage.list | awk '/margins_/{p
 .PHONY: all help build extract test results check report clean rules drc drc-magic pulse \
         drc-klayout lvs sim margins array damage summary bad-input slice slice-drc \
         slice-lvs slice-sim slice-margins slice-array slice-check compaction bench-compact kit-xor \
-        views lef liberty char views-check views-update io
+        views lef liberty char views-check views-update views-report io
 # (sim-<corner>, margins-<corner> and their slice- twins are pattern rules,
 # which make does not search for phony targets)
 
@@ -97,6 +97,7 @@ help:
 	@echo "                regenerated ones, one arc per cell re-simulated, read by OpenSTA, Yosys"
 	@echo "                and OpenROAD; damaged copies caught"
 	@echo "  views-update  copy the regenerated LEF and Liberty over the committed lef/ and lib/"
+	@echo "  views-report  reports/views.md from the committed views (and the last char run times)"
 	@echo "  io            d2s delay and splitter skew (bound checked); reports/io.md"
 	@echo "  report        reports/signoff.md"
 	@echo "  clean         remove $(B)/"
@@ -314,6 +315,11 @@ views-update: views
 	@mkdir -p lef lib; cp $(REGEN_LEF) $(ROW_LEF); for k in $(CORNERS); do \
 	   cp $(V)/lib/occam_row__$$k.lib lib/occam_row__$$k.lib; done; \
 	 echo "views-update: $(ROW_LEF) $(ROW_LIBS) replaced by the regenerated views"
+
+views-report: $(ROW_LEF) $(ROW_LIBS) scripts/views_report.tcl
+	@$(TCLSH) scripts/views_report.tcl -lef $(ROW_LEF) -libs "$(ROW_LIBS)" \
+	   -kitlib $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	   -chars "$(CORNERS:%=$(V)/char_%.log)" -report reports/views.md
 
 views-check: $(R)/views_lef_pins.test $(R)/views_equal.test $(CORNERS:%=$(R)/views_resim_%.test) \
              $(R)/views_sta.test $(R)/views_yosys.test $(R)/views_openroad.test $(R)/views_damage.test

@@ -142,6 +142,8 @@ set L(settle)  0.02      ;# of VDD: an output at the end of its event window
 set L(cidx)    2         ;# slew and load index for the input capacitance
 set L(dslew)   1         ;# slew index of D edges that are not a table index
 set L(tload)   1         ;# load index on the latch trial benches
+set L(leak_gmin) 1e-18   ;# S: gmin in the leakage runs
+set L(leak_abstol) 1e-17 ;# A: current tolerance in the leakage runs
 set L(leak_ns) 4         ;# ns: the leakage runs' transient (a latch written, then quiet)
 set L(lead)    4.5       ;# ns: both timelines start after it
 set L(prep)    1         ;# settling times: a delay block's preparation window
@@ -1229,7 +1231,10 @@ proc main {argv} {
         }
         foreach o [dict get $cellinfo $c desc outs] {
             switch -- [dict get $b kind] {
-                static { puts $f "R${id}_$o ${id}_$o 0 1e12" }
+                static {
+                    # no load: a resistor to ground would carry more than
+                    # the cell leaks (1 TOhm: 3.2 pW at 1.8 V)
+                }
                 trial { puts $f "C${id}_$o ${id}_$o 0 [format %.6g [lindex $loads $L(tload)]]" }
                 delay {
                     for {set j 0} {$j < $nld} {incr j} {
@@ -1287,6 +1292,12 @@ proc main {argv} {
         set compat [file join $work compat.sp]
         set cf [open $compat w]; puts $cf "*ng_script"; puts $cf "echo compatibility flags read again"; close $cf
         if {$L(hsa)} { ng_cmd [list "unset ngbehavior" "source $compat"] }
+        # the simulator's gmin (1e-12 S across every junction) would carry
+        # more current than the devices leak (1.6 pA beside a 0.42 um nfet's
+        # 10 fA off current, ss at 25 C), and its current tolerance (abstol
+        # 1e-12 A) is above the currents measured: L(leak_gmin) and
+        # L(leak_abstol) for these runs only
+        ng_cmd [list "option gmin=$L(leak_gmin) abstol=$L(leak_abstol)"]
         foreach run [lsort -integer [dict keys $leakruns]] {
             set cmds {}; set undo {}; set lk {}
             foreach e [dict get $leakruns $run] {
@@ -1355,6 +1366,7 @@ proc main {argv} {
             ng_cmd $undo
         }
         if {$L(hsa)} { ng_cmd [list "set ngbehavior=hsa" "source $compat"] }
+        ng_cmd [list "option gmin=1e-12 abstol=1e-12"]
         say [format "char %s: leakage (%d runs) %.1f s" $corner [dict size $leakruns] [/ [- [clock milliseconds] $ts] 1000.0]]
 
         # transient, round by round

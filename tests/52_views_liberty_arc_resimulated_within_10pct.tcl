@@ -30,8 +30,10 @@
 #   rising_edge (a latch's enable): a 1.5 ns pulse writes the opposite
 #     state (also the transient's initial condition), data (and
 #     complement) then change so that the output rises; the enable rises.
-# A cell without timing (a tie cell): its cell_leakage_power against
-# VDD * the operating-point current, within 10 %.
+# A cell without timing (a tie cell): each output's constant function ("1"
+# or "0") against its operating-point voltage, within 10 % of VDD (its
+# leakage, femtowatts with no device off between the rails, is at the
+# simulator's noise and cannot be compared).
 # Result: PASS / FAIL (a cell off by more than 10 %) / ERROR (could not
 # run: a cell with nothing to check, ngspice failed); one line per cell.
 namespace path {::tcl::mathop ::tcl::mathfunc}
@@ -139,12 +141,16 @@ foreach c [dict get $opt -cells] {
             break
         }
         set b [dict create cell $c pins $pins outs $outs]
+        dict set fn_of $c $fn
         if {$arc eq ""} {
-            dict set b kind leak
-            dict set b value [lib::attr $cg cell_leakage_power]
+            # no arc (a tie cell): what its Liberty states is each output's
+            # constant function
+            dict set b kind static
             dict set b drive [dict create]
             foreach p $ins { dict set b drive $p [list 0 0] }
-            if {[dict get $b value] eq ""} { error "no timing and no cell_leakage_power" }
+            foreach o $outs {
+                if {[dict get $fn $o] ni {0 1}} { error "no timing, and output $o is not a constant (function '[dict get $fn $o]')" }
+            }
         } else {
             lassign $arc o t tab
             lassign [lib::table $tab] i1 i2 rows
@@ -276,8 +282,6 @@ foreach b $benches {
     foreach o [dict get $b outs] {
         if {[dict get $b kind] eq "delay"} {
             puts $f "C${id}_$o ${id}_$o 0 [dict get $b load]"
-        } else {
-            puts $f "R${id}_$o ${id}_$o 0 1e12"
         }
     }
     if {[dict get $b kind] eq "delay"} {
@@ -296,7 +300,10 @@ puts $f "option numdgt=10"
 puts $f "op"
 set lk {}
 set i 0
-foreach b $benches { incr i; if {[dict get $b kind] eq "leak"} { lappend lk "i(vr${i}_vdd)" } }
+foreach b $benches {
+    incr i
+    if {[dict get $b kind] eq "static"} { foreach o [dict get $b outs] { lappend lk "v(r${i}_[string tolower $o])" } }
+}
 if {[llength $lk]} { puts $f "print [join $lk { }]" }
 puts $f "tran 0.1p [format %.12g [expr {$tev + 6e-9}]] 0 1p"
 puts $f "wrdata $data [join $cols { }]"
@@ -315,7 +322,7 @@ set rc [catch {exec timeout 900 ngspice -b $deck 2>@1} log]
 cd $here
 set lkv [dict create]
 foreach l [split $log \n] {
-    if {[regexp {^\s*(i\(\S+\))\s*=\s*(\S+)} $l -> k v]} { dict set lkv [string tolower $k] $v }
+    if {[regexp {^\s*(v\(\S+\))\s*=\s*(\S+)} $l -> k v]} { dict set lkv [string tolower $k] $v }
 }
 if {[llength $cols] && ![file exists $data]} {
     result ERROR "ngspice wrote no waveforms (see $work)" [lrange [split $log \n] end-10 end]
@@ -348,16 +355,19 @@ set fails 0
 foreach b $benches {
     incr i
     set c [dict get $b cell]
-    if {[dict get $b kind] eq "leak"} {
-        set k "i(vr${i}_vdd)"
-        if {![dict exists $lkv $k]} { lappend lines "$c: ERROR no operating-point current"; incr bad; continue }
-        set sim [expr {-$vdd * [dict get $lkv $k] * 1e9}]
-        set tab [dict get $b value]
-        set d [expr {abs($sim - $tab) / abs($tab)}]
-        set ok [expr {$d <= $tol}]
-        if {!$ok} { incr fails }
-        lappend lines [format "%s: cell_leakage_power table %.4g nW, simulated %.4g nW, off by %.1f %% -- %s" \
-            $c $tab $sim [* 100 $d] [expr {$ok ? "ok" : "MORE THAN [expr {round($tol * 100)}] %"}]]
+    if {[dict get $b kind] eq "static"} {
+        set fl {}
+        foreach o [dict get $b outs] {
+            set k "v(r${i}_[string tolower $o])"
+            if {![dict exists $lkv $k]} { lappend lines "$c: ERROR no operating-point voltage of $o"; incr bad; continue }
+            set want [expr {[dict get $fn_of $c $o] * $vdd}]
+            set d [expr {abs([dict get $lkv $k] - $want) / $vdd}]
+            set ok [expr {$d <= $tol}]
+            if {!$ok} { incr fails }
+            lappend fl [format "%s = %s: %.4f V (%.1f %% of VDD off) -- %s" $o [dict get $fn_of $c $o] \
+                [dict get $lkv $k] [* 100 $d] [expr {$ok ? "ok" : "MORE THAN [expr {round($tol * 100)}] %"}]]
+        }
+        lappend lines "$c: no arc; its constant outputs at the operating point: [join $fl {; }]"
         continue
     }
     set tc [rise_at $t $w $j [expr {$vdd / 2}] [expr {$tev - 0.2e-9}]]
@@ -377,4 +387,4 @@ if {$fails} {
 }
 if {$bad} { result ERROR "$bad of $n cells could not be checked" $lines }
 file delete -force $work
-result PASS "$n cells: one arc each within [expr {round($tol * 100)}] % of its table ([dict get $opt -corner])" $lines
+result PASS "$n cells: one arc each within [expr {round($tol * 100)}] % of its table, a cell without arcs its constant outputs ([dict get $opt -corner])" $lines
