@@ -17,12 +17,85 @@
 #     label's rectangle, so the mcon that shrinks a label in the .mag does
 #     not shrink the pin;
 #   - geometry of no pin goes to OBS.
+# One change to Magic's text, to have the rails as in the kit: the li1 of
+# the rail pins (VPWR, VGND: SHAPE ABUTMENT) moves from the PORT to OBS,
+# which leaves the met1 rail as the pin (the kit's cells carry their li1
+# rails and straps as obstruction; the router then never takes a cell's
+# li1 for a power pin). A rail pin without met1 is an error.
 # The per-cell files are joined, in CELLS order, under one header: Magic's
 # own (VERSION, NOWIREEXTENSIONATPIN, DIVIDERCHAR, BUSBITCHARS) and one
 # END LIBRARY. Nothing else is changed. Numbers are Magic's (3 decimals,
 # microns), so the text depends only on the .mag files.
 # A cell that fails is reported ("lef <cell>: FAILED ...") and no LEF is
 # written (a partial library would hide it).
+# rails_as_kit -- a MACRO block with the rail pins' li1 moved to OBS
+proc rails_as_kit {body} {
+    set out {}
+    set pin ""; set abut 0; set inport 0; set layer ""
+    set moved {}
+    set pinlines {}
+    set obs {}; set obsorder {}; set inobs 0; set sawobs 0
+    foreach l [split $body \n] {
+        if {$inobs} {
+            if {[regexp {^\s*LAYER (\S+) ;} $l -> layer]} {
+                if {$layer ni $obsorder} { lappend obsorder $layer }
+                continue
+            }
+            if {[regexp {^\s*RECT } $l]} { dict lappend obs $layer $l; continue }
+            if {[regexp {^  END$} $l]} { set inobs 0; continue }
+            error "OBS line '$l' not understood"
+        }
+        if {[regexp {^  PIN (\S+)} $l -> pin]} { set pinlines [list $l]; set abut 0; continue }
+        if {$pin ne ""} {
+            if {[regexp {SHAPE ABUTMENT} $l]} { set abut 1 }
+            if {[regexp {^    PORT} $l]} { set inport 1 }
+            if {[regexp {^    END$} $l]} { set inport 0 }
+            if {$inport && [regexp {^\s*LAYER (\S+) ;} $l -> layer]} {
+                lappend pinlines $l
+                continue
+            }
+            if {$inport && [regexp {^\s*RECT } $l] && $layer eq "li1" && $abut} {
+                lappend moved $l
+                continue
+            }
+            lappend pinlines $l
+            if {[regexp "^  END $pin\$" $l]} {
+                # drop a LAYER li1 line that has no RECT left under it
+                set keep {}
+                for {set i 0} {$i < [llength $pinlines]} {incr i} {
+                    set x [lindex $pinlines $i]
+                    set nx [lindex $pinlines [expr {$i + 1}]]
+                    if {[regexp {^\s*LAYER } $x] && ![regexp {^\s*RECT } $nx]} continue
+                    lappend keep $x
+                }
+                if {$abut && ![llength [lsearch -all -regexp $keep {LAYER met1}]]} {
+                    error "rail pin $pin has no met1"
+                }
+                lappend out {*}$keep
+                set pin ""
+            }
+            continue
+        }
+        if {[regexp {^  OBS$} $l]} { set inobs 1; set sawobs 1; continue }
+        if {[regexp {^END } $l]} {
+            if {[llength $moved]} {
+                if {"li1" ni $obsorder} { set obsorder [linsert $obsorder 0 li1] }
+                foreach m $moved { dict lappend obs li1 $m }
+            }
+            if {[llength $obsorder]} {
+                lappend out "  OBS"
+                foreach ly $obsorder {
+                    lappend out "      LAYER $ly ;"
+                    lappend out {*}[dict get $obs $ly]
+                }
+                lappend out "  END"
+            }
+        }
+        lappend out $l
+    }
+    return [join $out \n]
+}
+
 set cells $env(CELLS)
 set build [file normalize $env(BUILD)]
 set out [file normalize $env(OUT)]
@@ -45,7 +118,7 @@ foreach cell $cells {
             error "Magic's LEF for $cell has no MACRO block"
         }
         if {$header eq ""} { set header $head }
-        lappend macros $body
+        lappend macros [rails_as_kit $body]
     } msg]} {
         puts "lef $cell: FAILED: $msg"
         set failed 1

@@ -20,7 +20,10 @@
 #   4. each signal pin's drawn shape -- the li1 shape that carries its pin
 #      text, which the router reaches -- is covered by the PIN's li1
 #      rectangles (a pin cut down to a shrunk label fails);
-#   5. every signal and power pin has at least one rectangle on li1 or met1.
+#   5. every signal and power pin has at least one rectangle on li1 or met1;
+#   6. the rails as in the kit: VGND and VPWR are SHAPE ABUTMENT pins of met1
+#      only, holding the full-width 0.48 um rail centred on y = 0 (VGND) and
+#      on the cell's height (VPWR).
 # Result file: first line PASS/FAIL/ERROR with a summary, then one line per
 # fault. ERROR: the LEF or a GDS could not be read.
 namespace path {::tcl::mathop ::tcl::mathfunc}
@@ -243,6 +246,19 @@ foreach cell [dict get $opt -cells] {
             if {![covered $nm $own]} { lappend faults "$where does not lie on the drawn $layer of $pin" }
         }
         if {$pin ni {VPB VNB} && !$routable} { lappend faults "$cell $pin: no li1 or met1 rectangle" }
+        if {$pin in {VPWR VGND}} {
+            lassign [dict get $m size] w h
+            set yc [expr {$pin eq "VGND" ? 0.0 : $h}]
+            set rail [list [expr {0}] [expr {round(($yc - 0.24) * 1000)}] [expr {round($w * 1000)}] [expr {round(($yc + 0.24) * 1000)}]]
+            set met1 {}
+            foreach r [dict get $pd rects] {
+                lassign $r layer x1 y1 x2 y2
+                if {$layer ne "met1"} { lappend faults "$cell $pin: a rail pin with $layer (the kit's rails are met1 only)"; continue }
+                lappend met1 [list [expr {round($x1 * 1000)}] [expr {round($y1 * 1000)}] [expr {round($x2 * 1000)}] [expr {round($y2 * 1000)}]]
+            }
+            if {![covered $rail $met1]} { lappend faults "$cell $pin: the met1 rail [join $rail { }] nm is not all in the pin" }
+            if {[dict get $pd shape] ne "ABUTMENT"} { lappend faults "$cell $pin: SHAPE [dict get $pd shape], not ABUTMENT" }
+        }
         # the drawn pin shape (li1 shapes carrying the pin text) must be in the PIN
         if {$pin ni {VPWR VGND VPB VNB}} {
             foreach t [dict get $g texts] {

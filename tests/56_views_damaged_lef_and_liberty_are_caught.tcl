@@ -13,6 +13,8 @@
 #                           width plus one site (0.46 um) along x (to the
 #                           left if that would leave the cell): off its shape
 #   nudge-pin:<cell>:<pin>:<dx>  the same RECT moves by dx um: partly off
+#   halve-rect:<cell>:<pin> the same RECT loses its right half (a rail pin:
+#                           the rail no longer spans the cell)
 #   halve:<cell>:<table>    every value of the cell's first <table> group
 #                           (e.g. cell_rise) is halved
 # Checks run on the copy: lef_pins (test 50), equal (test 51, the copy
@@ -67,6 +69,23 @@ proc move_pin {text cell pin {dx ""}} {
     }
     error "no RECT of $cell $pin"
 }
+# halve_rect -- text of a LEF with the first RECT of cell's pin cut to its
+# left half
+proc halve_rect {text cell pin} {
+    set lines [split $text \n]
+    set inm 0; set inp 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[regexp {^MACRO (\S+)} $l -> m]} { set inm [expr {$m eq $cell}] }
+        if {$inm && [regexp {^\s*PIN (\S+)} $l -> p]} { set inp [expr {$p eq $pin}] }
+        if {$inm && $inp && [regexp {^(\s*RECT )(\S+) (\S+) (\S+) (\S+)( ;.*)$} $l -> a x1 y1 x2 y2 z]} {
+            set xm [format %.3f [expr {($x1 + $x2) / 2.0}]]
+            lset lines $i "$a$x1 $y1 $xm $y2$z"
+            return [list [join $lines \n] "RECT $x1 $y1 $x2 $y2 of $cell $pin cut to $x1 .. $xm"]
+        }
+    }
+    error "no RECT of $cell $pin"
+}
 # halve -- text of a Liberty file with the cell's first <table> group halved
 proc halve {text cell table} {
     set lines [split $text \n]
@@ -103,9 +122,13 @@ foreach c $cases {
         switch -- $kind {
             lef {
                 lassign $parts how cell pin dx
-                if {$how ni {move-pin nudge-pin}} { error "unknown LEF damage $how" }
+                if {$how ni {move-pin nudge-pin halve-rect}} { error "unknown LEF damage $how" }
                 if {$how eq "nudge-pin" && ![string is double -strict $dx]} { error "nudge-pin:<cell>:<pin>:<dx um>" }
-                lassign [move_pin [slurp [dict get $opt -lef]] $cell $pin $dx] text what
+                if {$how eq "halve-rect"} {
+                    lassign [halve_rect [slurp [dict get $opt -lef]] $cell $pin] text what
+                } else {
+                    lassign [move_pin [slurp [dict get $opt -lef]] $cell $pin $dx] text what
+                }
                 set copy [file join $dir $name.lef]
                 set regen [dict get $opt -lef-regen]
             }

@@ -99,8 +99,9 @@ column, met1 rails on its top and bottom sides, pins on li1.
   handed in as ours must be found equal.
 - **views** (`make views-check`, on the committed `lef/` and `lib/`): every LEF
   pin rectangle lies on the cell's own li1/met1 of that net in the GDS, and
-  covers the drawn li1 shape that carries the pin text; SIZE, SITE unithd,
-  CLASS CORE, SYMMETRY X Y and the CDL's pins, order and directions. The
+  covers the drawn li1 shape that carries the pin text; the rails as in the
+  kit (met1 only, the full-width 0.48 um rail); SIZE, SITE unithd, CLASS
+  CORE, SYMMETRY X Y and the CDL's pins, order and directions. The
   committed LEF and Liberty files equal the regenerated ones byte for byte. One
   arc per cell (the first output's first cell_rise, at the middle transition
   and load; the tie cell, which has none: its constant outputs) re-simulated by a bench of its own on
@@ -108,7 +109,7 @@ column, met1 rails on its top and bottom sides, pins on li1.
   corners. OpenSTA and Yosys (`read_liberty -lib`) read both Liberty files,
   OpenROAD reads the LEF after the kit's tech LEF. Damaged copies
   (`tests/cases/views_damage.list`: a LEF pin moved off its shape, one nudged
-  50 nm, a delay table halved) must be caught. `make char` leaves one result
+  50 nm, a rail cut to half the cell, a delay table halved) must be caught. `make char` leaves one result
   per cell and corner (`char_<corner>`: every bench settled, every bisection
   bracketed and converged).
 - **io**: the diff-to-single buffer's delay and the splitter's skew, checked
@@ -129,7 +130,7 @@ pulse per cell and corner, the characterization's run time).
 
 | view | made by | what is in it |
 |---|---|---|
-| LEF | Magic `lef write` per cell (`scripts/lef.tcl`), joined under one header | SITE unithd, CLASS CORE, SYMMETRY X Y from the row frame's properties; every pin's whole li1 (and met1) geometry as its PORT; the rest OBS |
+| LEF | Magic `lef write` per cell (`scripts/lef.tcl`), joined under one header | SITE unithd, CLASS CORE, SYMMETRY X Y from the row frame's properties; every signal pin's whole li1 (and met1) geometry as its PORT; the rails as in the kit: VPWR and VGND are their met1 rails, their li1 goes to OBS with the rest |
 | Liberty | `scripts/char.tcl` (ngspice, one session per corner, all cells in one circuit) then `scripts/liberty.tcl` (Tcl) | NLDM delay and transition, 5 input transitions (0.01-1.5 ns) x 5 loads (0.5-50 fF; the DCVS and latch outputs 0.5-12 fF); pin capacitances; internal power; leakage per state and its mean; area. Latches: CKP->Q (rising_edge), D->Q and D_N->Q (transparent), setup and hold against CKP's falling edge over 3 CKP transitions, min_pulse_width_high. The DCVS cells: arcs to both rails (X and X_N), from both inputs of each pair. Pulse generator and delay stage: their arcs. Numbers rounded to 4 significant digits, so machines agree |
 
 The characterizer (no external one: Tcl drives ngspice through a pipe) uses
