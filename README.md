@@ -164,4 +164,5 @@ copies go under `build/`.
 ## CI
 
 `.ci/run` runs `make -j$(nproc) test` on a clean clone and ends with the
-summary line.
+summary line. Measured with the views (characterization
+included): 28 min on 2 cores (55 CPU-minutes), 22 min on 3 cores.
