@@ -100,9 +100,17 @@ rect li $xs1 $oy1 $xs2 $qy2
 lassign [dict get $n1 c1] x1 y1 x2 y2 ; rect li $x1 0 $x2 $y2
 lassign [dict get $p1 c1] x1 y1 x2 y2 ; rect li $x1 $y1 $x2 $H
 
-# -- pins: A's pad widened over the nearest track crossing; X's p drain
-#    pad over the crossing above it (the strap stands too close to N1's pad
-#    to hold one, and the track below would come within li.3 of that pad)
-pin A li {*}[pinpad $padA]
+# -- pins: N1's met1 crosses A's pad in the contact row, so A's li1 runs
+#    down over the long gate (no contact there) to the track crossing
+#    below, where a router's mcon and met1 pad keep met1.2 from N1's run
+#    above and from the VGND rail below; the label sits on that crossing.
+#    X's p drain pad over the crossing above it (the strap stands too close
+#    to N1's pad to hold one, and the track below would come within li.3
+#    of that pad)
+set tA [expr {int(round(double($ga - [lindex [T track_x] 0]) / [lindex [T track_x] 1]))}]
+set ax [track x $tA] ; set ay [track y 1]
+set aa [pinpad [list [- $ax $hw] [- $ay $hw] [+ $ax $hw] [+ $ay $hw]]]
+rect li [lindex $aa 0] [lindex $aa 1] [lindex $aa 2] $padhi
+pin A li {*}$aa
 set ty [expr {int(ceil(double($qy2 - [lindex [T track_y] 0]) / [lindex [T track_y] 1]))}]
 pin X li {*}[pinpad [list $ox1 $qy1 $xs2 $qy2] "" $ty]
