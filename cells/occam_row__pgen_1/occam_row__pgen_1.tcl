@@ -23,11 +23,17 @@
 #   X   a li1 strap from the n drain to the p drain, li.3 right of Y's pad
 #       (the X node is widened so the strap keeps li.3 from the VGND/VPWR
 #       contacts to its right);
-#   BN  met1: up the BN column (mcons on both drains), along the n
-#       contacts' row to BN's gate, up to its contact;
+#   BN  met1: from both drains (mcons in the BN column) right to a riser
+#       met1.2 right of B's access pad, along the n contacts' row to BN's
+#       gate, up to its contact;
 #   Y   met1: from Y's gate contact up to the p contacts' row, along it
-#       over the NAND's p drain (mcon) to the last column, down to the
-#       NAND's n drain (mcon).
+#       over the NAND's p drain (mcon), down between BN's gate contact and
+#       A's access pad, along the n row to the NAND's n drain (mcon).
+# Access (a router's mcon and met1 pad on each pin, met1.2 clear of the
+# other nets): B and A on the track crossings over their pads (x tracks 0
+# and 5, the y track next to the contact row), which is why BN's and Y's
+# risers stand beside them and not over the pads; X on its strap in the
+# contact row, widened right between Y's and BN's gate contacts.
 # Steps: frame, contact row, transistors, gates, X, BN, Y, rails, pins.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
 
@@ -93,20 +99,54 @@ rect li $ox1 $qy1 $xs2 $qy2
 set ymn [/ [+ [lindex [dict get $n c0] 1] [lindex [dict get $n c0] 3]] 2]
 set ymp [/ [+ [lindex [dict get $p c0] 1] [lindex [dict get $p c0] 3]] 2]
 
-# -- BN: up its column, along the n row to its gate, up to its contact
+# -- access points of A and B: the track crossings over their pads (the
+#    y track nearest the contact row); an access pad there is met1.4 round
+#    the mcon and met1.5 more along y
+set hm [/ [R m1.w] 2] ; set ms [R m1.s]
+set ape [+ $hc [R m1.mcon]]                               ;# met1.4
+set tyc [expr {int(round(double($yc - [lindex [T track_y] 0]) / [lindex [T track_y] 1]))}]
+set ayc [track y $tyc]
+set bax [track x 0] ; set aax [track x 5]
+foreach {pn px pad} [list B $bax $padB A $aax $padA] {
+    if {$px - $hc < [lindex $pad 0] - [R li.w] || $px + $hc > [lindex $pad 2] + [R li.w]} {
+        fail occam_row__pgen_1 mcon.1 "$pn's track crossing is not beside its pad"
+    }
+}
+
+# -- BN: from both drains right to its riser, met1.2 right of B's access
+#    pad (met1.2 left of Y's gate mcon), along the n row to its gate, up
+#    to its contact
 set xb [dict get $n n0]
-mcon $xb $ymn x
-mcon $xb $ymp x
+set xv [+ $bax $ape $ms $hm]                              ;# met1.2
+if {$xv + $hm + $ms > $gy - $ape} {
+    fail occam_row__pgen_1 met1.2 "BN's riser does not fit between B's access pad and Y's gate mcon"
+}
 mcon $gb $yc y
-run m1 [list $xb $ymp $xb $ymn $gb $ymn $gb $yc]
+run m1 [list $xv $ymp $xv $ymn $gb $ymn $gb $yc]
+foreach y [list $ymn $ymp] {
+    # the drain's pad widened to the riser (no met1.2 notch)
+    lassign [mcon $xb $y x] x1 y1 - y2
+    rect m1 $x1 $y1 [+ $xv $hm] $y2
+}
 
 # -- Y: from its gate contact up to the p row, along it over the NAND's p
-#    drain to the last column, down to the NAND's n drain
+#    drain, down midway between BN's gate mcon and A's access pad (met1.2
+#    from both), along the n row to the NAND's n drain
 set xn5 [dict get $n n5]
 mcon $gy $yc y
 mcon [dict get $p n4] $ymp x
-mcon $xn5 $ymn x
-run m1 [list $gy $yc $gy $ymp $xn5 $ymp $xn5 $ymn]
+lassign [mcon $xn5 $ymn x] - y1 x2 y2
+set ylo [+ $gb $ape $ms $hm] ; set yhi [- $aax $ape $ms $hm]   ;# met1.2
+if {$ylo > $yhi} {
+    fail occam_row__pgen_1 met1.2 "Y's riser does not fit between BN's gate mcon and A's access pad"
+}
+set xy [* 2 [/ [+ $ylo $yhi] 4]]
+run m1 [list $gy $yc $gy $ymp $xy $ymp $xy $ymn]
+rect m1 [- $xy $hm] $y1 $x2 $y2                            ;# no met1.2 notch
+
+# -- X: its strap widened right in the contact row, li.3 short of BN's
+#    pad, so that an access pad fits between Y's and BN's gate mcons
+rect li $xs2 $padlo [- [lindex $padBN 0] $ls] $padhi        ;# li.3
 
 # -- rails: VGND sources down, VPWR sources up
 foreach k {c1 c3} {
@@ -121,7 +161,8 @@ foreach k {c1 c3 c5} {
 # -- pins: A's and B's pads widened over the nearest track crossing; X on
 #    its p drain's pad and strap, over the crossing above them (the track
 #    below would come within li.3 of Y's pad)
-pin A li {*}[pinpad $padA]
-pin B li {*}[pinpad $padB]
+foreach {pn px} [list A $aax B $bax] {
+    pin $pn li {*}[pinpad [list [- $px $hc] [- $ayc $hc] [+ $px $hc] [+ $ayc $hc]]]
+}
 set ty [expr {int(ceil(double($qy2 - [lindex [T track_y] 0]) / [lindex [T track_y] 1]))}]
 pin X li {*}[pinpad [list $ox1 $qy1 $xs2 $qy2] "" $ty]
