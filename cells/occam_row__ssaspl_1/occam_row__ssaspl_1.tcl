@@ -139,7 +139,14 @@ pin CKP li {*}[pinpad $pad(g0)]
 pin D   li {*}[pinpad $pad(g2)]
 pin D_N li {*}[pinpad $pad(g5)]
 pin Q_N li {*}[pinpad [dict get $p c0]]
-pin Q   li {*}[pinpad [dict get $p c2] [expr {[row::width] / [T site] - 2}]]   ;# the track right of Q's drain
+# Q's pad reaches right to the last track, clear of Q's own mcon; Q's
+# pin is the track crossing there (x track 7, y track 5), where a router's
+# mcon and met1 pad keep met1.2 from the Q_N block and stay inside the
+# cell (the access point)
+set qt [expr {[row::width] / [T site] - 1}]
+pinpad [dict get $p c2] $qt 5
+set qx [track x $qt] ; set qy [track y 5]
+pin Q   li [- $qx $hw] [- $qy $hw] [+ $qx $hw] [+ $qy $hw]
 
 # -- features for the damage tests: the clocked nfet's only source
 #    contact; X's strap between its two ends
