@@ -176,14 +176,30 @@ proc trk {box dir} {
     if {$dir > 0} { return [expr {int(ceil(double($x1 + $h - $t0) / $dt))}] }
     return [expr {int(floor(double($x2 - $h - $t0) / $dt))}]
 }
-pin CKP li {*}[pinpad $pad(CKP)]
-pin D   li {*}[pinpad $pad(D) [trk $pad(D) 1]]
-pin D_N li {*}[pinpad $pad(D_N) [trk $pad(D_N) -1]]
+# QI's met1 runs over the input pads along the contact row, and QNI's
+# over the middle at the p contacts' height, so each input pad rises on
+# li1 (nothing else stands over the middle of the cell) to the track
+# crossing above QNI's run: there a router's mcon and met1 pad (long in
+# x) keep met1.2 from QNI's run and from the VPWR rail (the access point,
+# where the pin is labelled)
+set ya [track y 6]
+set qnitop [+ $yp $hc $me]                                 ;# QNI's run and pads
+if {[- $ya $hc $me] < [+ $qnitop $ms] || [+ $ya $hc $me] > [- $H [/ [T rail] 2] $ms]} {
+    error "occam: the inputs' access pads do not fit between QNI's run and the VPWR rail (met1.2)"
+}
+foreach {p dir} {D 1 CKP 0 D_N -1} {
+    set tx [track x [expr {$dir == 0 ? round(double(([lindex $pad($p) 0] + [lindex $pad($p) 2]) / 2 - $t0) / $dt) : [trk $pad($p) $dir]}]]
+    set sq [list [- $tx $hw] [- $ya $hw] [+ $tx $hw] [+ $ya $hw]]
+    rect li [- $tx $hw] [lindex $pad($p) 1] [+ $tx $hw] [+ $ya $hw]
+    pin $p li {*}$sq
+}
 set ty [track y 2]
 foreach {k p dir} {0 Q_N -1 3 Q 1} {
     lassign [lindex $straps $k] x1 - x2 -
     set stub [list $x1 [- $ty $hw] $x2 [+ $ty $hw]]
-    pin $p li {*}[pinpad $stub [trk $stub $dir] 2]
+    set tx [track x [trk $stub $dir]]
+    pinpad $stub [trk $stub $dir] 2
+    pin $p li [- $tx $hw] [- $ty $hw] [+ $tx $hw] [+ $ty $hw]     ;# the crossing
 }
 
 # -- features for the damage tests: the clocked nfet's only source
