@@ -23,10 +23,16 @@
 # gates stood on both sides of the pair, from the 2.04 um slice pitch;
 # the compactor knows no met2); X on a li1 strap above
 # the VGND rail, under the n contacts; D on poly along the contact row
-# from M2's gate to the inverter's; DN on li1 at the height of the p
-# contacts (no p diffusion stands between the inverter and M3) and down
-# to M3's gate contact. One row of gate contacts: Q, D (the pin), CKP
-# (over M1's VGND source), DN, Q_N.
+# from M2's gate to the inverter's; DN from its strap through a poly
+# contact right of the inverter, then on poly above the contact row (no
+# p diffusion stands between the inverter and M3) over M1 and down beside
+# M3's gate into it. One row of gate contacts: Q, D (the pin), DN (right
+# of the inverter), CKP (over M1's VGND source), Q_N.
+# Access: Q's met1 runs over the input pads along the contact row and
+# Q_N's over them at the p contacts' height, so D and CKP rise on li1
+# over Q_N's lane to the track crossings under the VPWR rail, where a
+# router's mcon and met1 pad keep met1.2 from both (the pins are labelled
+# there). CKP's li1 crosses DN's poly, which is why DN is not on li1.
 # Steps: frame, transistors, X, contact row, D, DN, Q and Q_N, rails,
 # pins, features.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
@@ -121,7 +127,11 @@ proc bar {x1 x2} { upvar 1 yc yc hb hb ; rect poly $x1 [- $yc $hb] $x2 [+ $yc $h
 set pad(Q)   [pcon [dict get $nA n0] $yc y x] ; bar [dict get $nA n0] [dict get $nA g0]
 set pad(D)   [pcon [dict get $nA n2] $yc y x]
 set pad(CKP) [pcon [dict get $nC n1] $yc y x] ; bar [dict get $nC g0] [dict get $nC g1]
-set pad(DN)  [pcon [dict get $nC n2] $yc y x] ; bar [dict get $nC n2] [dict get $nC g2]
+# DN's contact: right of the inverter's DN node, its poly poly.4 clear of
+# the inverter's p diffusion (the poly rises from it)
+set dnx [dict get $nB n1]
+set dcx [max [+ [dict get $pB x2] [R poly.diff] $hp] [+ [dict get $nB x2] [R poly.diff] $hp]]   ;# poly.4
+set pad(DN)  [pcon $dcx $yc y x]
 set pad(QN)  [pcon [dict get $nC n4] $yc y x] ; bar [dict get $nC g3] [dict get $nC n4]
 # -- D: poly along the contact row from M2's gate to the inverter's
 run poly [list [dict get $nA g1] $yc [dict get $nB g0] $yc]
@@ -134,10 +144,15 @@ foreach {n p kn kp} [list $nA $pA c1 c1 $nB $pB c1 c1 $nC $pC c3 c0] {
     rect li $x1 $y1 $x2 $y2
     lappend straps [list $x1 $y1 $x2 $y2]
 }
-# -- DN: from its strap on li1 at the p contacts' height, right, and down
-#    to its gate contact
-set dnx [dict get $nB n1] ; set dgx [dict get $nC n2]
-run li [list $dnx $yp $dgx $yp $dgx $yc]
+# -- DN: its strap joins its contact's li1 pad in the contact row; the
+#    poly rises from the contact poly.2 above the contact row's poly, runs
+#    right over M1 (CKP's li1 crosses it) and comes down over M3's X node
+#    (poly.2 from CKP's finger) into M3's gate
+rect li [- $dnx $hw] [lindex $pad(DN) 1] [lindex $pad(DN) 2] [lindex $pad(DN) 3]
+set ydp [+ $yc $hb [R poly.s] $hp]                         ;# poly.2
+set dgx [dict get $nC n2]
+run poly [list $dcx $yc $dcx $ydp $dgx $ydp $dgx $yc [dict get $nC g2] $yc]
+if {[+ $dgx $hp [R poly.diff]] > [dict get $pC x1]} { error "occam: DN's poly comes within poly.4 of P1's diffusion" }
 
 # -- Q: met1 at the contact row from gate Q's contact to Q's strap;
 #    Q_N: met1 one lane above from Q_N's strap to over gate Q_N's
@@ -168,8 +183,14 @@ foreach {s k} [list $pA c0 $pB c0 $pC c1] {
 
 # -- pins: input pads and the pair's straps, widened over li1 track
 #    crossings
-pin CKP li {*}[pinpad $pad(CKP)]
-pin D   li {*}[pinpad $pad(D)]
+set yt [track y 6]
+if {[+ $yt $hc $me $ms] > [- $H [/ [T rail] 2]]} { error "occam: the inputs' access pads break met1.2 to the VPWR rail" }
+lassign [T track_x] t0 dt
+foreach p {D CKP} {
+    set tx [track x [expr {round(double(([lindex $pad($p) 0] + [lindex $pad($p) 2]) / 2 - $t0) / $dt)}]]
+    rect li [- $tx $hw] [lindex $pad($p) 1] [+ $tx $hw] [+ $yt $hw]
+    pin $p li [- $tx $hw] [- $yt $hw] [+ $tx $hw] [+ $yt $hw]
+}
 # the outputs widen at the li1 track row just under the p contacts, where
 # their straps have no li1 beside them
 set ty [track y 4]
