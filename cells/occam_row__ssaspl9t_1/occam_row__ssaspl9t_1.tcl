@@ -28,11 +28,13 @@
 # p diffusion stands between the inverter and M3) over M1 and down beside
 # M3's gate into it. One row of gate contacts: Q, D (the pin), DN (right
 # of the inverter), CKP (over M1's VGND source), Q_N.
-# Access: Q's met1 runs over the input pads along the contact row and
-# Q_N's over them at the p contacts' height, so D and CKP rise on li1
-# over Q_N's lane to the track crossings under the VPWR rail, where a
-# router's mcon and met1 pad keep met1.2 from both (the pins are labelled
-# there). CKP's li1 crosses DN's poly, which is why DN is not on li1.
+# Access: Q's met1 runs over the input pads, so D and CKP rise on li1
+# (short: the pins' load is the pulse generator's and the previous
+# stage's) to access points on their x tracks between Q's lane, just
+# under the contact row, and Q_N's, over it; a router's mcon and met1 pad
+# there keep met1.2 from both (the pins are labelled on their pads, which
+# the slice form keeps). CKP's li1 would meet DN's at the p contacts'
+# height, which is why DN is not on li1.
 # Steps: frame, transistors, X, contact row, D, DN, Q and Q_N, rails,
 # pins, features.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
@@ -84,10 +86,22 @@ set w36 [R gate.wsc]
 set pb [pbot]
 set yp [+ $pb [R licon.diffd] $hc]                         ;# licon.5c
 set pwin [list [- $yp $hc] [+ $yp $hc]]
-# Q_N's lane: its mcon stacks on Q_N's p contact (met1.2 from Q's mcon
-# pads below: met1.5 / met1.4)
-set yq $yp
-if {$yq < [+ $yc $hc $med $ms $hc $me]} { error "occam: no room for Q_N's lane above Q's" }
+# Q's lane runs just under the contact row (met1.2 over the VGND
+# sources' mcon pads, its top edge not level with the contact row's li1
+# pads' bottom: the compactor would tie the two edges); Q_N's lane over
+# the middle, its mcon on Q_N's p contact. Between the lanes the inputs'
+# access pads (a router's mcon, its met1 pad met1.5 long in y) keep
+# met1.2 from both, their li1 squares clear above the input pads' li1;
+# Q_N's lane still overlaps its p contact's mcon pad (so that the slice
+# form, which keeps the order of overlapping shapes, need not stack them)
+if {$yp < [+ $yc $hc $med $ms $hc $me]} { error "occam: no room for Q_N's mcon above Q's" }
+set yi [+ $ymn $hc $me $ms $hm]                            ;# met1.2
+if {$yi + $hm == $yc - $hc} { incr yi [u 0.015] }
+set ya [max [+ $yi $hm $ms $hc $med] [+ $yc $hc $hw]]       ;# met1.2; the pads' li1
+set yq [+ $ya $hc $med $ms $hm]                            ;# met1.2
+if {[+ $yi $hm] <= [- $yc $hc $med] || [- $yq $hm] >= [+ $yp $hc $me]} {
+    error "occam: Q's or Q_N's lane misses its mcon pads"
+}
 set pA [strip p $edge $pb $w36 [list VPWR Q Q_N] $pwin]
 set pB [strip p [dict get $nB x1] $pb $w36 [list VPWR+$xb D DN+$xb] $pwin]
 # P1's strip starts at M3's Q node (a first node's contact stands
@@ -154,15 +168,19 @@ set dgx [dict get $nC n2]
 run poly [list $dcx $yc $dcx $ydp $dgx $ydp $dgx $yc [dict get $nC g2] $yc]
 if {[+ $dgx $hp [R poly.diff]] > [dict get $pC x1]} { error "occam: DN's poly comes within poly.4 of P1's diffusion" }
 
-# -- Q: met1 at the contact row from gate Q's contact to Q's strap;
-#    Q_N: met1 one lane above from Q_N's strap to over gate Q_N's
-#    contact, and down to it
+# -- Q: met1 from gate Q's contact to Q's strap along its lane; Q_N:
+#    met1 from Q_N's strap along its lane to over gate Q_N's contact, and
+#    down to it (each mcon pad widened in y to its lane's far side: no
+#    sliver of met1 where a pad and a lane overlap)
 set gqx [dict get $nA n0] ; set qx [dict get $nC n3]
-mcon $gqx $yc y
-mcon $qx $yc y
-run m1 [list $gqx $yc $qx $yc]
+foreach x [list $gqx $qx] {
+    lassign [mcon $x $yc y] x1 - x2 y2
+    rect m1 $x1 [- $yi $hm] $x2 $y2
+}
+run m1 [list $gqx $yi $qx $yi]
 set qnx [dict get $nA n1] ; set gqnx [dict get $nC n4]
-mcon $qnx $yq x
+lassign [mcon $qnx $yp x] x1 y1 x2 -
+rect m1 $x1 $y1 $x2 [+ $yq $hm]
 mcon $gqnx $yc y
 run m1 [list $qnx $yq $gqnx $yq $gqnx $yc]
 
@@ -183,13 +201,13 @@ foreach {s k} [list $pA c0 $pB c0 $pC c1] {
 
 # -- pins: input pads and the pair's straps, widened over li1 track
 #    crossings
-set yt [track y 6]
-if {[+ $yt $hc $me $ms] > [- $H [/ [T rail] 2]]} { error "occam: the inputs' access pads break met1.2 to the VPWR rail" }
+set yt $ya
 lassign [T track_x] t0 dt
 foreach p {D CKP} {
     set tx [track x [expr {round(double(([lindex $pad($p) 0] + [lindex $pad($p) 2]) / 2 - $t0) / $dt)}]]
     rect li [- $tx $hw] [lindex $pad($p) 1] [+ $tx $hw] [+ $yt $hw]
-    pin $p li [- $tx $hw] [- $yt $hw] [+ $tx $hw] [+ $yt $hw]
+    # labelled on the pad (the slice form draws the riser in to nothing)
+    pin $p li {*}$pad($p)
 }
 # the outputs widen at the li1 track row just under the p contacts, where
 # their straps have no li1 beside them

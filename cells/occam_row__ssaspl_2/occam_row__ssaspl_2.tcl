@@ -139,17 +139,39 @@ foreach {kn s kp} [list c0 $pL c1 c2 $pL c3 c6 $pR c0 c8 $pR c2] {
     lappend straps [list $x1 $y1 $x2 $y2]
 }
 
-# -- QI: met1 along the contact row from its strap to its contact;
-#    QNI: met1 at the p contacts' height from its strap (the mcon on its
-#    p contact) to over its contact, and down to it
+# -- QI: met1 from its strap's mcon to its contact's, both in the contact
+#    row, along a lane just under the row (met1.2 over the mcon pad of
+#    M1's source); QNI: met1 from its strap (the mcon on its p contact)
+#    along a lane over the middle, to over its contact, and down to it.
+#    Between the lanes the inputs' access pads (a router's mcon, its met1
+#    pad met1.5 long in y) keep met1.2 from both; QNI's lane still
+#    overlaps its p contact's mcon pad (so that the slice form, which
+#    keeps the order of overlapping shapes, need not stack them)
+set hm [/ [R m1.w] 2]
+# (its top edge not level with the contact row's li1 pads' bottom: the
+# compactor would tie the two edges)
+set yi [+ $ymn $hc $me $ms $hm]                            ;# met1.2
+if {$yi + $hm == $yc - $hc} { incr yi [u 0.015] }
+# (and the access point's li1 square clear above the input pads' li1, on
+# the riser alone)
+set ya [max [+ $yi $hm $ms $hc $med] [+ $yc $hc [R li.licon] $hw]]   ;# met1.2, li.5
+set yq [+ $ya $hc $med $ms $hm]                            ;# met1.2
+if {[+ $yi $hm] <= [- $yc $hc $med] || [- $yq $hm] >= [+ $yp $hc $me]} {
+    error "occam: QI's or QNI's lane misses its mcon pads"
+}
+# (each mcon pad widened in y to its lane's far side: no sliver of met1
+# where a pad and a lane overlap)
 set qix [dict get $n n6] ; set gqix [dict get $n n1]
-mcon $gqix $yc y
-mcon $qix $yc y
-run m1 [list $gqix $yc $qix $yc]
+foreach x [list $gqix $qix] {
+    set qipad [mcon $x $yc y]
+    rect m1 [lindex $qipad 0] [- $yi $hm] [lindex $qipad 2] [lindex $qipad 3]
+}
+run m1 [list $gqix $yi $qix $yi]
 set qnix [dict get $n n2] ; set gqnix [dict get $n n7]
-mcon $qnix $yp x
+set qnipad [mcon $qnix $yp x]
+rect m1 [lindex $qnipad 0] [lindex $qnipad 1] [lindex $qnipad 2] [+ $yq $hm]
 mcon $gqnix $yc y
-run m1 [list $qnix $yp $gqnix $yp $gqnix $yc]
+run m1 [list $qnix $yq $gqnix $yq $gqnix $yc]
 
 # -- rails: VGND sources down (M1's through an mcon whose met1 joins the
 #    rail, over X's strap), VPWR sources up
@@ -176,22 +198,18 @@ proc trk {box dir} {
     if {$dir > 0} { return [expr {int(ceil(double($x1 + $h - $t0) / $dt))}] }
     return [expr {int(floor(double($x2 - $h - $t0) / $dt))}]
 }
-# QI's met1 runs over the input pads along the contact row, and QNI's
-# over the middle at the p contacts' height, so each input pad rises on
-# li1 (nothing else stands over the middle of the cell) to the track
-# crossing above QNI's run: there a router's mcon and met1 pad (long in
-# x) keep met1.2 from QNI's run and from the VPWR rail (the access point,
-# where the pin is labelled)
-set ya [track y 6]
-set qnitop [+ $yp $hc $me]                                 ;# QNI's run and pads
-if {[- $ya $hc $me] < [+ $qnitop $ms] || [+ $ya $hc $me] > [- $H [/ [T rail] 2] $ms]} {
-    error "occam: the inputs' access pads do not fit between QNI's run and the VPWR rail (met1.2)"
-}
+# QI's met1 runs over the input pads, so each input pad rises on li1
+# (short: the pins' load is the pulse generator's and the previous
+# stage's) to its access point between QI's and QNI's lanes, on the
+# nearest x track where a router's pad keeps met1.2 from QNI's and QI's
+# strap mcons (D's and D_N's step off the track by that)
+set ape [+ $hc $me]                                        ;# met1.4
 foreach {p dir} {D 1 CKP 0 D_N -1} {
     set tx [track x [expr {$dir == 0 ? round(double(([lindex $pad($p) 0] + [lindex $pad($p) 2]) / 2 - $t0) / $dt) : [trk $pad($p) $dir]}]]
-    set sq [list [- $tx $hw] [- $ya $hw] [+ $tx $hw] [+ $ya $hw]]
+    if {$p eq "D"}   { set tx [max $tx [+ [lindex $qnipad 2] $ms $ape]] }    ;# met1.2
+    if {$p eq "D_N"} { set tx [min $tx [- [lindex $qipad 0] $ms $ape]] }     ;# met1.2
     rect li [- $tx $hw] [lindex $pad($p) 1] [+ $tx $hw] [+ $ya $hw]
-    pin $p li {*}$sq
+    pin $p li {*}$pad($p)    ;# on the pad (the slice form draws the riser in to nothing)
 }
 set ty [track y 2]
 foreach {k p dir} {0 Q_N -1 3 Q 1} {
