@@ -6,10 +6,14 @@
 # through a via. An access point is a spot where
 #   - the mcon (mcon.1) lies inside the pin's li1 (the labelled shape and
 #     all li1 touching it);
-#   - its met1 pad, met1.4 round the mcon and met1.5 more along one axis
-#     (either axis), keeps met1.2 from every met1 of another net (the
-#     rails included) and stays met1.2/2 inside the cell's sides, so that
-#     a neighbour's pad or its own never meet across the boundary;
+#   - its met1 pad keeps met1.2 from every met1 of another net (the rails
+#     included) and stays met1.2/2 inside the cell's sides, so that a
+#     neighbour's pad or its own never meet across the boundary. The pad
+#     is what a router's stack leaves there: the larger of the mcon's
+#     (met1.4 round it, met1.5 more along one axis) and the via1's (via1
+#     as Magic draws it, with via.4a round the cut, and via.5a more along
+#     one axis), the longer side along either axis: a pad between two
+#     met1 wires of the cell is reached from met2 through that via1;
 #   - the mcon keeps mcon.2 from every mcon of another net.
 # Every value comes from occam::rules (asked of Magic). The geometry is the
 # built .mag (occam::compact::readmag).
@@ -30,6 +34,10 @@ proc occam::reach::points {geo {bbox ""}} {
     set rects [dict get $geo rects]
     set hc [/ [R mcon.w] 2]                                ;# mcon.1
     set e4 [R m1.mcon] ; set e5 [R m1.mcond]               ;# met1.4, met1.5
+    set hv [/ [R via1.w] 2] ; set v5 [R m1.via1d]          ;# via.1a + via.4a, via.5a
+    # the pad's half sides: short and long
+    set ps [max [+ $hc $e4] $hv]
+    set pl [max [+ $hc $e5] [+ $hv $v5]]
     set ms [R m1.s] ; set cs [R mcon.s]                    ;# met1.2, mcon.2
     set li {} ; set m1 {} ; set vi {}
     foreach r $rects {
@@ -71,7 +79,7 @@ proc occam::reach::points {geo {bbox ""}} {
             set cut [list [- $x $hc] [- $y $hc] [+ $x $hc] [+ $y $hc]]
             if {![occam::compact::covered $net {*}$cut]} continue
             set ok 0
-            foreach {ex ey} [list [+ $hc $e5] [+ $hc $e4] [+ $hc $e4] [+ $hc $e5]] {
+            foreach {ex ey} [list $pl $ps $ps $pl] {
                 set pad [list [- $x $ex] [- $y $ey] [+ $x $ex] [+ $y $ey]]
                 if {$bbox ne ""} {
                     lassign $pad p1 p2 p3 p4
@@ -117,7 +125,7 @@ proc occam::reach::check {magfile cell} {
     }
     if {![dict size $pts]} { return [list ERROR "$cell: no signal pin on li1"] }
     if {[llength $bad]} {
-        return [list FAIL "$cell: no access point (mcon.1 in the pin's li1, met1.4/met1.5 pad met1.2 clear) on [join $bad {, }]; reached: [join $good {, }]"]
+        return [list FAIL "$cell: no access point (mcon.1 in the pin's li1, its mcon or via1 pad met1.2 clear) on [join $bad {, }]; reached: [join $good {, }]"]
     }
     return [list PASS "[dict size $pts] signal pins, each with an access point: [join $good {, }]"]
 }
