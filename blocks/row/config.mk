@@ -39,3 +39,7 @@ export CTS_ARGS = -clk_nets CLK -repair_clock_nets
 # delay stage's drawing, not the flow, is to blame: see reports/block_row.md
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# a clean run ends its detailed routing within 10 rounds here; a run the
+# router cannot finish stops after 20 (not 64) and reports its faults
+export DETAILED_ROUTE_END_ITERATION = 20
