@@ -60,11 +60,18 @@ if {$rsum > 0} {
 }
 append md "\n## Pitch sweep\n\nOne of each cell at each candidate pitch: the cells that fit, and their\n"
 append md "total area (a cell that does not fit counts at its row area).\n\n"
-append md "The 32-bit macro column: the cells the tiled slice macro holds (k = 4:\n"
-append md "8 x 5 latches, 5 pulse generators, 6 delay stages) at that pitch,\n"
-append md "without wiring overhead.\n\n"
+# the tiled macro's cells, counted from the register's structure
+source [file join $root tcl occam register.tcl]
+set macro [dict create]
+foreach inst [occam::register::instances] {
+    dict incr macro [string map {occam_slice__ occam_row__} [dict get $inst cell]]
+}
+set kinds {}
+dict for {mc cnt} $macro { lappend kinds "$cnt x [string map {occam_row__ {}} $mc]" }
+append md "The 32-bit macro column: the cells the tiled slice macro holds\n"
+append md "(tcl/occam/register.tcl, k = $occam::register::k: [join $kinds {, }]) at that\n"
+append md "pitch, without wiring overhead.\n\n"
 append md "| pitch (um) | tracks | cells that fit | total area (um2) | 32-bit macro cells (um2) |\n|---|---|---|---|---|\n"
-set macro {occam_row__ssaspl_1 40 occam_row__pgen_1 5 occam_row__dly_1 6}
 foreach t $tracks {
     set fit 0 ; set area 0
     foreach cell $cells {
