@@ -26,8 +26,10 @@
 #      it over its p drain (right end of the p strip) to above the X_N gate
 #      pad, down to it.
 #   The risers stand where every input pin keeps an access point (an mcon
-#   in its li1 whose met1 pad keeps met1.2 from other nets): A_N's on the
-#   first track, B_N's and A's on their pads, B's on its pad widened right.
+#   in its li1 whose met1 pad -- the larger of an mcon's and a via1's,
+#   what a router's stack leaves -- keeps met1.2 from other nets): A_N's
+#   on the first track, A's on its pad, B_N's on its pad widened right,
+#   B's on its pad widened right.
 # The same script with the names exchanged (A<->A_N, B<->B_N, X<->X_N) is
 # occam_row__or2_1.
 # Steps: names, frame, row, transistors, gates, rails, X, X_N, pins.
@@ -49,6 +51,9 @@ set padx [+ $hc [R licon.poly]]                           ;# licon.8
 set pp [+ [* 2 $padx] [R poly.s]]                         ;# pad pitch: poly.2
 set jog [- $padx $hl]                                     ;# pad flush with a gate edge
 set mc [+ $hc [R m1.mcon]]                                ;# met1.4
+# a router's pad on an input: the larger of an mcon's (met1.4) and a
+# via1's (via.1a with via.4a), its short half side (the long one in y)
+set ap [max $mc [/ [R via1.w] 2]]
 
 # -- the contact row and the device widths (slice: n <= 0.60, p 0.36)
 set yc [pcrow]
@@ -127,24 +132,29 @@ lassign [dict get $p c1] x1 y1 x2 y2
 rect li $x1 $y1 $x2 $H
 
 # -- the crossing, kept clear of the input pins' access points (an mcon
-#    in the pin's li1 whose met1.4/met1.5 pad keeps met1.2 from other nets):
+#    in the pin's li1 whose router's pad keeps met1.2 from other nets):
 #    X's riser stands met1.2 right of A_N's access pad on the first li1
-#    track, so that B_N's pad fits on its own pad; the X gate's mcon sits
+#    track, B_N's access pad met1.2 right of it on B_N's pad (widened
+#    right); the X gate's mcon sits
 #    on a li1 tail left of its pad, met1.2 from the X_N gate's mcon pad;
 #    X_N rises met1.2 right of that, B's access pad met1.2 further right on
 #    B's pad (widened), and A's pad has no met1 over it.
 set ms [R m1.s]
 set yn [/ [+ [lindex [dict get $n c1] 1] [lindex [dict get $n c1] 3]] 2]
 set yp [/ [+ [lindex [dict get $p c0] 1] [lindex [dict get $p c0] 3]] 2]
-set xr [+ [track x 0] $mc $ms $hm]                        ;# met1.2
+set xr [+ [track x 0] $ap $ms $hm]                        ;# met1.2
+set xbn [+ $xr $hm $ms $ap]                               ;# B_N's access, met1.2
 set x3 [+ $P(2) $mc $ms $mc]                              ;# met1.2 (pads mdir y)
 set xv [+ $x3 $mc $ms $hm]                                ;# met1.2
-set xb [+ $xv $hm $ms $mc]                                ;# B's access, met1.2
+set xb [+ $xv $hm $ms $ap]                                ;# B's access, met1.2
 if {[- [lindex $padA 0] [+ $xb $hc]] < $ls} {
     fail $cell li.3 "B's widened pad meets A's"
 }
-if {[+ $xr $hm $ms $mc] > [+ $P(1) $hc]} {
+if {[+ $xbn $ap $ms] > [- $P(2) $mc]} {
     fail $cell met1.2 "X's riser leaves B_N no access pad"
+}
+if {[- [lindex $padPXN 0] [+ $xbn $hc]] < $ls} {
+    fail $cell li.3 "B_N's widened pad meets X_N's gate pad"
 }
 
 # -- X: n drain (node 1) along the n-contact height to the riser, up to an
@@ -155,7 +165,9 @@ mcon $xX $yn x
 lassign [dict get $p c0] x1 y1 x2 y2
 set tailX [list [- $xr $hc] $y1 $x2 $y2]
 rect li {*}$tailX
-mcon $xr $yp x
+#    (its pad short in x: a router's met1 wire rising from B_N's access
+#    point keeps met1.2 from it)
+mcon $xr $yp y
 rect li [- $x3 $hc] [- $yc $hc] $P(3) [+ $yc $hc]
 mcon $x3 $yc y
 run m1 [list $xr $yp $xr $yn $x3 $yn $x3 $yc]
@@ -179,6 +191,9 @@ set padB [list $x1 $y1 [max $x2 [+ $xb $hc]] $y2]
 rect li {*}$padB
 pin $N(A_N) li {*}[pinpad $padAN]
 pin $N(A)   li {*}[pinpad $padA]
+lassign $padBN x1 y1 x2 y2
+set padBN [list $x1 $y1 [max $x2 [+ $xbn $hc]] $y2]
+rect li {*}$padBN
 pin $N(B_N) li {*}$padBN
 pin $N(B)   li {*}$padB
 pin $N(X)   li {*}[pinpad $tailX "" $tyo]

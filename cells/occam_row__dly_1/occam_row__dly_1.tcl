@@ -17,6 +17,10 @@
 #   pad on met1 (mcons on the strap and on N1's pad), clear of A's access
 #   point (an mcon on A's contact, where the tiled macro lands a via1); X's drains are
 #   joined by a li1 strap at the right side, li.3 right of N1's pad.
+#   N1's mcon stands left of its contact, on the pad's li1 widened left,
+#   its met1 pad short in x: the pad keeps a router's pad on X's strap
+#   (an mcon's, met1.5 long in x) met1.2 away, and a router's met1 wire
+#   on X's track beside the cell's right side clear of it.
 # The rail node's contacts keep li.3 (with li.5) from the contact row.
 # Steps: frame, contact row, transistors, gates, N1, X, rails, pins.
 namespace path {::tcl::mathop ::tcl::mathfunc ::occam ::occam::row}
@@ -83,10 +87,24 @@ rect li $sx1 $sy1 $sx2 $sy2
 #    there: kp is half a via1, via.5a, met1.2)
 set sxm [dict get $n1 n0]
 mcon $sxm $yc x
-mcon $gn $yc x
+#    N1's mcon: its met1 pad (met1.4 across, short in x) met1.2 left of a
+#    router's pad centred on X's strap, long in x: the larger of an mcon's
+#    (met1.5) and a via1's (via.4a, via.5a)
+set me [R m1.mcon] ; set ms [R m1.s]
+set med [- [max [+ $hc [R m1.mcond]] [+ [/ [R via1.w] 2] [R m1.via1d]]] $hc]
+lassign [dict get $n2 c1] ox1 - ox2 -
+set xs1 [+ [lindex $padN 2] $ls]                          ;# li.3: X's strap
+set xsc [/ [+ $xs1 [max [+ $xs1 $lw] $ox2]] 2]
+set xm [min $gn [- $xsc $hc $med $ms $me $hc]]            ;# met1.5/via.5a, met1.2, met1.4
+lassign $padN px1 py1 px2 py2
+if {$xm - $hc < $px1} {
+    set padN [list [- $xm $hc] $py1 $px2 $py2]
+    rect li {*}$padN
+}
+mcon $xm $yc y
 set kp [+ [/ [R via1.w] 2] [R m1.via1d] [R m1.s]]
 set yl [- $yc $kp [/ [R m1.w] 2]]
-run m1 [list $sxm $yc $sxm $yl $gn $yl $gn $yc]
+run m1 [list $sxm $yc $sxm $yl $xm $yl $xm $yc]
 # A's access point for the tiled slice macro: an mcon on its contact
 access A $ga $yc
 

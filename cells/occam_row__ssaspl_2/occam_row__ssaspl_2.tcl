@@ -148,30 +148,63 @@ foreach {kn s kp} [list c0 $pL c1 c2 $pL c3 c6 $pR c0 c8 $pR c2] {
 #    overlaps its p contact's mcon pad (so that the slice form, which
 #    keeps the order of overlapping shapes, need not stack them)
 set hm [/ [R m1.w] 2]
+# The inputs' access points (where a router lands on D, CKP, D_N and goes
+# up through a via1: its lanes leave no met1 way out) stand between the
+# lanes on three li1 tracks in x -- the met2 tracks, a pitch apart, so
+# that two neighbours' stacks keep met1.2 and met2.2 in any orientation.
+# The router's pad there is the larger of an mcon's (met1.4, met1.5) and
+# a via1's (via.4a, via.5a), its half sides aps and apl; the strap mcons
+# of QNI and QI beside D and D_N step aside (onto their li1, short in x)
+# until that pad keeps met1.2 from them, long side either way.
+# trk -- index of the first li1 track in x whose wire fits right of a
+#        box's left edge (dir 1), or the last left of its right edge (-1)
+proc trk {box dir} {
+    lassign $box x1 - x2 -
+    lassign [T track_x] t0 dt
+    set h [/ [R li.w] 2]
+    if {$dir > 0} { return [expr {int(ceil(double($x1 + $h - $t0) / $dt))}] }
+    return [expr {int(floor(double($x2 - $h - $t0) / $dt))}]
+}
+set aps [max [+ $hc $me] [/ [R via1.w] 2]]                 ;# met1.4, via.4a
+set apl [max [+ $hc $med] [+ [/ [R via1.w] 2] [R m1.via1d]]]   ;# met1.5, via.5a
+set ax(D)   [track x [trk $pad(D) 1]]
+set ax(CKP) [track x [expr {round(double(([lindex $pad(CKP) 0] + [lindex $pad(CKP) 2]) / 2 - $t0) / $dt)}]]
+set ax(D_N) [track x [trk $pad(D_N) -1]]
+if {$ax(CKP) - $ax(D) < $dt || $ax(D_N) - $ax(CKP) < $dt} {
+    error "occam: the inputs' access tracks are not a track pitch apart"
+}
 # (its top edge not level with the contact row's li1 pads' bottom: the
 # compactor would tie the two edges)
 set yi [+ $ymn $hc $me $ms $hm]                            ;# met1.2
 if {$yi + $hm == $yc - $hc} { incr yi [u 0.015] }
 # (and the access point's li1 square clear above the input pads' li1, on
 # the riser alone)
-set ya [max [+ $yi $hm $ms $hc $med] [+ $yc $hc [R li.licon] $hw]]   ;# met1.2, li.5
-set yq [+ $ya $hc $med $ms $hm]                            ;# met1.2
-if {[+ $yi $hm] <= [- $yc $hc $med] || [- $yq $hm] >= [+ $yp $hc $me]} {
+set ya [max [+ $yi $hm $ms $apl] [+ $yc $hc [R li.licon] $hw]]   ;# met1.2, li.5
+set yq [+ $ya $apl $ms $hm]                                ;# met1.2
+if {[+ $yi $hm] <= [- $yc $hc $med] || [- $yq $hm] >= [+ $yp $hc $med]} {
     error "occam: QI's or QNI's lane misses its mcon pads"
 }
 # (each mcon pad widened in y to its lane's far side: no sliver of met1
 # where a pad and a lane overlap)
 set qix [dict get $n n6] ; set gqix [dict get $n n1]
-foreach x [list $gqix $qix] {
+set xqi [max $qix [+ $ax(D_N) $apl $ms $hc $me]]            ;# met1.2, met1.4
+foreach x [list $gqix $xqi] {
     set qipad [mcon $x $yc y]
     rect m1 [lindex $qipad 0] [- $yi $hm] [lindex $qipad 2] [lindex $qipad 3]
 }
-run m1 [list $gqix $yi $qix $yi]
+if {[- [lindex $pad(QNI) 0] [+ $xqi $hc]] < $ls} {
+    error "occam: QI's strap mcon meets QNI's pad (li.3)"
+}
+run m1 [list $gqix $yi $xqi $yi]
 set qnix [dict get $n n2] ; set gqnix [dict get $n n7]
-set qnipad [mcon $qnix $yp x]
+set xqn [min $qnix [- $ax(D) $apl $ms $hc $me]]            ;# met1.2, met1.4
+if {[- $xqn $hc] < [+ [lindex [dict get $pL c2] 2] $ls]} {
+    error "occam: QNI's strap mcon meets VPWR's contact (li.3)"
+}
+set qnipad [mcon $xqn $yp y]
 rect m1 [lindex $qnipad 0] [lindex $qnipad 1] [lindex $qnipad 2] [+ $yq $hm]
 mcon $gqnix $yc y
-run m1 [list $qnix $yq $gqnix $yq $gqnix $yc]
+run m1 [list $xqn $yq $gqnix $yq $gqnix $yc]
 
 # -- rails: VGND sources down (M1's through an mcon whose met1 joins the
 #    rail, over X's strap), VPWR sources up
@@ -189,26 +222,11 @@ foreach {s k} [list $pL c0 $pL c2 $pR c1 $pR c3] {
 # -- pins: the input pads and the output straps widened over li1 track
 #    crossings; the outputs at the n contacts' track row, away from the
 #    core (nothing else stands beyond the n strip's ends there)
-# trk -- index of the first li1 track in x whose wire fits right of a
-#        box's left edge (dir 1), or the last left of its right edge (-1)
-proc trk {box dir} {
-    lassign $box x1 - x2 -
-    lassign [T track_x] t0 dt
-    set h [/ [R li.w] 2]
-    if {$dir > 0} { return [expr {int(ceil(double($x1 + $h - $t0) / $dt))}] }
-    return [expr {int(floor(double($x2 - $h - $t0) / $dt))}]
-}
 # QI's met1 runs over the input pads, so each input pad rises on li1
 # (short: the pins' load is the pulse generator's and the previous
-# stage's) to its access point between QI's and QNI's lanes, on the
-# nearest x track where a router's pad keeps met1.2 from QNI's and QI's
-# strap mcons (D's and D_N's step off the track by that)
-set ape [+ $hc $me]                                        ;# met1.4
-foreach {p dir} {D 1 CKP 0 D_N -1} {
-    set tx [track x [expr {$dir == 0 ? round(double(([lindex $pad($p) 0] + [lindex $pad($p) 2]) / 2 - $t0) / $dt) : [trk $pad($p) $dir]}]]
-    if {$p eq "D"}   { set tx [max $tx [+ [lindex $qnipad 2] $ms $ape]] }    ;# met1.2
-    if {$p eq "D_N"} { set tx [min $tx [- [lindex $qipad 0] $ms $ape]] }     ;# met1.2
-    rect li [- $tx $hw] [lindex $pad($p) 1] [+ $tx $hw] [+ $ya $hw]
+# stage's) to its access point between QI's and QNI's lanes, on its track
+foreach p {D CKP D_N} {
+    rect li [- $ax($p) $hw] [lindex $pad($p) 1] [+ $ax($p) $hw] [+ $ya $hw]
     pin $p li {*}$pad($p)    ;# on the pad (the slice form draws the riser in to nothing)
 }
 set ty [track y 2]
