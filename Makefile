@@ -326,13 +326,15 @@ $(BR)/$(BRTOP).v: tcl/occam/block_row.tcl tcl/occam/register.tcl scripts/block_r
 	  $(foreach c,$(ROW),cells/$(c)/$(c).cdl)
 	@mkdir -p $(BR); $(TCLSH) scripts/block_row_netlist.tcl $@
 # the flow: one run (about 2 minutes on 2 cores); PASS when it ends with a
-# routed GDS and the detailed router left no violation
+# routed GDS and the detailed router left no violation. (The flow's make
+# runs on its own, without this make's flags: under -k and -j it asked for
+# files its own rules had not yet made.)
 block-row: $(R)/$(BRTOP).route
 $(R)/$(BRTOP).route: $(BR)/$(BRTOP).v $(ROW:%=$(S)/%.built) $(ROW_LEF) $(CORNERS:%=lib/occam_row__%.lib) \
 	  blocks/row/config.mk blocks/row/constraint.sdc blocks/row/protect.tcl | $(R)
 	@echo "block-row: OpenROAD flow on $(BRTOP) (log $(BR)/flow.log)"
 	@rm -rf $(BR)/orfs $(BR)/gds; mkdir -p $(BR)/gds; cp $(foreach c,$(ROW),$(C)/$(c)/$(c).gds) $(BR)/gds/; \
-	 $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/row/config.mk \
+	 env -u MAKEFLAGS -u MFLAGS make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/row/config.mk \
 	   WORK_HOME=$(CURDIR)/$(BR)/orfs OCCAM_ROOT=$(CURDIR) OCCAM_BLOCK=$(CURDIR)/$(BR) NUM_CORES=2 \
 	   > $(BR)/flow.log 2>&1; rc=$$?; \
 	 v=`grep "Number of violations" $(BR)/flow.log | tail -1 | awk '{print $$NF}' | tr -d .`; \
