@@ -32,10 +32,15 @@ export TNS_END_PERCENT  = 100
 # works on the pin net CLK alone
 export CTS_ARGS = -clk_nets CLK -repair_clock_nets
 
-# one free site beside every cell: without it the detailed router ends
-# with met1 spacing faults (6 to 10, after 40 rounds) beside the delay
-# stage's output X, whose wire on the track at the cell's right side passes
-# 0.075 um from the cell's inner mcon pad of N1 (met1.2 wants 0.14). The
-# delay stage's drawing, not the flow, is to blame: see reports/block_row.md
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# no free site beside the cells (CELL_PAD_IN_SITES_* = 0): the cells
+# abut, and the detailed router must still end with no violation. That
+# asks every signal pin for an access point where a router's stack (an
+# mcon, then a via1: the larger pad) keeps met1.2 from the cell's other
+# met1 (`make access`), neighbouring access points a met2 track apart
+# where the cell's lanes leave no met1 way out (occam_row__ssaspl_2), and
+# no inner met1 pad where a router's wire leaves an access point or runs
+# on a track along the cell's side (occam_row__dly_1's N1, occam_row__and2_1's
+# and occam_row__or2_1's X): before those were drawn so, the router needed a
+# free site beside every cell.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 0
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 0
