@@ -18,5 +18,5 @@ parasitic R and C; tt_025C_1v80 = tt, 25 C, 1.80 V; ss_100C_1v60 = ss,
 
 | Corner | Result | Delay stage rise / fall (ps) | Pulse (ps) | Pulse edge rise / fall (ps) | Gap to next pulse (ps) | Both high (V) | Latch min PW (ps) | Required (ps) | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | PASS | 483.2 / 225.6 | 411.3 | 400.6 / 136.0 | 19.8 | 0.821 | 191.9 | 239.9 | 114 % |
-| ss_100C_1v60 | PASS | 933.2 / 422.9 | 793.6 | 755.5 / 208.1 | 39.2 | 0.729 | 355.2 | 444.0 | 123 % |
+| tt_025C_1v80 | PASS | 483.3 / 225.6 | 407.7 | 409.6 / 140.0 | 20.9 | 0.821 | 189.2 | 236.5 | 116 % |
+| ss_100C_1v60 | PASS | 933.4 / 423.0 | 787.3 | 759.7 / 212.1 | 41.9 | 0.726 | 345.9 | 432.4 | 128 % |
