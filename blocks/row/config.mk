@@ -48,3 +48,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 0
 # a clean run ends its detailed routing within 10 rounds here; a run the
 # router cannot finish stops after 20 (not 64) and reports its faults
 export DETAILED_ROUTE_END_ITERATION = 20
+
+# the block's pins on its left and right sides only: the PDN's met4 straps
+# run up and down, and where one crosses the top or bottom rail its via
+# stack (met2 and met3 pads 1.6 um wide) sits under the die edge, a
+# micron from any pin placed on that edge over it. A pin there left the
+# detailed router one met2 spacing fault it could not clear (MUX_X_N
+# beside VSS's stack, 20 rounds); the sides have room for all 19 pins.
+export PLACE_PINS_ARGS = -exclude top:* -exclude bottom:*

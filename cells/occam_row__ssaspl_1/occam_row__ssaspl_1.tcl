@@ -150,7 +150,8 @@ if {$ax - $hc < [lindex $pad(g0) 2] + $ls} {
 }
 rect li [- $ax $hc] $dy1 [+ $ax $hc] $ay
 access D $ax $ay
-set cx [+ [/ [+ $ls 1] 2] $hc]                             ;# li.3 (half) from the side
+set cx [max [+ [/ [+ $ls 1] 2] $hc] \
+            [+ [/ [R via1.w] 2] [/ [+ $ms 1] 2]]]              ;# li.3, met1.2 (half) from the side
 if {$cx + $kp + [/ [R via1.w] 2] + [R m1.via1d] > $ax} {
     fail occam_row__ssaspl_1 met1.2 "CKP's access point does not fit left of D's"
 }

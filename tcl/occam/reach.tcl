@@ -124,10 +124,57 @@ proc occam::reach::check {magfile cell} {
         }
     }
     if {![dict size $pts]} { return [list ERROR "$cell: no signal pin on li1"] }
+    set side [sides $geo $bbox]
+    if {[llength $side]} {
+        return [list FAIL "$cell: [join $side {; }]"]
+    }
     if {[llength $bad]} {
         return [list FAIL "$cell: no access point (mcon.1 in the pin's li1, its mcon or via1 pad met1.2 clear) on [join $bad {, }]; reached: [join $good {, }]"]
     }
     return [list PASS "[dict size $pts] signal pins, each with an access point: [join $good {, }]"]
+}
+
+#----------------------------------------------------------------------
+# occam::reach::sides -- the cell's own li1 and met1 off its sides: a
+# neighbour abutted left or right may draw (or a router may route) the
+# same layer up to half a spacing from the shared side, so every shape
+# that does not run the cell's whole width (the rails) keeps li.3/2 and
+# met1.2/2 from the left and right sides. Returns the faults.
+#----------------------------------------------------------------------
+proc occam::reach::sides {geo bbox} {
+    if {$bbox eq ""} { return {} }
+    lassign $bbox bx1 - bx2 -
+    set lim [dict create li [/ [R li.s] 2] m1 [/ [R m1.s] 2]]    ;# li.3, met1.2
+    set name [dict create li li.3 m1 met1.2]
+    set bad {}
+    foreach k {li m1} {
+        # the layer's shapes; the rails (and their own shapes touching
+        # them) are exempt
+        set all {} ; set rail {}
+        foreach r [dict get $geo rects] {
+            if {$k ni [occam::compact::classes [lindex $r 0]]} continue
+            lassign $r type x1 y1 x2 y2
+            lappend all [list $x1 $y1 $x2 $y2]
+        }
+        # (Magic stores a rail in pieces: a rail is a group of touching
+        # shapes that reaches both sides)
+        foreach b $all {
+            if {[lindex $b 0] > $bx1 || $b in $rail} continue
+            set grp [concat [list $b] [closure $all [list $b]]]
+            foreach g $grp {
+                if {[lindex $g 2] >= $bx2} { set rail [concat $rail $grp] ; break }
+            }
+        }
+        foreach b $all {
+            if {$b in $rail} continue
+            lassign $b x1 y1 x2 y2
+            set d [min [- $x1 $bx1] [- $bx2 $x2]]
+            if {$d < [dict get $lim $k]} {
+                lappend bad "$k at ([um $x1] [um $y1] [um $x2] [um $y2]) is [um $d] um from a side, [dict get $name $k] asks [um [dict get $lim $k]] (half the spacing)"
+            }
+        }
+    }
+    return $bad
 }
 
 #----------------------------------------------------------------------
