@@ -9,6 +9,8 @@
 #   swap:<A>:<B>     pins A and B exchange their shapes (ports keep order)
 #   cover:<PIN>      a met1 plate of no net over pin PIN's li1 shape, met1.2
 #                    beyond it on every side (a router can no longer reach it)
+#   edge             a met1 wire of no net on the cell's left side (met1.2
+#                    from a neighbour's met1 is no longer kept)
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require occam
@@ -116,6 +118,16 @@ foreach line [split $env(CASES) \n] {
             # (.mag coordinates are in half units under magscale 1 2)
             set k [expr {[regexp {\nmagscale 1 2\n} $text] ? 1 : 2}]
             occam::rect m1 [- [* $k $x1] $s] [- [* $k $y1] $s] [+ [* $k $x2] $s] [+ [* $k $y2] $s]
+        }
+        edge {
+            # a met1 wire of the least width touching the cell's left side
+            # half-way up (a neighbour's met1 across the side would meet it)
+            set bb [property FIXED_BBOX]
+            if {$bb eq ""} { error "cell $cell has no FIXED_BBOX for the edge damage" }
+            lassign $bb bx1 by1 bx2 by2
+            set w [occam::R m1.w]
+            set ym [/ [+ $by1 $by2] 2]
+            occam::rect m1 $bx1 [- $ym $w] [+ $bx1 $w] [+ $ym $w]
         }
         default { error "unknown damage '$damage'" }
     }
