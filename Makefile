@@ -22,6 +22,9 @@ S := $(B)/stamp
 ROW := $(shell grep -v '^\#' cells/row.list)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 PKG := $(wildcard tcl/occam/*.tcl)
+# the helpers the ngspice tools and the tclsh checks source
+SPICE_LIB := scripts/lib/spice.tcl scripts/lib/result.tcl
+CHECK_LIB := tests/lib/check.tcl scripts/lib/result.tcl
 
 CELL ?=
 ifneq ($(CELL),)
@@ -270,7 +273,7 @@ $(R)/$(BSTOP).lvs: $(S)/$(BSTOP).extracted $(BS)/sch/$(BSTOP).spice scripts/lvs.
 # the build), each slice's subcircuit its own R-C extraction
 # (scripts/block_slice_simnet.tcl)
 BS_RC := $(foreach c,$(BS_SLICES),$(SL)/$(c)/$(c)_rc.spice)
-$(R)/$(BSTOP).sim_%: $(R)/$(BSTOP).build scripts/block_slice_sim.tcl scripts/block_slice_simnet.tcl \
+$(R)/$(BSTOP).sim_%: $(R)/$(BSTOP).build scripts/block_slice_sim.tcl $(SPICE_LIB) scripts/block_slice_simnet.tcl \
 	  $(BS_SLICES:%=$(S)/%.sliced)
 	@$(BS_IF) rm -f $@; mkdir -p $(BS)/sim; \
 	   if $(TCLSH) scripts/block_slice_simnet.tcl $(BS)/$(BSTOP)/sim/$(BSTOP)_c.spice $(BSTOP) \
@@ -283,13 +286,13 @@ $(R)/$(BSTOP).sim_%: $(R)/$(BSTOP).build scripts/block_slice_sim.tcl scripts/blo
 # built of the slices' extracted netlists, no wiring
 $(BS)/pre/$(BSTOP).spice: $(BS_SLICES:%=$(S)/%.sliced) scripts/block_slice_sch.tcl tcl/occam/register.tcl
 	@mkdir -p $(BS)/pre; $(TCLSH) scripts/block_slice_sch.tcl $@ $(SL) "@/@_rc.spice" > /dev/null
-$(R)/$(BSTOP).presim_%: $(BS)/pre/$(BSTOP).spice scripts/block_slice_sim.tcl
+$(R)/$(BSTOP).presim_%: $(BS)/pre/$(BSTOP).spice scripts/block_slice_sim.tcl $(SPICE_LIB)
 	@$(TCLSH) scripts/block_slice_sim.tcl -corner $* -netlist $< -cell $(BSTOP) -out $@ -work $(BS)/sim \
 	   -label "slices only, before layout" > /dev/null; echo "block-slice presim $*: `head -1 $@`"
 
 # the shift test shown to bite: the generated schematic with L1 of group 1
 # fed D and D_N swapped must show that latch's bit wrong (3 clocks, tt)
-$(R)/$(BSTOP).sim_catches_a_swapped_latch: $(BS)/sch/$(BSTOP).spice scripts/block_slice_sim.tcl | $(R)
+$(R)/$(BSTOP).sim_catches_a_swapped_latch: $(BS)/sch/$(BSTOP).spice scripts/block_slice_sim.tcl $(SPICE_LIB) | $(R)
 	@mkdir -p $(BS)/dmg; awk '$$1 == "XL1_1" { t = $$3; $$3 = $$4; $$4 = t } { print }' $< > $(BS)/dmg/$(BSTOP)_swap.spice; \
 	 if ! grep -q "^XL1_1 P[0-9]* SI_N SI " $(BS)/dmg/$(BSTOP)_swap.spice; then \
 	   echo "ERROR the damaged copy was not made (no XL1_1 CKP D D_N line in $<)" > $@; \
@@ -368,7 +371,7 @@ $(R)/$(BRTOP).sta_%: $(R)/$(BRTOP).route scripts/block_row_sta.tcl
 	   sta -no_init -exit scripts/block_row_sta.tcl > $(BR)/sta_$*.log 2>&1; test -f $@ || echo "ERROR OpenSTA did not run" > $@ \
 	 $(BR_FI); echo "block-row sta $*: `head -1 $@`"
 # the shift test on the extracted netlist (with capacitance), one ngspice per corner
-$(R)/$(BRTOP).sim_%: $(R)/$(BRTOP).drc_magic scripts/block_row_sim.tcl scripts/block_slice_sim.tcl
+$(R)/$(BRTOP).sim_%: $(R)/$(BRTOP).drc_magic scripts/block_row_sim.tcl scripts/block_slice_sim.tcl $(SPICE_LIB)
 	@$(BR_IF) $(TCLSH) scripts/block_row_sim.tcl -corner $* -netlist $(BR)/signoff/$(BRTOP)_c.spice -cell $(BRTOP) \
 	   -out $@ -work $(BR)/sim > /dev/null $(BR_FI); echo "block-row sim $*: `head -1 $@ | cut -c1-100`"
 BR_CHECKS := $(R)/$(BRTOP).route $(R)/$(BRTOP).drc_magic $(R)/$(BRTOP).drc_klayout $(R)/$(BRTOP).lvs \
@@ -436,7 +439,7 @@ $(S)/damage.made: $(ROW:%=$(S)/%.built) $(DMG_SLICE_CELLS:%=$(S)/%.sliced) tests
 	 CASES="`grep -v '^#' tests/cases/damage.list | awk '$$2 ~ /^occam_slice__/'`" BUILD=$(SL) OUT=$(D) \
 	   $(MAGIC) scripts/damage.tcl >> $(S)/damage.log 2>&1; grep -h "^damage " $(S)/damage.log; \
 	 test `grep -c "^damage " $(S)/damage.log` -eq $(words $(DMG_LINES)) && touch $@
-$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl scripts/lvs.tcl scripts/drc_klayout.tcl scripts/slice_cdl.tcl \
+$(S)/damage.checked: $(S)/damage.made scripts/sim.tcl $(SPICE_LIB) scripts/lvs.tcl scripts/drc_klayout.tcl scripts/slice_cdl.tcl \
 	  scripts/access.tcl tcl/occam/reach.tcl | $(R)
 	@CELLS="$(DMG_ROW)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl > $(S)/damage.drc.log 2>&1
 	@$(if $(DMG_SLICE),TAPS=0 CELLS="$(DMG_SLICE)" BUILD=$(D) OUT=$(R) $(MAGIC) scripts/drc_magic.tcl >> $(S)/damage.drc.log 2>&1,true)
@@ -479,7 +482,7 @@ $(REGEN_LEF): $(ROW:%=$(S)/%.built) scripts/lef.tcl
 # one ngspice session per corner holds every cell (scripts/char.tcl); the
 # per-cell results <cell>.char_<corner> go to the summary
 char: $(CORNERS:%=$(S)/char_%.done)
-$(S)/char_%.done: $(ROW:%=$(S)/%.extracted) scripts/char.tcl $(CHAR_IN) | $(R)
+$(S)/char_%.done: $(ROW:%=$(S)/%.extracted) scripts/char.tcl $(SPICE_LIB) $(CHAR_IN) | $(R)
 	@echo "char $*: $(words $(ROW)) cells in one ngspice session"
 	@rm -rf $(V)/char/$*; $(TCLSH) scripts/char.tcl -corner $* -build $(B) -out $(V)/char -results $(R) \
 	   -cells "$(ROW)" > $(V)/char_$*.log 2>&1; \
@@ -503,30 +506,31 @@ views-check: $(R)/views_lef_pins.test $(R)/views_equal.test $(CORNERS:%=$(R)/vie
              $(R)/views_sta.test $(R)/views_yosys.test $(R)/views_openroad.test $(R)/views_damage.test
 
 $(R)/views_lef_pins.test: $(ROW_LEF) $(ROW:%=$(S)/%.built) tests/50_views_lef_pins_lie_on_drawn_pin_shapes.tcl \
-                          scripts/lefread.tcl scripts/gdsread.tcl | $(R)
+                          scripts/lefread.tcl scripts/gdsread.tcl $(SPICE_LIB) $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/50_views_lef_pins_lie_on_drawn_pin_shapes.tcl -lef $(ROW_LEF) -build $(C) \
 	   -cells "$(ROW)" -out $@ > /dev/null; echo "views lef pins: `head -1 $@`"
-$(R)/views_equal.test: $(ROW_LEF) $(ROW_LIBS) $(REGEN_LEF) $(REGEN_LIBS) tests/51_views_lef_and_liberty_equal_regenerated.tcl | $(R)
+$(R)/views_equal.test: $(ROW_LEF) $(ROW_LIBS) $(REGEN_LEF) $(REGEN_LIBS) tests/51_views_lef_and_liberty_equal_regenerated.tcl $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/51_views_lef_and_liberty_equal_regenerated.tcl \
 	   -pairs "$(ROW_LEF) $(REGEN_LEF) $(foreach k,$(CORNERS),lib/occam_row__$(k).lib $(V)/lib/occam_row__$(k).lib)" \
 	   -out $@ > /dev/null; echo "views equal regenerated: `head -1 $@`"
 $(R)/views_resim_%.test: lib/occam_row__%.lib $(ROW:%=$(S)/%.extracted) scripts/libread.tcl \
-                         tests/52_views_liberty_arc_resimulated_within_10pct.tcl | $(R)
+                         tests/52_views_liberty_arc_resimulated_within_10pct.tcl $(SPICE_LIB) $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/52_views_liberty_arc_resimulated_within_10pct.tcl -lib $< -corner $* -build $(B) \
 	   -cells "$(ROW)" -out $@ > /dev/null; echo "views resim $*: `head -1 $@`"
-$(R)/views_sta.test: $(ROW_LIBS) tests/53_views_opensta_reads_both_liberty_files.tcl | $(R)
+$(R)/views_sta.test: $(ROW_LIBS) tests/53_views_opensta_reads_both_liberty_files.tcl $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/53_views_opensta_reads_both_liberty_files.tcl -libs "$(ROW_LIBS)" -cells "$(ROW)" \
 	   -out $@ -work $(V)/sta > /dev/null; echo "views opensta: `head -1 $@`"
-$(R)/views_yosys.test: $(ROW_LIBS) tests/54_views_yosys_reads_both_liberty_files.tcl | $(R)
+$(R)/views_yosys.test: $(ROW_LIBS) tests/54_views_yosys_reads_both_liberty_files.tcl $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/54_views_yosys_reads_both_liberty_files.tcl -libs "$(ROW_LIBS)" -cells "$(ROW)" \
 	   -out $@ > /dev/null; echo "views yosys: `head -1 $@`"
-$(R)/views_openroad.test: $(ROW_LEF) tests/55_views_openroad_reads_lef_with_kit_techlef.tcl | $(R)
+$(R)/views_openroad.test: $(ROW_LEF) tests/55_views_openroad_reads_lef_with_kit_techlef.tcl $(SPICE_LIB) $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/55_views_openroad_reads_lef_with_kit_techlef.tcl -lef $(ROW_LEF) -cells "$(ROW)" \
 	   -out $@ > /dev/null; echo "views openroad: `head -1 $@`"
 # damaged copies of the committed views, each caught by every listed check
 $(R)/views_damage.test: $(ROW_LEF) $(firstword $(ROW_LIBS)) $(REGEN_LEF) $(firstword $(REGEN_LIBS)) \
                         $(ROW:%=$(S)/%.extracted) tests/cases/views_damage.list \
-                        tests/5[0-2]_views_*.tcl tests/56_views_damaged_lef_and_liberty_are_caught.tcl | $(R)
+                        tests/5[0-2]_views_*.tcl tests/56_views_damaged_lef_and_liberty_are_caught.tcl \
+                        $(SPICE_LIB) $(CHECK_LIB) | $(R)
 	@$(TCLSH) tests/56_views_damaged_lef_and_liberty_are_caught.tcl -cases tests/cases/views_damage.list \
 	   -lef $(ROW_LEF) -lef-regen $(REGEN_LEF) -lib $(firstword $(ROW_LIBS)) -lib-regen $(firstword $(REGEN_LIBS)) \
 	   -corner $(firstword $(CORNERS)) -build $(B) -cells "$(ROW)" -out $@ > /dev/null; \
@@ -535,7 +539,7 @@ $(R)/views_damage.test: $(ROW_LEF) $(firstword $(ROW_LIBS)) $(REGEN_LEF) $(first
 # ---- interface cells: d2s delay, splitter skew (bound stated in the script)
 IO_CELLS := occam_row__d2s_1 occam_row__split_1
 io: $(R)/io.done
-$(R)/io.done: $(IO_CELLS:%=$(S)/%.extracted) scripts/measure_io.tcl | $(R)
+$(R)/io.done: $(IO_CELLS:%=$(S)/%.extracted) scripts/measure_io.tcl $(SPICE_LIB) | $(R)
 	@$(TCLSH) scripts/measure_io.tcl -build $(B) -out $(R) -report reports/io.md \
 	   -corners "$(CORNERS)" > $(R)/io.log 2>&1; grep -h "^measure_io" $(R)/io.log; touch $@
 

@@ -79,93 +79,24 @@ proc outputs {state sel} {
 
 proc rowmain {argv} {
     global env root
-    set opt [dict create -corner "" -netlist "" -cell "" -out "" -work "" -cycles "" \
-        -period "" -keep 0 -timeout 3600]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
-    foreach k {-corner -netlist -cell -out -work} {
-        if {[dict get $opt $k] eq ""} { usage "$k is required" }
-    }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
-    set corner [dict get $opt -corner]
-    set cfg [parse_corner $corner]
-    set vdd [dict get $cfg vdd]
     occam::blockrow::instances   ;# configures occam::register for the block
-    set k $occam::register::k
-    set nbits $occam::register::bits
-    set res [file normalize [dict get $opt -out]]
-    file mkdir [file dirname $res]
-    set cell [dict get $opt -cell]
-    set netlist [file normalize [dict get $opt -netlist]]
-    set ncyc [dict get $opt -cycles]
-    if {$ncyc eq ""} { set ncyc [expr {$nbits + 4}] }
-    set P [dict get $opt -period]
-    if {$P eq ""} { set P [expr {2 * (1e-9 + ($k + 3) * 1.0e-9)}] }
-    set t1 1e-9
-    set edge 50e-12
-    set stop [expr {$t1 + $ncyc * $P}]
-    set tmax 50e-12
-    set t0 [clock milliseconds]
-
     set ins {CLK SI SEL}
     set outs {}
     foreach {p d} [occam::blockrow::ports] { if {$d eq "output"} { lappend outs $p } }
-    if {[catch {read_pins $netlist $cell} pins]} {
-        write_result $res ERROR $pins
-        puts "block_row_sim $corner: ERROR $pins"
-        return
-    }
-    foreach p [concat $ins $outs VDD VSS] {
-        if {$p ni $pins} {
-            write_result $res ERROR "$netlist: .subckt $cell has no pin $p"
-            puts "block_row_sim $corner: ERROR no pin $p"
-            return
-        }
-    }
-    set work [file join [file normalize [dict get $opt -work]] ${corner}_[pid]]
-    file delete -force $work
-    file mkdir $work
+    set s [block_start $argv {-corner "" -netlist "" -cell "" -out "" -work "" -cycles "" \
+        -period "" -keep 0 -timeout 3600} block_row_sim 4 3 [concat $ins $outs VDD VSS]]
+    if {$s eq ""} return
+    dict with s {}
 
     # stimulus
     set seq [lfsr [+ $ncyc 3]]
     set si [lrange $seq 0 end-3]
     set sel [lrange $seq 3 end]
-    set clk [list 0 0]
-    for {set c 0} {$c < $ncyc} {incr c} {
-        set t [+ $t1 [* $c $P]]
-        lappend clk $t 0 [+ $t $edge] $vdd [+ $t [/ $P 2]] $vdd [+ $t [/ $P 2] $edge] 0
-    }
-    set wave {}
-    foreach bits [list $si $sel] {
-        set v [lindex $bits 0]
-        set pts [list 0 [* $v $vdd]]
-        for {set c 1} {$c < $ncyc} {incr c} {
-            set t [+ $t1 [* [- $c 1] $P] [* 0.75 $P]]
-            set w [lindex $bits $c]
-            lappend pts $t [* $v $vdd] [+ $t $edge] [* $w $vdd]
-            set v $w
-        }
-        lappend wave $pts
-    }
     set cols [concat clk [lmap p $outs {string tolower $p}]]
 
-    set deck [file join $work block_$corner.spice]
-    set data [file join $work block_$corner.data]
-    set log [file join $work block_$corner.log]
-    set f [open $deck w]
-    puts $f "* block_row_sim.tcl: $cell at $corner, $ncyc cycles of [format %.4g $P] s"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    puts $f ".option temp=[dict get $cfg temp] tnom=25 method=gear"
-    puts $f ".include $netlist"
-    puts $f "Vvdd vdd 0 $vdd"
-    puts $f "Vclk clk 0 PWL([pwl $clk])"
-    puts $f "Vsi si 0 PWL([pwl [lindex $wave 0]])"
-    puts $f "Vsel sel 0 PWL([pwl [lindex $wave 1]])"
+    set f [deck_open $s block_row_sim]
+    puts $f "Vsi si 0 PWL([pwl_text [bit_wave $si $t1 $P $edge $vdd]])"
+    puts $f "Vsel sel 0 PWL([pwl_text [bit_wave $sel $t1 $P $edge $vdd]])"
     set conn {}
     foreach p $pins {
         switch -- $p {
@@ -176,38 +107,8 @@ proc rowmain {argv} {
     }
     puts $f "Xdut [join $conn { }] $cell"
     foreach p $outs { puts $f "C[string tolower $p] [string tolower $p] 0 5f" }
-    set vcols [lmap c $cols {string cat "v(" $c ")"}]
-    puts $f ".save [join $vcols { }]"
-    puts $f ".control"
-    puts $f "set wr_singlescale"
-    puts $f "set wr_vecnames"
-    puts $f "option numdgt=7"
-    puts $f "tran [format %.4g [/ $tmax 5]] [format %.6g $stop] 0 [format %.4g $tmax]"
-    puts $f "wrdata $data [join $vcols { }]"
-    puts $f "quit"
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by block_row_sim.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
-    puts "block_row_sim $corner: $cell, $ncyc cycles of [format %.2f [* 1e9 $P]] ns; work $work"
-    set here [pwd]
-    cd $work
-    set err ""
-    if {[catch {exec timeout [dict get $opt -timeout] ngspice -b -o $log $deck} msg]} {
-        set err "ngspice: [string trim [string range $msg 0 300]]"
-    }
-    cd $here
-    if {[catch {read_data $data [llength $cols]} r]} {
-        set why "ngspice failed: $r[expr {$err ne "" ? "; $err" : ""}]; see $log"
-        write_result $res ERROR $why
-        puts "block_row_sim $corner: ERROR $why"
-        return
-    }
+    set r [deck_run $s block_row_sim $f $cols]
+    if {$r eq ""} return
     lassign $r t w
     set secs [format %.1f [/ [- [clock milliseconds] $t0] 1000.0]]
 
@@ -242,28 +143,13 @@ proc rowmain {argv} {
     if {[llength $unseen]} { lappend bad "outputs never checked at a value: [join $unseen { }]" }
     # CLK -> SO, worst
     set h [* 0.5 $vdd]
-    set soi [+ 1 [lsearch -exact $outs SO]]
-    set sos [lsort -real [concat [crossings $t [lindex $w $soi] $h rise] [crossings $t [lindex $w $soi] $h fall]]]
-    set cso 0
-    foreach tc [crossings $t [lindex $w 0] $h rise] {
-        set tx [first_after $sos $tc]
-        if {$tx ne "" && $tx - $tc < $P / 2} { set cso [max $cso [- $tx $tc]] }
-    }
-    set kv [list "clk_to_so_ps [ps $cso] ps" "period_ns [format %.2f [* 1e9 $P]] ns" \
+    set cso [clk_to_out $t [lindex $w 0] [lindex $w [+ 1 [lsearch -exact $outs SO]]] $h $P]
+    set kv [list "clk_to_so_ps [ps $cso Inf] ps" "period_ns [format %.2f [* 1e9 $P]] ns" \
         "cycles $ncyc -" "checks $nchk -" "mismatches [llength $bad] -" "run_s $secs s" \
         "corner $corner -" "vdd [format %.2f $vdd] V" "temp [dict get $cfg temp] C"]
     set summary [format "%d checks of %d outputs over %d cycles, CLK->SO %s ps, %s s" \
-        $nchk [llength $outs] $ncyc [ps $cso] $secs]
-    if {[llength $bad]} {
-        write_result $res FAIL "[llength $bad] problems: $summary" $kv [lrange $bad 0 39]
-        puts "block_row_sim $corner: FAIL [llength $bad] problems: $summary"
-        set keep 1
-    } else {
-        write_result $res PASS $summary $kv
-        puts "block_row_sim $corner: PASS $summary"
-        set keep [dict get $opt -keep]
-    }
-    if {!$keep} { file delete -force $work }
+        $nchk [llength $outs] $ncyc [ps $cso Inf] $secs]
+    verdict $res block_row_sim $corner $summary $kv $bad $work [dict get $opt -keep]
 }
 
 rowmain $argv

@@ -42,6 +42,7 @@
 # (removed unless -keep 1 or ngspice failed).
 namespace path {::tcl::mathop ::tcl::mathfunc}
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts lib spice.tcl]
 source [file join $root tcl occam register.tcl]
 
 proc usage {{msg ""}} {
@@ -49,41 +50,6 @@ proc usage {{msg ""}} {
     puts stderr "usage: tclsh scripts/block_slice_sim.tcl -corner <tt_025C_1v80|...> -netlist <file>\
         -cell <subckt> -out <result> -work <dir> \[-cycles N\] \[-period s\] \[-keep 0|1\] \[-timeout s\]"
     exit 1
-}
-
-proc parse_corner {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
-        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
-    }
-    set temp [scan $t %d]
-    if {$neg eq "n"} { set temp [- $temp] }
-    return [dict create lib $lib temp $temp vdd [double "[scan $vi %d].$vf"]]
-}
-
-proc read_pins {file name} {
-    if {![file readable $file]} { error "no netlist $file" }
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    error "$file has no .subckt $name"
-}
-
-proc write_result {file status summary {kv {}} {extra {}}} {
-    set f [open $file w]
-    puts $f "$status $summary"
-    foreach l $kv { puts $f $l }
-    foreach l $extra { puts $f $l }
-    close $f
-}
-
-proc pwl {pts} {
-    set s {}
-    foreach {t v} $pts { lappend s [format %.6g $t] [format %.6g $v] }
-    return [join $s " "]
 }
 
 # lfsr -- n bits of the 7-bit maximal LFSR x^7 + x^6 + 1 from seed 0x33
@@ -98,70 +64,31 @@ proc lfsr {n} {
     return $out
 }
 
-proc read_data {file ncols} {
-    if {![file exists $file]} { error "ngspice wrote no data ($file)" }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set t {}; set cols [lrepeat $ncols {}]
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        if {![llength $w] || ![string is double [lindex $w 0]]} continue
-        if {[llength $w] != $ncols + 1} { error "data line has [llength $w] fields, expected [+ $ncols 1]" }
-        lappend t [lindex $w 0]
-        for {set c 0} {$c < $ncols} {incr c} { lset cols $c end+1 [lindex $w $c+1] }
+# bit_wave -- PWL points of a pin taking bits[c] (0/1 of vdd) in cycle c:
+#             each change 3/4 of a period after the rising clock edge of
+#             the cycle before (t1 + (c-1) P), over edge
+proc bit_wave {bits t1 P edge vdd} {
+    set v [lindex $bits 0]
+    set pts [list 0 [* $v $vdd]]
+    for {set c 1} {$c < [llength $bits]} {incr c} {
+        set t [+ $t1 [* [- $c 1] $P] [* 0.75 $P]]
+        set w [lindex $bits $c]
+        lappend pts $t [* $v $vdd] [+ $t $edge] [* $w $vdd]
+        set v $w
     }
-    if {[llength $t] < 2} { error "ngspice data has [llength $t] time points" }
-    return [list $t $cols]
+    return $pts
 }
 
-proc crossings {t wave level dir} {
-    set out {}
-    set n [llength $t]
-    set v0 [lindex $wave 0]
-    for {set k 1} {$k < $n} {incr k} {
-        set v1 [lindex $wave $k]
-        if {($dir eq "rise" && $v0 < $level && $v1 >= $level) ||
-            ($dir eq "fall" && $v0 > $level && $v1 <= $level)} {
-            set ta [lindex $t $k-1] ; set tb [lindex $t $k]
-            lappend out [+ $ta [* [- $tb $ta] [/ [- $level $v0] [double [- $v1 $v0]]]]]
-        }
-        set v0 $v1
-    }
-    return $out
-}
-
-proc sample_at {t wave ts} {
-    set lo 0; set hi [- [llength $t] 1]
-    if {$ts >= [lindex $t $hi]} { return [lindex $wave $hi] }
-    while {$hi - $lo > 1} {
-        set mid [/ [+ $lo $hi] 2]
-        if {[lindex $t $mid] <= $ts} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
-    set v0 [lindex $wave $lo]; set v1 [lindex $wave $hi]
-    if {$t1 == $t0} { return $v1 }
-    return [+ $v0 [* [- $v1 $v0] [/ [- $ts $t0] [- $t1 $t0]]]]
-}
-
-proc first_after {list t0} {
-    foreach x $list { if {$x >= $t0} { return $x } }
-    return ""
-}
-
-proc ps {s} { return [expr {$s eq "inf" || $s eq "-inf" ? $s : [format %.1f [* 1e12 $s]]}] }
-
-proc main {argv} {
-    global env root
-    set opt [dict create -corner "" -netlist "" -cell "" -out "" -work "" -cycles "" \
-        -period "" -keep 0 -timeout 3600 -label ""]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
-    foreach k {-corner -netlist -cell -out -work} {
-        if {[dict get $opt $k] eq ""} { usage "$k is required" }
-    }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+# block_start -- the start every block simulation shares: the options
+#   over defaults (usage on bad ones), the corner, the register's size (k,
+#   nbits), the result file's folder, -cycles (default nbits + xcyc) and
+#   -period (default 2 (1 ns + (k + xst) 1 ns)), the timing (t1, edge,
+#   stop, tmax, t0), the netlist's pins (each of need among them, else an
+#   ERROR result) and a fresh work folder; returns a dict of them (""
+#   after an ERROR result)
+proc block_start {argv defaults tag xcyc xst need} {
+    set opt [read_opts $defaults $argv]
+    require_opts $opt {-corner -netlist -cell -out -work}
     set corner [dict get $opt -corner]
     set cfg [parse_corner $corner]
     set vdd [dict get $cfg vdd]
@@ -172,47 +99,124 @@ proc main {argv} {
     set cell [dict get $opt -cell]
     set netlist [file normalize [dict get $opt -netlist]]
     set ncyc [dict get $opt -cycles]
-    if {$ncyc eq ""} { set ncyc [expr {$nbits + 2}] }
+    if {$ncyc eq ""} { set ncyc [expr {$nbits + $xcyc}] }
     set P [dict get $opt -period]
-    if {$P eq ""} { set P [expr {2 * (1e-9 + ($k + 2) * 1.0e-9)}] }
+    if {$P eq ""} { set P [expr {2 * (1e-9 + ($k + $xst) * 1.0e-9)}] }
     set t1 1e-9
     set edge 50e-12
     set stop [expr {$t1 + $ncyc * $P}]
     set tmax 50e-12
     set t0 [clock milliseconds]
-
-    if {[catch {read_pins $netlist $cell} pins]} {
-        write_result $res ERROR $pins
-        puts "block_slice_sim $corner: ERROR $pins"
-        return
-    }
-    foreach p {CLK SI SI_N SO SO_N VGND VPWR} {
-        if {$p ni $pins} {
-            write_result $res ERROR "$netlist: .subckt $cell has no pin $p"
-            puts "block_slice_sim $corner: ERROR no pin $p"
-            return
-        }
-    }
+    set pins [dut_pins $netlist $cell $need $res $tag $corner]
+    if {$pins eq ""} { return "" }
     set work [file join [file normalize [dict get $opt -work]] ${corner}_[pid]]
     file delete -force $work
     file mkdir $work
+    set s [dict create]
+    foreach v {opt corner cfg vdd k nbits res cell netlist ncyc P t1 edge stop tmax t0 pins work} {
+        dict set s $v [set $v]
+    }
+    return $s
+}
+
+# dut_pins -- the pins of the netlist's .subckt cell, each pin of need
+#             among them; else an ERROR result and "" (tag: the tool's
+#             name in the printed line)
+proc dut_pins {netlist cell need res tag corner} {
+    if {[catch {read_pins $netlist $cell -missing "no netlist %1\$s"} pins]} {
+        write_result $res "ERROR $pins"
+        puts "$tag $corner: ERROR $pins"
+        return ""
+    }
+    foreach p $need {
+        if {$p ni $pins} {
+            write_result $res "ERROR $netlist: .subckt $cell has no pin $p"
+            puts "$tag $corner: ERROR no pin $p"
+            return ""
+        }
+    }
+    return $pins
+}
+
+# deck_open -- begin the deck <work>/block_<corner>.spice (s from
+#              block_start): title, models, the netlist, the supply and
+#              the clock; returns its channel
+proc deck_open {s tag} {
+    dict with s {}
+    set f [open [file join $work block_$corner.spice] w]
+    puts $f "* $tag.tcl: $cell at $corner, $ncyc cycles of [format %.4g $P] s"
+    # gear integration: the trapezoidal method stopped with "timestep too
+    # small" at a falling clock edge on the generated schematic
+    deck_head $f $cfg method=gear
+    puts $f ".include $netlist"
+    puts $f "Vvdd vdd 0 $vdd"
+    puts $f "Vclk clk 0 PWL([pwl_text [square_wave $t1 $P $edge $ncyc $vdd]])"
+    return $f
+}
+
+# deck_run -- end the deck (one transient, only the nodes cols saved: all
+#             of an R-C netlist's nodes would cost memory and time) and run
+#             ngspice on it in work; returns the waveforms {t cols}, or ""
+#             after an ERROR result
+proc deck_run {s tag f cols} {
+    dict with s {}
+    set deck [file join $work block_$corner.spice]
+    set data [file join $work block_$corner.data]
+    set log [file join $work block_$corner.log]
+    set vcols [lmap c $cols {string cat "v(" $c ")"}]
+    puts $f ".save [join $vcols { }]"
+    tran_control $f $tmax $stop $data $vcols
+    close $f
+    puts "$tag $corner: $cell, $ncyc cycles of [format %.2f [* 1e9 $P]] ns; work $work"
+    write_spiceinit $work $tag.tcl
+    set err [ngspice_batch $work $deck $log [dict get $opt -timeout] 300]
+    if {[catch {read_data $data [llength $cols]} r]} {
+        set why "ngspice failed: $r[expr {$err ne "" ? "; $err" : ""}]; see $log"
+        write_result $res "ERROR $why"
+        puts "$tag $corner: ERROR $why"
+        return ""
+    }
+    return $r
+}
+
+# clk_to_out -- the worst delay from a rising 50 % crossing of clk to the
+#               next crossing (either way) of out within half a period
+proc clk_to_out {t clk out h P} {
+    set outs [lsort -real [concat [crossings $t $out $h rise] [crossings $t $out $h fall]]]
+    set worst 0
+    foreach tc [crossings $t $clk $h rise] {
+        set tx [first_after $outs $tc]
+        if {$tx ne "" && $tx - $tc < $P / 2} { set worst [max $worst [- $tx $tc]] }
+    }
+    return $worst
+}
+
+# verdict -- the result (PASS, or FAIL with the problems, at most 40
+#            listed) written and printed; the work files removed on a
+#            PASS unless keep
+proc verdict {res tag corner summary kv bad work keep} {
+    if {[llength $bad]} {
+        write_result $res "FAIL [llength $bad] problems: $summary" $kv [lrange $bad 0 39]
+        puts "$tag $corner: FAIL [llength $bad] problems: $summary"
+        set keep 1
+    } else {
+        write_result $res "PASS $summary" $kv
+        puts "$tag $corner: PASS $summary"
+    }
+    if {!$keep} { file delete -force $work }
+}
+
+proc main {argv} {
+    global env root
+    set s [block_start $argv {-corner "" -netlist "" -cell "" -out "" -work "" -cycles "" \
+        -period "" -keep 0 -timeout 3600 -label ""} block_slice_sim 2 2 {CLK SI SI_N SO SO_N VGND VPWR}]
+    if {$s eq ""} return
+    dict with s {}
 
     # stimulus
     set si [lfsr $ncyc]
-    set clk [list 0 0]
-    for {set c 0} {$c < $ncyc} {incr c} {
-        set t [+ $t1 [* $c $P]]
-        lappend clk $t 0 [+ $t $edge] $vdd [+ $t [/ $P 2]] $vdd [+ $t [/ $P 2] $edge] 0
-    }
-    set v [lindex $si 0]
-    set sip [list 0 [* $v $vdd]] ; set sinp [list 0 [* [- 1 $v] $vdd]]
-    for {set c 1} {$c < $ncyc} {incr c} {
-        set t [+ $t1 [* [- $c 1] $P] [* 0.75 $P]]
-        set w [lindex $si $c]
-        lappend sip $t [* $v $vdd] [+ $t $edge] [* $w $vdd]
-        lappend sinp $t [* [- 1 $v] $vdd] [+ $t $edge] [* [- 1 $w] $vdd]
-        set v $w
-    }
+    set sip [bit_wave $si $t1 $P $edge $vdd]
+    set sinp [bit_wave [lmap b $si {- 1 $b}] $t1 $P $edge $vdd]
     # saved nodes: CLK, SI, the Q/Q_N of every latch in shift order,
     # pulses, taps
     # (a latch whose output drives nothing, T of the last group, has no
@@ -228,22 +232,9 @@ proc main {argv} {
     for {set p 0} {$p <= $k} {incr p} { lappend cols xdut.p$p }
     for {set t 0} {$t <= $k + 1} {incr t} { lappend cols xdut.tap$t }
 
-    set deck [file join $work block_$corner.spice]
-    set data [file join $work block_$corner.data]
-    set log [file join $work block_$corner.log]
-    set f [open $deck w]
-    puts $f "* block_slice_sim.tcl: $cell at $corner, $ncyc cycles of [format %.4g $P] s"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    # gear integration: the trapezoidal method stopped with "timestep too
-    # small" at a falling clock edge on the generated schematic
-    puts $f ".option temp=[dict get $cfg temp] tnom=25 method=gear"
-    puts $f ".include $netlist"
-    puts $f "Vvdd vdd 0 $vdd"
-    puts $f "Vclk clk 0 PWL([pwl $clk])"
-    puts $f "Vsi si 0 PWL([pwl $sip])"
-    puts $f "Vsin si_n 0 PWL([pwl $sinp])"
+    set f [deck_open $s block_slice_sim]
+    puts $f "Vsi si 0 PWL([pwl_text $sip])"
+    puts $f "Vsin si_n 0 PWL([pwl_text $sinp])"
     set conn {}
     foreach p $pins {
         switch -- $p {
@@ -256,41 +247,8 @@ proc main {argv} {
     puts $f "Xdut [join $conn { }] $cell"
     puts $f "Cso so 0 5f"
     puts $f "Cson so_n 0 5f"
-    set vcols {}
-    foreach c $cols { lappend vcols "v($c)" }
-    # only the compared nodes are kept (all of an R-C netlist's nodes would
-    # cost memory and time)
-    puts $f ".save [join $vcols { }]"
-    puts $f ".control"
-    puts $f "set wr_singlescale"
-    puts $f "set wr_vecnames"
-    puts $f "option numdgt=7"
-    puts $f "tran [format %.4g [/ $tmax 5]] [format %.6g $stop] 0 [format %.4g $tmax]"
-    puts $f "wrdata $data [join $vcols { }]"
-    puts $f "quit"
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by block_slice_sim.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
-    puts "block_slice_sim $corner: $cell, $ncyc cycles of [format %.2f [* 1e9 $P]] ns; work $work"
-    set here [pwd]
-    cd $work
-    set err ""
-    if {[catch {exec timeout [dict get $opt -timeout] ngspice -b -o $log $deck} msg]} {
-        set err "ngspice: [string trim [string range $msg 0 300]]"
-    }
-    cd $here
-    if {[catch {read_data $data [llength $cols]} r]} {
-        set why "ngspice failed: $r[expr {$err ne "" ? "; $err" : ""}]; see $log"
-        write_result $res ERROR $why
-        puts "block_slice_sim $corner: ERROR $why"
-        return
-    }
+    set r [deck_run $s block_slice_sim $f $cols]
+    if {$r eq ""} return
     lassign $r t w
     set secs [format %.1f [/ [- [clock milliseconds] $t0] 1000.0]]
 
@@ -342,7 +300,7 @@ proc main {argv} {
             if {$tf ne ""} { set wmin [min $wmin [- $tf $tr]] }
         }
         if {[llength $ri] != $ncyc} { lappend bad "pulse P$p rose [llength $ri] times in $ncyc cycles" }
-        lappend kv "pulse_P${p}_ps [ps $wmin] ps"
+        lappend kv "pulse_P${p}_ps [ps $wmin Inf] ps"
         set pmin [min $pmin $wmin]
     }
     set gmin inf
@@ -352,7 +310,7 @@ proc main {argv} {
             if {$tr ne ""} { set gmin [min $gmin [- $tr $tf]] }
         }
     }
-    if {$gmin ne "inf" && $gmin <= 0} { lappend bad "neighbouring pulses overlap at 50 % (gap [ps $gmin] ps)" }
+    if {$gmin ne "inf" && $gmin <= 0} { lappend bad "neighbouring pulses overlap at 50 % (gap [ps $gmin Inf] ps)" }
     set tb [+ $pb $k 1]
     set dmax 0
     for {set i 0} {$i <= $k} {incr i} {
@@ -362,31 +320,16 @@ proc main {argv} {
             if {$tx ne ""} { set dmax [max $dmax [- $tx $ta]] }
         }
     }
-    set soi [expr {[lsearch -exact $cols so]}]
-    set cso 0
-    set sos [concat [crossings $t [lindex $w $soi] $h rise] [crossings $t [lindex $w $soi] $h fall]]
-    foreach tc [crossings $t [lindex $w 0] $h rise] {
-        set tx [first_after [lsort -real $sos] $tc]
-        if {$tx ne "" && $tx - $tc < $P / 2} { set cso [max $cso [- $tx $tc]] }
-    }
-    set kv [linsert $kv 0 "pulse_min_ps [ps $pmin] ps" "gap_min_ps [ps $gmin] ps" \
-        "stage_rise_ps [ps $dmax] ps" "clk_to_so_ps [ps $cso] ps" "period_ns [format %.2f [* 1e9 $P]] ns" \
+    set cso [clk_to_out $t [lindex $w 0] [lindex $w [lsearch -exact $cols so]] $h $P]
+    set kv [linsert $kv 0 "pulse_min_ps [ps $pmin Inf] ps" "gap_min_ps [ps $gmin Inf] ps" \
+        "stage_rise_ps [ps $dmax Inf] ps" "clk_to_so_ps [ps $cso Inf] ps" "period_ns [format %.2f [* 1e9 $P]] ns" \
         "cycles $ncyc -" "checks $nchk -" "mismatches [llength $bad] -" "run_s $secs s" \
         "corner $corner -" "vdd [format %.2f $vdd] V" "temp [dict get $cfg temp] C"]
     if {[llength $unseen]} { lappend bad "bits never checked at a value: [join $unseen { }]" }
     set summary [format "%d checks of %d latches over %d cycles, pulse >= %s ps, gap %s ps, CLK->SO %s ps, %s s%s" \
-        $nchk [llength $lat] $ncyc [ps $pmin] [ps $gmin] [ps $cso] $secs \
+        $nchk [llength $lat] $ncyc [ps $pmin Inf] [ps $gmin Inf] [ps $cso Inf] $secs \
         [expr {[dict get $opt -label] ne "" ? " ([dict get $opt -label])" : ""}]]
-    if {[llength $bad]} {
-        write_result $res FAIL "[llength $bad] problems: $summary" $kv [lrange $bad 0 39]
-        puts "block_slice_sim $corner: FAIL [llength $bad] problems: $summary"
-        set keep 1
-    } else {
-        write_result $res PASS $summary $kv
-        puts "block_slice_sim $corner: PASS $summary"
-        set keep [dict get $opt -keep]
-    }
-    if {!$keep} { file delete -force $work }
+    verdict $res block_slice_sim $corner $summary $kv $bad $work [dict get $opt -keep]
 }
 
 # (scripts/block_row_sim.tcl sources this file for its helpers)

@@ -120,8 +120,7 @@
 
 namespace path {::tcl::mathop ::tcl::mathfunc}
 set root [file dirname [file dirname [file normalize [info script]]]]
-set power_sup {VPWR VPB}
-set power_gnd {VGND VNB}
+source [file join $root scripts lib spice.tcl]
 
 # ---- library conditions ----------------------------------------------------
 set L(slews)   {0.01 0.05 0.15 0.5 1.5}          ;# ns, 20-80 %
@@ -163,34 +162,7 @@ proc usage {{msg ""}} {
     exit 1
 }
 
-proc parse_corner {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
-        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
-    }
-    set temp [scan $t %d]
-    if {$neg eq "n"} { set temp [- $temp] }
-    return [dict create lib $lib temp $temp vdd [double "[scan $vi %d].$vf"]]
-}
-
 proc slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
-
-# read_cdl -- {pins dirs} of .subckt cell
-proc read_cdl {file cell} {
-    if {![file readable $file]} { error "CDL $file missing" }
-    set text [slurp $file]
-    regsub -all {\n\+} $text " " text
-    set pins {}; set dir [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> rest]} {
-            foreach tok $rest { if {[regexp {^(.+):([IOB])$} $tok -> p d]} { dict set dir $p $d } }
-        } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest] && $name eq $cell} {
-            set pins [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    if {![llength $pins]} { error "CDL $file has no .subckt $cell" }
-    foreach p $pins { if {![dict exists $dir $p]} { error "CDL: pin $p has no PININFO direction" } }
-    return [list $pins $dir]
-}
 
 # desc_file -- where a cell's description lives
 proc desc_file {cell} {
@@ -290,17 +262,8 @@ proc evalf {f asg} {
 
 # netlist check: `.subckt name` with the CDL's pins in order
 proc check_netlist {file name pins} {
-    if {![file readable $file]} { error "netlist $file missing" }
-    set text [slurp $file]
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
-            set got [lsearch -all -inline -not -regexp $rest {=}]
-            if {$got ne $pins} { error "netlist $file: .subckt $name pins '$got', CDL order is '$pins'" }
-            return
-        }
-    }
-    error "netlist $file: no .subckt $name"
+    set got [read_pins $file $name -what netlist -none {netlist %1$s: no .subckt %2$s}]
+    if {$got ne $pins} { error "netlist $file: .subckt $name pins '$got', CDL order is '$pins'" }
 }
 
 # area -- um^2 from the .mag's FIXED_BBOX (internal units of 0.005 um under
@@ -455,16 +418,11 @@ proc ramp {srcVar t dur v} {
     dict set s pts $pts
     dict set s value $v
 }
-proc pwl_text {pts} {
-    set s {}
-    foreach {t v} $pts { lappend s [format %.12g $t] [format %.9g $v] }
-    return [join $s " "]
-}
+# (PWL text: pwl_text of scripts/lib/spice.tcl with $::PWLFMT, times to 12
+# digits, levels to 9)
+set ::PWLFMT {%.12g %.9g}
 
-# ---- ngspice pipe ------------------------------------------------------------
-set ::ng ""
-set ::nglog ""
-set ::mark 0
+# ---- ngspice pipe (scripts/lib/spice.tcl) -------------------------------------
 # ng_cmd -- send commands, wait for them to finish; returns the output lines.
 # Commands go in chunks of a few kB, each read back to its marker before the
 # next is sent: ngspice echoes its input, and a pipe that nobody drains
@@ -484,17 +442,7 @@ proc ng_cmd {cmds} {
     return $out
 }
 proc ng_chunk {cmds} {
-    set m "@@M[incr ::mark]@@"
-    foreach c $cmds { puts $::ng $c }
-    puts $::ng "echo $m"
-    flush $::ng
-    set out {}
-    while {1} {
-        if {[gets $::ng l] < 0} { error "ngspice ended unexpectedly (after: [string range [lindex $cmds end] 0 120])" }
-        puts $::nglog $l
-        if {$l eq $m} break
-        lappend out $l
-    }
+    set out [ng_exchange $cmds 120]
     # at a `stop when`, ngspice may report the interrupted analysis as not
     # converged; the caller checks where the transient stopped
     set stopped [expr {[lsearch -glob $out "*condition met: stop*"] >= 0}]
@@ -821,7 +769,7 @@ proc trial_range {t ramps} {
 proc alters {b} {
     set out {}
     dict for {p s} [dict get $b srcs] {
-        lappend out "alter @[lc [dict get $s name]]\[pwl\] = \[ [pwl_text [dict get $s pts]] \]"
+        lappend out "alter @[lc [dict get $s name]]\[pwl\] = \[ [pwl_text [dict get $s pts] {*}$::PWLFMT] \]"
     }
     return $out
 }
@@ -909,23 +857,15 @@ proc cond_levels {cond desc vdd} {
 proc cell_result {cell status text} {
     global RES CORNER
     if {$RES eq ""} return
-    set f [open [file join $RES $cell.char_$CORNER] w]
-    puts $f "$status $text"
-    close $f
+    write_result [file join $RES $cell.char_$CORNER] "$status $text"
 }
 
 # ---- main ------------------------------------------------------------------------
 proc main {argv} {
     global root env L power_sup power_gnd
-    set opt [dict create -corner "" -build "" -out "" -cells "" -keep 0 -timeout 3600 -netlists "" \
-        -tmax "" -spiceopt "" -results ""]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
-    foreach k {-corner -build -out} { if {[dict get $opt $k] eq ""} { usage "$k is required" } }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    set opt [read_opts {-corner "" -build "" -out "" -cells "" -keep 0 -timeout 3600 -netlists "" \
+        -tmax "" -spiceopt "" -results ""} $argv]
+    require_opts $opt {-corner -build -out}
     if {[dict get $opt -tmax] ne ""} { set L(tmax) [dict get $opt -tmax] }
     if {[dict get $opt -spiceopt] ne ""} { set L(options) [dict get $opt -spiceopt] }
     set corner [dict get $opt -corner]
@@ -935,8 +875,7 @@ proc main {argv} {
     if {$::RES ne ""} { set ::RES [file normalize $::RES]; file mkdir $::RES }
     set vdd [dict get $cfg vdd]
     set build [file normalize [dict get $opt -build]]
-    set netlists [dict get $opt -netlists]
-    set netlists [file normalize [expr {$netlists eq "" ? [file join $build cells] : $netlists}]]
+    set netlists [netlist_dir $opt $build]
     set outdir [file join [file normalize [dict get $opt -out]] $corner]
     file mkdir $outdir
     set cells [dict get $opt -cells]
@@ -965,6 +904,7 @@ proc main {argv} {
     foreach c $cells {
         if {[catch {
             lassign [read_cdl [file join $root cells $c $c.cdl] $c] pins dir
+            foreach p $pins { if {![dict exists $dir $p]} { error "CDL: pin $p has no PININFO direction" } }
             set dfile [desc_file $c]
             set d [read_desc $dfile $pins $dir]
             set net [file join $netlists $c ${c}_rc.spice]
@@ -1166,10 +1106,7 @@ proc main {argv} {
     set deck [file join $work char_$corner.spice]
     set f [open $deck w]
     puts $f "* char.tcl deck, corner $corner"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $mlib"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    deck_head $f $cfg
     puts $f ".option noinit klu $L(options)"
     dict for {c ci} $cellinfo { puts $f ".include [dict get $ci netlist]" }
     # load selection: a switch per load index, on during its load period of
@@ -1201,7 +1138,7 @@ proc main {argv} {
             }
             lappend pts [expr {$z - 2e-12}] $vdd $z 0
         }
-        puts $f "Vsel$j sel$j 0 PWL([pwl_text $pts])"
+        puts $f "Vsel$j sel$j 0 PWL([pwl_text $pts {*}$::PWLFMT])"
     }
     # breakpoints: a source that drives nothing; its corners are time points:
     # the trial rounds' stops (80 ps before each round's end)
@@ -1211,7 +1148,7 @@ proc main {argv} {
         set gv [expr {1 - $gv}]
         lappend gpts [expr {$Toff + $k * $Rlen - 0.08e-9}] $gv
     }
-    puts $f "Vgrid vgrid 0 PWL([pwl_text $gpts])"
+    puts $f "Vgrid vgrid 0 PWL([pwl_text $gpts {*}$::PWLFMT])"
     # the leakage runs' control (0 V in the transient)
     puts $f "Vlks lks 0 DC 0"
     puts $f "Rgrid vgrid 0 1e6"
@@ -1224,7 +1161,7 @@ proc main {argv} {
         puts $f "V${id}_vdd ${id}_vdd 0 $vdd"
         puts $f "X$id [join [lmap p $pins {dict get $b conn $p}] { }] $c"
         dict for {p s} [dict get $b srcs] {
-            puts $f "[dict get $s name] [dict get $s node] 0 PWL([pwl_text [dict get $s pts]])"
+            puts $f "[dict get $s name] [dict get $s node] 0 PWL([pwl_text [dict get $s pts] {*}$::PWLFMT])"
             set n ${id}_$p
             puts $f "BL$n $n [dict get $s node] V = V(lko_$n) + V(lka_$n) * min(max(V(lks), 0), 1) + V(lkb_$n) * min(max(V(lks) - 1, 0), 1) + V(lkc_$n) * min(max(V(lks) - 2, 0), 1)"
             foreach x {lko lka lkb lkc} { puts $f "V${x}_$n ${x}_$n 0 DC 0" }
@@ -1247,20 +1184,10 @@ proc main {argv} {
     }
     puts $f ".end"
     close $f
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by char.tcl: the kit's recommended ngspice settings"
-    if {$L(hsa)} { puts $f "set ngbehavior=hsa" }
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
+    write_spiceinit $work char.tcl $L(hsa)
 
     # 5. ngspice
-    set ::nglog [open [file join $work ngspice.log] w]
-    set here [pwd]
-    cd $work
-    set ::ng [open "|timeout [dict get $opt -timeout] ngspice -p 2>@1" r+]
-    cd $here
-    fconfigure $::ng -buffering line
+    ng_open $work [dict get $opt -timeout]
     set failed ""
     set mv {}
     if {[catch {
@@ -1633,10 +1560,7 @@ proc main {argv} {
     } msg]} {
         set failed $msg
     }
-    catch { puts $::ng quit; flush $::ng }
-    catch { while {[gets $::ng l] >= 0} { puts $::nglog $l } }
-    catch { close $::ng }
-    close $::nglog
+    ng_close
     if {$failed ne ""} {
         say "char $corner: ERROR ngspice: $failed; work files kept in $work"
         dict for {c ci} $cellinfo {

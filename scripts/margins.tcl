@@ -56,8 +56,7 @@
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set power_sup {VPWR VPB}
-set power_gnd {VGND VNB}
+source [file join $root scripts lib spice.tcl]
 
 # test conditions (seconds, farads)
 set C(load)   5e-15
@@ -78,28 +77,6 @@ proc usage {{msg ""}} {
     exit 1
 }
 
-proc parse_corner {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
-        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
-    }
-    set temp [scan $t %d]
-    if {$neg eq "n"} { set temp [- $temp] }
-    return [dict create lib $lib temp $temp vdd [double "[scan $vi %d].$vf"]]
-}
-
-# read_pins -- pin list of `.subckt name` in a SPICE/CDL file
-proc read_pins {file name} {
-    if {![file readable $file]} { error "$file missing" }
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    error "$file has no .subckt $name"
-}
-
 # pulse -- PWL points of a pulse 0 -> v -> 0 starting at t0, width w
 #          between the 50 % points, edges tr
 proc pulse {t0 w tr v} {
@@ -111,12 +88,6 @@ proc pulse {t0 w tr v} {
 
 # step_pts -- PWL points of a level change a -> b at t
 proc step_pts {t tr a b} { return [list $t $a [+ $t $tr] $b] }
-
-proc pwl_text {pts} {
-    set s {}
-    foreach {t v} $pts { lappend s [format %.6g $t] [format %.6g $v] }
-    return [join $s " "]
-}
 
 # stimulus of the write bench for trial widths wr, wf
 proc ckp_write {wr wf vdd} {
@@ -161,28 +132,12 @@ proc d_noise {vdd inv} {
     return $pts
 }
 
-# conn -- instance connection list for a bench: map pin -> node
-proc conn {pins map} {
-    global power_sup power_gnd
-    set c {}
-    foreach p $pins {
-        if {$p in $power_sup} { lappend c vdd
-        } elseif {$p in $power_gnd} { lappend c 0
-        } elseif {[dict exists $map $p]} { lappend c [dict get $map $p]
-        } else { error "pin $p is not a latch pin" }
-    }
-    return $c
-}
-
 proc write_deck {deck corner cfg lat} {
     global env C
     set vdd [dict get $cfg vdd]
     set f [open $deck w]
     puts $f "* margins.tcl deck, corner $corner ([llength $lat] latches)"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    deck_head $f $cfg
     puts $f "Vvdd vdd 0 $vdd"
     puts $f "Vckr ckr 0 0"
     set i 0
@@ -193,14 +148,14 @@ proc write_deck {deck corner cfg lat} {
         puts $f "\n* latch $i: $name"
         puts $f ".include [file normalize [dict get $l netlist]]"
         # write bench
-        puts $f "X${n}w [conn $pins [dict create CKP ${n}w_ck D ${n}w_d D_N ${n}w_dn Q ${n}w_q Q_N ${n}w_qn]] $name"
+        puts $f "X${n}w [pin_conn $pins [dict create CKP ${n}w_ck D ${n}w_d D_N ${n}w_dn Q ${n}w_q Q_N ${n}w_qn] {is not a latch pin}] $name"
         puts $f "V${n}w_ck ${n}w_ck 0 PWL([pwl_text [ckp_write $C(pw_hi) $C(pw_hi) $vdd]])"
         puts $f "V${n}w_d ${n}w_d 0 PWL([pwl_text [d_write $vdd 0]])"
         puts $f "V${n}w_dn ${n}w_dn 0 PWL([pwl_text [d_write $vdd 1]])"
         puts $f "C${n}w_q ${n}w_q 0 $C(load)"
         puts $f "C${n}w_qn ${n}w_qn 0 $C(load)"
         # noise bench
-        puts $f "X${n}n [conn $pins [dict create CKP ${n}n_ck D ${n}n_d D_N ${n}n_dn Q ${n}n_q Q_N ${n}n_qn]] $name"
+        puts $f "X${n}n [pin_conn $pins [dict create CKP ${n}n_ck D ${n}n_d D_N ${n}n_dn Q ${n}n_q Q_N ${n}n_qn] {is not a latch pin}] $name"
         puts $f "V${n}n_ck ${n}n_ck 0 PWL([pwl_text [ckp_noise $vdd]])"
         puts $f "V${n}n_d ${n}n_d 0 PWL([pwl_text [d_noise $vdd 0]])"
         puts $f "V${n}n_dn ${n}n_dn 0 PWL([pwl_text [d_noise $vdd 1]])"
@@ -210,8 +165,8 @@ proc write_deck {deck corner cfg lat} {
         #   the sources hold the core's nodes: the pins Q, Q_N, or, where
         #   the cell names its inner core nets QI, QNI (output inverters
         #   behind the pins), those nets inside the instance
-        puts $f "X${n}r1 [conn $pins [dict create CKP ckr D vdd D_N 0 Q ${n}r1_q Q_N ${n}r1_qn]] $name"
-        puts $f "X${n}r2 [conn $pins [dict create CKP ckr D 0 D_N vdd Q ${n}r2_q Q_N ${n}r2_qn]] $name"
+        puts $f "X${n}r1 [pin_conn $pins [dict create CKP ckr D vdd D_N 0 Q ${n}r1_q Q_N ${n}r1_qn] {is not a latch pin}] $name"
+        puts $f "X${n}r2 [pin_conn $pins [dict create CKP ckr D 0 D_N vdd Q ${n}r2_q Q_N ${n}r2_qn] {is not a latch pin}] $name"
         foreach s {r1 r2} {
             if {[dict get $l core] eq "inner"} {
                 set nq x${n}$s.QI ; set nqn x${n}$s.QNI
@@ -230,60 +185,17 @@ proc write_deck {deck corner cfg lat} {
 }
 
 #-----------------------------------------------------------------------
-# ngspice pipe
+# ngspice pipe (scripts/lib/spice.tcl)
 #-----------------------------------------------------------------------
-set ::ng ""
-set ::nglog ""
-set ::mark 0
 # ng_cmd -- send commands, wait for them to finish; returns the output lines
 proc ng_cmd {cmds} {
-    set m "@@M[incr ::mark]@@"
-    foreach c $cmds { puts $::ng $c }
-    puts $::ng "echo $m"
-    flush $::ng
-    set out {}
-    while {1} {
-        if {[gets $::ng l] < 0} {
-            error "ngspice ended unexpectedly (after: [lindex $cmds end])"
-        }
-        puts $::nglog $l
-        if {$l eq $m} break
-        lappend out $l
-    }
+    set out [ng_exchange $cmds]
     foreach l $out {
         if {[regexp -nocase {^\s*(error|.*fatal)} $l] || [regexp {doAnalyses: |simulation\(s\) aborted|Timestep too small} $l]} {
             error "ngspice: [string trim $l]"
         }
     }
     return $out
-}
-
-proc read_data {file ncols} {
-    if {![file exists $file]} { error "ngspice wrote no data ($file)" }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set t {}; set cols [lrepeat $ncols {}]
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        if {![llength $w] || ![string is double [lindex $w 0]]} continue
-        if {[llength $w] != $ncols + 1} { error "data line has [llength $w] fields, expected [+ $ncols 1]" }
-        lappend t [lindex $w 0]
-        for {set c 0} {$c < $ncols} {incr c} { lset cols $c end+1 [lindex $w $c+1] }
-    }
-    if {[llength $t] < 2} { error "ngspice data has [llength $t] time points" }
-    return [list $t $cols]
-}
-
-proc sample_at {t wave ts} {
-    set lo 0; set hi [- [llength $t] 1]
-    if {$ts >= [lindex $t $hi]} { return [lindex $wave $hi] }
-    while {$hi - $lo > 1} {
-        set mid [/ [+ $lo $hi] 2]
-        if {[lindex $t $mid] <= $ts} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
-    set v0 [lindex $wave $lo]; set v1 [lindex $wave $hi]
-    if {$t1 == $t0} { return $v1 }
-    return [+ $v0 [* [- $v1 $v0] [/ [- $ts $t0] [- $t1 $t0]]]]
 }
 
 # win -- {min max} of wave over [a, b] (end points interpolated)
@@ -407,43 +319,18 @@ proc ratios {lat vdd} {
     return $out
 }
 
-proc write_result {out cell corner status summary {kv {}}} {
-    set f [open [file join $out $cell.margins_$corner] w]
-    puts $f "$status $summary"
-    foreach l $kv { puts $f $l }
-    close $f
-}
-
 proc main {argv} {
     global root env C
-    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800 -netlists ""]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
-    foreach k {-corner -build -out} {
-        if {[dict get $opt $k] eq ""} { usage "$k is required" }
-    }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    set opt [read_opts {-corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800 -netlists ""} $argv]
+    require_opts $opt {-corner -build -out}
     set corner [dict get $opt -corner]
     set cfg [parse_corner $corner]
     set vdd [dict get $cfg vdd]
     set build [file normalize [dict get $opt -build]]
     set out [file normalize [dict get $opt -out]]
-    set as [dict create]
-    foreach m [dict get $opt -as] {
-        if {![regexp {^([^=]+)=([^=]+)$} $m -> x y]} { usage "bad -as entry '$m'" }
-        dict set as $x $y
-    }
-    set cells {}
-    foreach c [concat [dict get $opt -cells] [dict keys $as]] {
-        if {$c ni $cells} { lappend cells $c }
-    }
-    if {![llength $cells]} { usage "no cells" }
+    lassign [cells_as $opt] cells as
     file mkdir $out
-    set netlists [dict get $opt -netlists]
-    set netlists [file normalize [expr {$netlists eq "" ? [file join $build cells] : $netlists}]]
+    set netlists [netlist_dir $opt $build]
     set work [file join $build margins ${corner}_[pid]]
     file delete -force $work
     file mkdir $work
@@ -474,7 +361,7 @@ proc main {argv} {
             }
         } msg]} {
             puts "latch $i of $ncell $c: ERROR ($msg)"
-            write_result $out $c $corner ERROR $msg
+            write_result [file join $out $c.margins_$corner] "ERROR $msg"
             continue
         }
         # the core: inner nets QI and QNI where the netlist names both
@@ -489,20 +376,8 @@ proc main {argv} {
     # 2. ngspice session
     set deck [file join $work margins_$corner.spice]
     write_deck $deck $corner $cfg $lat
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by margins.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
-    # one thread: make runs the parallel jobs (ngspice otherwise starts an
-    # OpenMP thread per core it may use, and parallel runs starve each other)
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
-    set ::nglog [open [file join $work ngspice.log] w]
-    set here [pwd]
-    cd $work
-    set ::ng [open "|timeout [dict get $opt -timeout] ngspice -p 2>@1" r+]
-    cd $here
-    fconfigure $::ng -buffering line
+    write_spiceinit $work margins.tcl
+    ng_open $work [dict get $opt -timeout]
     set failed ""
     set res [dict create]
     if {[catch {
@@ -656,20 +531,17 @@ proc main {argv} {
             if {[llength $why]} {
                 set status FAIL; set summary "[join $why {; }]: $summary"
             } else { set status PASS }
-            write_result $out $name $corner $status $summary $kv
+            write_result [file join $out $name.margins_$corner] "$status $summary" $kv
             puts "latch [+ $k 1] of $n $name $corner: $status $summary"
         }
     } msg]} {
         set failed $msg
     }
-    catch { puts $::ng quit; flush $::ng }
-    catch { while {[gets $::ng l] >= 0} { puts $::nglog $l } }
-    catch { close $::ng }
-    close $::nglog
+    ng_close
     if {$failed ne ""} {
         puts "margins $corner: $failed; work files kept in $work"
         foreach l $lat {
-            write_result $out [dict get $l name] $corner ERROR "ngspice failed: $failed; see $work/ngspice.log"
+            write_result [file join $out [dict get $l name].margins_$corner] "ERROR ngspice failed: $failed; see $work/ngspice.log"
         }
         return
     }

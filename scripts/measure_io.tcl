@@ -38,6 +38,7 @@
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts lib spice.tcl]
 set LOAD 5e-15
 set FAST 100e-12
 set SLOW 1e-9
@@ -50,44 +51,6 @@ proc usage {{msg ""}} {
     puts stderr "usage: tclsh scripts/measure_io.tcl -build <dir> -out <dir>\
         \[-report <md>\] \[-corners \"c1 c2\"\] \[-netlists <dir>\] \[-keep 0|1\]"
     exit 1
-}
-
-# parse_corner -- corner name to dict {lib temp vdd} (as scripts/sim.tcl)
-proc parse_corner {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
-        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
-    }
-    set temp [scan $t %d]
-    if {$neg eq "n"} { set temp [- $temp] }
-    return [dict create lib $lib temp $temp vdd [double "[scan $vi %d].$vf"]]
-}
-
-# cdl_pins -- the pin order of cell's .subckt in its CDL
-proc cdl_pins {cell} {
-    global root
-    set file [file join $root cells $cell $cell.cdl]
-    if {![file readable $file]} { error "CDL $file missing" }
-    set f [open $file] ; set text [read $f] ; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest] && $name eq $cell} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    error "CDL $file has no .subckt $cell"
-}
-
-# netlist_pins -- the pin order of cell's .subckt in an extracted netlist
-proc netlist_pins {file cell} {
-    if {![file readable $file]} { error "netlist $file missing" }
-    set f [open $file] ; set text [read $f] ; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $cell} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    error "netlist $file has no .subckt $cell"
 }
 
 # inst -- an instance line: pins mapped (power to the supply or 0)
@@ -114,10 +77,7 @@ proc deck {file corner cfg nets} {
     set vdd [dict get $cfg vdd] ; set vh [/ $vdd 2.0]
     set f [open $file w]
     puts $f "* measure_io.tcl deck, corner $corner"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    deck_head $f $cfg
     puts $f "Vdd vdd 0 $vdd"
     foreach c [list $D2S $SPLIT] { puts $f ".include [file normalize [dict get $nets $c file]]" }
     # d2s, fast pair (edges at 1 ns and 4 ns) and slow pair
@@ -164,12 +124,7 @@ proc run_corner {corner build nets} {
     set work [file join $build io ${corner}_[pid]]
     file delete -force $work
     file mkdir $work
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by measure_io.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
+    write_spiceinit $work measure_io.tcl
     set d [file join $work io_$corner.spice]
     set keys [deck $d $corner $cfg $nets]
     set log [file join $work io_$corner.log]
@@ -198,31 +153,19 @@ proc collect {run} {
     return [list $err $vals]
 }
 
-proc ps {v} { format %.1f [* $v 1e12] }
-
 # write_cell -- <out>/<cell>.io_<corner>
 proc write_cell {out cell corner status lines} {
-    set f [open [file join $out $cell.io_$corner] w]
-    puts $f $status
-    foreach l $lines { puts $f $l }
-    close $f
+    write_result [file join $out $cell.io_$corner] $status $lines
 }
 
 proc main {argv} {
     global root env D2S SPLIT SKEW_MAX LOAD FAST SLOW
-    set opt [dict create -build "" -out "" -report "" -corners "tt_025C_1v80 ss_100C_1v60" \
-        -netlists "" -keep 0]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
-    foreach k {-build -out} { if {[dict get $opt $k] eq ""} { usage "$k is required" } }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    set opt [read_opts {-build "" -out "" -report "" -corners "tt_025C_1v80 ss_100C_1v60" \
+        -netlists "" -keep 0} $argv]
+    require_opts $opt {-build -out}
     set build [file normalize [dict get $opt -build]]
     set out [file normalize [dict get $opt -out]]
-    set netdir [dict get $opt -netlists]
-    set netdir [file normalize [expr {$netdir eq "" ? [file join $build cells] : $netdir}]]
+    set netdir [netlist_dir $opt $build]
     file mkdir $out
     set corners [dict get $opt -corners]
     foreach k $corners { parse_corner $k }
@@ -232,8 +175,8 @@ proc main {argv} {
     if {[catch {
         foreach c [list $D2S $SPLIT] {
             set file [file join $netdir $c ${c}_rc.spice]
-            set pins [cdl_pins $c]
-            set got [netlist_pins $file $c]
+            set pins [read_pins [file join $root cells $c $c.cdl] $c -what CDL -indent 0]
+            set got [read_pins $file $c -what netlist]
             if {$got ne $pins} { error "netlist $file: pins '$got', CDL order is '$pins'" }
             dict set nets $c [dict create file $file pins $pins]
         }

@@ -63,8 +63,7 @@
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set power_sup {VPWR VPB}
-set power_gnd {VGND VNB}
+source [file join $root scripts lib spice.tcl]
 
 set PGEN occam_row__pgen_1
 set DLY  occam_row__dly_1
@@ -86,28 +85,6 @@ proc usage {{msg ""}} {
     exit 1
 }
 
-proc parse_corner {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
-        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
-    }
-    set temp [scan $t %d]
-    if {$neg eq "n"} { set temp [- $temp] }
-    return [dict create lib $lib temp $temp vdd [double "[scan $vi %d].$vf"]]
-}
-
-# read_pins -- pin list of `.subckt name` in a SPICE/CDL file
-proc read_pins {file name} {
-    if {![file readable $file]} { error "$file missing" }
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    error "$file has no .subckt $name"
-}
-
 # read_kv -- {status summary kv-dict} of a result file
 proc read_kv {file} {
     if {![file readable $file]} { error "$file missing" }
@@ -119,25 +96,6 @@ proc read_kv {file} {
         if {[llength $w] >= 2} { dict set kv [lindex $w 0] [lindex $w 1] }
     }
     return [list $status $summary $kv]
-}
-
-# conn -- instance connections: power pins to the rails, the rest by map
-proc conn {pins map} {
-    global power_sup power_gnd
-    set c {}
-    foreach p $pins {
-        if {$p in $power_sup} { lappend c vdd
-        } elseif {$p in $power_gnd} { lappend c 0
-        } elseif {[dict exists $map $p]} { lappend c [dict get $map $p]
-        } else { error "pin $p has no connection" }
-    }
-    return $c
-}
-
-proc pwl_text {pts} {
-    set s {}
-    foreach {t v} $pts { lappend s [format %.6g $t] [format %.6g $v] }
-    return [join $s " "]
 }
 
 # timing -- the clock plan: {t_first period} from the chain length
@@ -153,12 +111,7 @@ proc timing {} {
 proc clock_pts {vdd} {
     global C
     lassign [timing] t1 P
-    set pts [list 0 0]
-    for {set c 0} {$c < $C(cycles)} {incr c} {
-        set t [+ $t1 [* $c $P]]
-        lappend pts $t 0 [+ $t $C(edge)] $vdd [+ $t [/ $P 2]] $vdd [+ $t [/ $P 2] $C(edge)] 0
-    }
-    return $pts
+    return [square_wave $t1 $P $C(edge) $C(cycles) $vdd]
 }
 
 # the data written in cycle c (D value)
@@ -188,10 +141,7 @@ proc write_deck {deck corner cfg benches data} {
     set S $C(stages) ; set K1 $C(pulses)
     set f [open $deck w]
     puts $f "* pulse.tcl deck, corner $corner"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    deck_head $f $cfg
     puts $f "Vvdd vdd 0 $vdd"
     puts $f "Vclk clk 0 PWL([pwl_text [clock_pts $vdd]])"
     puts $f "Vd d 0 PWL([pwl_text [d_pts $vdd 0]])"
@@ -216,7 +166,7 @@ proc write_deck {deck corner cfg benches data} {
         set prev clk
         for {set s 1} {$s <= $nst} {incr s} {
             set o ${g}_s$s
-            puts $f "X${g}d$s [conn [dict get $dly pins] [dict create A $prev X $o]] [dict get $dly name]"
+            puts $f "X${g}d$s [pin_conn [dict get $dly pins] [dict create A $prev X $o]] [dict get $dly name]"
             set prev $o
         }
         set tap {x {return "${::g}_s[expr {1 + $x * $::C(stages)}]"}}
@@ -224,11 +174,11 @@ proc write_deck {deck corner cfg benches data} {
         for {set i 0} {$i < $K1} {incr i} {
             set a [apply $tap $i] ; set bb [apply $tap [+ $i 1]]
             set x ${g}_p$i
-            puts $f "X${g}pg$i [conn [dict get $pg pins] [dict create A $a B $bb X $x]] [dict get $pg name]"
+            puts $f "X${g}pg$i [pin_conn [dict get $pg pins] [dict create A $a B $bb X $x]] [dict get $pg name]"
             puts $f "C${g}w$i $x 0 $C(wire)"
             for {set j 0} {$j < $C(fanout)} {incr j} {
                 set q ${g}_q${i}_$j ; set qn ${g}_qn${i}_$j
-                puts $f "X${g}l${i}_$j [conn [dict get $lat pins] [dict create CKP $x D d D_N dn Q $q Q_N $qn]] [dict get $lat name]"
+                puts $f "X${g}l${i}_$j [pin_conn [dict get $lat pins] [dict create CKP $x D d D_N dn Q $q Q_N $qn]] [dict get $lat name]"
                 puts $f "C${g}q${i}_$j $q 0 $C(qload)"
                 puts $f "C${g}qn${i}_$j $qn 0 $C(qload)"
             }
@@ -246,69 +196,9 @@ proc write_deck {deck corner cfg benches data} {
     set vcols {}
     foreach c $cols { lappend vcols "v($c)" }
     puts $f ""
-    puts $f ".control"
-    puts $f "set wr_singlescale"
-    puts $f "set wr_vecnames"
-    puts $f "option numdgt=7"
-    puts $f "tran [format %.4g [/ $C(tmax) 5]] [format %.6g $stop] 0 [format %.4g $C(tmax)]"
-    puts $f "wrdata [file normalize $data] [join $vcols { }]"
-    puts $f "quit"
-    puts $f ".endc"
-    puts $f ".end"
+    tran_control $f $C(tmax) $stop [file normalize $data] $vcols
     close $f
     return $cols
-}
-
-proc read_data {file ncols} {
-    if {![file exists $file]} { error "ngspice wrote no data ($file)" }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set t {}; set cols [lrepeat $ncols {}]
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        if {![llength $w] || ![string is double [lindex $w 0]]} continue
-        if {[llength $w] != $ncols + 1} { error "data line has [llength $w] fields, expected [+ $ncols 1]" }
-        lappend t [lindex $w 0]
-        for {set c 0} {$c < $ncols} {incr c} { lset cols $c end+1 [lindex $w $c+1] }
-    }
-    if {[llength $t] < 2} { error "ngspice data has [llength $t] time points" }
-    return [list $t $cols]
-}
-
-# crossings -- times where wave crosses level going dir (rise|fall),
-# linearly interpolated
-proc crossings {t wave level dir} {
-    set out {}
-    set n [llength $t]
-    set v0 [lindex $wave 0]
-    for {set k 1} {$k < $n} {incr k} {
-        set v1 [lindex $wave $k]
-        if {($dir eq "rise" && $v0 < $level && $v1 >= $level) ||
-            ($dir eq "fall" && $v0 > $level && $v1 <= $level)} {
-            set ta [lindex $t $k-1] ; set tb [lindex $t $k]
-            lappend out [+ $ta [* [- $tb $ta] [/ [- $level $v0] [double [- $v1 $v0]]]]]
-        }
-        set v0 $v1
-    }
-    return $out
-}
-
-proc sample_at {t wave ts} {
-    set lo 0; set hi [- [llength $t] 1]
-    if {$ts >= [lindex $t $hi]} { return [lindex $wave $hi] }
-    while {$hi - $lo > 1} {
-        set mid [/ [+ $lo $hi] 2]
-        if {[lindex $t $mid] <= $ts} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
-    set v0 [lindex $wave $lo]; set v1 [lindex $wave $hi]
-    if {$t1 == $t0} { return $v1 }
-    return [+ $v0 [* [- $v1 $v0] [/ [- $ts $t0] [- $t1 $t0]]]]
-}
-
-# first crossing at or after t0 (or "")
-proc first_after {list t0} {
-    foreach x $list { if {$x >= $t0} { return $x } }
-    return ""
 }
 
 #-----------------------------------------------------------------------
@@ -408,15 +298,6 @@ proc judge {t cols base vdd} {
     return $r
 }
 
-proc ps {x} { if {$x eq "inf" || $x eq "-inf"} { return $x }; format %.1f [* 1e12 $x] }
-
-proc write_result {file status summary {kv {}}} {
-    set f [open $file w]
-    puts $f "$status $summary"
-    foreach l $kv { puts $f $l }
-    close $f
-}
-
 #-----------------------------------------------------------------------
 # report -- reports/pulse.md from the result files
 #-----------------------------------------------------------------------
@@ -472,22 +353,14 @@ proc report {opt} {
 #-----------------------------------------------------------------------
 proc main {argv} {
     global root env C PGEN DLY
-    set opt [dict create -corner "" -build "" -out "" -latches occam_row__ssaspl_1 \
-        -stages $C(stages) -keep 0 -timeout 1800 -report "" -corners "tt_025C_1v80 ss_100C_1v60"]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
+    set opt [read_opts [dict create -corner "" -build "" -out "" -latches occam_row__ssaspl_1 \
+        -stages $C(stages) -keep 0 -timeout 1800 -report "" -corners "tt_025C_1v80 ss_100C_1v60"] $argv]
     if {[dict get $opt -report] ne ""} {
         if {[dict get $opt -out] eq ""} { usage "-out is required" }
         report $opt
         return
     }
-    foreach k {-corner -build -out} {
-        if {[dict get $opt $k] eq ""} { usage "$k is required" }
-    }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    require_opts $opt {-corner -build -out}
     set C(stages) [dict get $opt -stages]
     if {![string is integer -strict $C(stages)] || $C(stages) < 1} { usage "-stages must be a whole number >= 1" }
     set corner [dict get $opt -corner]
@@ -534,7 +407,7 @@ proc main {argv} {
         if {![llength $benches]} { error "no latches given" }
     } msg]} {
         puts "pulse $corner: ERROR $msg"
-        write_result $result ERROR $msg
+        write_result $result "ERROR $msg"
         file delete -force $work
         return
     }
@@ -544,24 +417,12 @@ proc main {argv} {
     set data [file join $work pulse_$corner.data]
     set log [file join $work pulse_$corner.log]
     set cols [write_deck $deck $corner $cfg $benches $data]
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by pulse.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
-    # one thread: make runs the parallel jobs
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
-    set here [pwd]
-    cd $work
-    set err ""
-    if {[catch {exec timeout [dict get $opt -timeout] ngspice -b -o $log $deck} msg]} {
-        set err "ngspice: [string trim $msg]"
-    }
-    cd $here
+    write_spiceinit $work pulse.tcl
+    set err [ngspice_batch $work $deck $log [dict get $opt -timeout]]
     if {[catch {read_data $data [llength $cols]} res]} {
         set reason "ngspice failed: $res[expr {$err ne "" ? "; $err" : ""}]; see $log"
         puts "pulse $corner: ERROR $reason"
-        write_result $result ERROR $reason
+        write_result $result "ERROR $reason"
         return
     }
     lassign $res t waves
@@ -615,7 +476,7 @@ proc main {argv} {
     if {[llength $why]} {
         set status FAIL ; set summary "[join $why {; }]: $summary"
     } else { set status PASS }
-    write_result $result $status $summary $kv
+    write_result $result "$status $summary" $kv
     puts "pulse $corner: $status $summary"
     if {![dict get $opt -keep]} { file delete -force $work }
     puts "pulse $corner: done in [format %.1f [/ [- [clock milliseconds] $t0] 1000.0]] s"

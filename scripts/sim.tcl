@@ -67,8 +67,7 @@
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set power_sup {VPWR VPB}
-set power_gnd {VGND VNB}
+source [file join $root scripts lib spice.tcl]
 
 #-----------------------------------------------------------------------
 # usage -- print the usage line and exit 1
@@ -91,43 +90,6 @@ proc spice_num {s} {
     }
     set mul [dict get {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} $suf]
     return [* [double $mant] $mul]
-}
-
-#-----------------------------------------------------------------------
-# parse_corner -- corner name to dict {lib temp vdd}
-#-----------------------------------------------------------------------
-proc parse_corner {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> lib neg t vi vf]} {
-        usage "bad corner name '$name' (expected e.g. tt_025C_1v80)"
-    }
-    set temp [scan $t %d]
-    if {$neg eq "n"} { set temp [- $temp] }
-    set vdd [double "[scan $vi %d].$vf"]
-    return [dict create lib $lib temp $temp vdd $vdd]
-}
-
-#-----------------------------------------------------------------------
-# read_cdl -- pin order and directions of cell's .subckt in a CDL file
-#-----------------------------------------------------------------------
-proc read_cdl {file cell} {
-    if {![file readable $file]} { error "CDL $file missing" }
-    set f [open $file]; set text [read $f]; close $f
-    # join continuation lines
-    regsub -all {\n\+} $text " " text
-    set pins {}; set dir [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> rest]} {
-            foreach tok $rest {
-                if {[regexp {^(.+):([IOB])$} $tok -> p d]} { dict set dir $p $d }
-            }
-        } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-            if {$name eq $cell} {
-                set pins [lsearch -all -inline -not -regexp $rest {=}]
-            }
-        }
-    }
-    if {![llength $pins]} { error "CDL $file has no .subckt $cell" }
-    return [dict create pins $pins dir $dir]
 }
 
 #-----------------------------------------------------------------------
@@ -247,23 +209,15 @@ proc check_pins {cdl vec} {
 #                  returns the netlist's pin order, which the bench uses
 #-----------------------------------------------------------------------
 proc check_netlist {file name pins} {
-    if {![file readable $file]} { error "netlist $file missing" }
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $name} {
-            set got [lsearch -all -inline -not -regexp $rest {=}]
-            set want [lsearch -all -inline -not -regexp $pins {^(VPB|VNB)$}]
-            foreach p $got {
-                if {$p ni $pins} { error "netlist $file: .subckt $name has pin $p, not in the CDL ('$pins')" }
-            }
-            foreach p $want {
-                if {$p ni $got} { error "netlist $file: .subckt $name lacks the CDL's pin $p (has '$got')" }
-            }
-            return $got
-        }
+    set got [read_pins $file $name -what netlist -none {netlist %1$s: no .subckt %2$s}]
+    set want [lsearch -all -inline -not -regexp $pins {^(VPB|VNB)$}]
+    foreach p $got {
+        if {$p ni $pins} { error "netlist $file: .subckt $name has pin $p, not in the CDL ('$pins')" }
     }
-    error "netlist $file: no .subckt $name"
+    foreach p $want {
+        if {$p ni $got} { error "netlist $file: .subckt $name lacks the CDL's pin $p (has '$got')" }
+    }
+    return $got
 }
 
 #-----------------------------------------------------------------------
@@ -346,10 +300,7 @@ proc write_deck {deck corner cfg benches datafile} {
     set vdd [dict get $cfg vdd]
     set f [open $deck w]
     puts $f "* sim.tcl deck, corner $corner ([llength $benches] benches)"
-    puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $cfg lib]"
-    puts $f ".param mc_mm_switch=0"
-    puts $f ".temp [dict get $cfg temp]"
-    puts $f ".option temp=[dict get $cfg temp] tnom=25"
+    deck_head $f $cfg
     set stop 0.0; set tmax 1.0
     set cols {}
     set i 0
@@ -391,56 +342,10 @@ proc write_deck {deck corner cfg benches datafile} {
             puts $f "R${n}_load[incr r] ${n}_$p $node [format %.6g $ohms]"
         }
     }
-    set step [format %.4g [/ $tmax 5.0]]
     puts $f ""
-    puts $f ".control"
-    puts $f "set wr_singlescale"
-    puts $f "set wr_vecnames"
-    puts $f "option numdgt=7"
-    puts $f "tran $step [format %.6g $stop] 0 [format %.4g $tmax]"
-    puts $f "wrdata [file normalize $datafile] [join $cols { }]"
-    puts $f "quit"
-    puts $f ".endc"
-    puts $f ".end"
+    tran_control $f $tmax $stop [file normalize $datafile] $cols
     close $f
     return [list $stop $cols]
-}
-
-#-----------------------------------------------------------------------
-# read_data -- read wrdata output (one time column, then the vectors)
-#              into a dict: time -> list, col -> list
-#-----------------------------------------------------------------------
-proc read_data {file ncols} {
-    if {![file exists $file]} { error "ngspice wrote no data ($file)" }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set t {}; set cols [lrepeat $ncols {}]
-    set first 1
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        if {![llength $w]} continue
-        if {$first} { set first 0; if {![string is double [lindex $w 0]]} continue }
-        if {[llength $w] != $ncols + 1} { error "data line has [llength $w] fields, expected [+ $ncols 1]" }
-        lappend t [lindex $w 0]
-        for {set c 0} {$c < $ncols} {incr c} { lset cols $c end+1 [lindex $w $c+1] }
-    }
-    if {[llength $t] < 2} { error "ngspice data has [llength $t] time points" }
-    return [list $t $cols]
-}
-
-#-----------------------------------------------------------------------
-# sample_at -- linear interpolation of wave (times t) at time ts
-#-----------------------------------------------------------------------
-proc sample_at {t wave ts} {
-    set lo 0; set hi [- [llength $t] 1]
-    if {$ts >= [lindex $t $hi]} { return [lindex $wave $hi] }
-    while {$hi - $lo > 1} {
-        set mid [/ [+ $lo $hi] 2]
-        if {[lindex $t $mid] <= $ts} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
-    set v0 [lindex $wave $lo]; set v1 [lindex $wave $hi]
-    if {$t1 == $t0} { return $v1 }
-    return [+ $v0 [* [- $v1 $v0] [/ [- $ts $t0] [- $t1 $t0]]]]
 }
 
 #-----------------------------------------------------------------------
@@ -459,16 +364,6 @@ proc log_error {log benches} {
         append line " (bench b$i = [dict get [lindex $benches $i-1] name])"
     }
     return $line
-}
-
-#-----------------------------------------------------------------------
-# write_result -- write <out>/<cell>.sim_<corner>
-#-----------------------------------------------------------------------
-proc write_result {out cell corner status summary {details {}}} {
-    set f [open [file join $out $cell.sim_$corner] w]
-    puts $f "$status $summary"
-    foreach d $details { puts $f $d }
-    close $f
 }
 
 #-----------------------------------------------------------------------
@@ -523,32 +418,14 @@ proc compare {b t cols colbase vdd} {
 #-----------------------------------------------------------------------
 proc main {argv} {
     global root env
-    set opt [dict create -corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800 -netlists ""]
-    if {[llength $argv] % 2} { usage "odd number of arguments" }
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { usage "unknown option $k" }
-        dict set opt $k $v
-    }
-    foreach k {-corner -build -out} {
-        if {[dict get $opt $k] eq ""} { usage "$k is required" }
-    }
-    if {![info exists env(PDK_ROOT)]} { usage "PDK_ROOT is not set" }
+    set opt [read_opts {-corner "" -build "" -out "" -cells "" -as "" -keep 0 -timeout 1800 -netlists ""} $argv]
+    require_opts $opt {-corner -build -out}
     set corner [dict get $opt -corner]
     set cfg [parse_corner $corner]
     set build [file normalize [dict get $opt -build]]
-    set netlists [dict get $opt -netlists]
-    set netlists [file normalize [expr {$netlists eq "" ? [file join $build cells] : $netlists}]]
+    set netlists [netlist_dir $opt $build]
     set out [file normalize [dict get $opt -out]]
-    set as [dict create]
-    foreach m [dict get $opt -as] {
-        if {![regexp {^([^=]+)=([^=]+)$} $m -> x y]} { usage "bad -as entry '$m'" }
-        dict set as $x $y
-    }
-    set cells {}
-    foreach c [concat [dict get $opt -cells] [dict keys $as]] {
-        if {$c ni $cells} { lappend cells $c }
-    }
-    if {![llength $cells]} { usage "no cells" }
+    lassign [cells_as $opt] cells as
     file mkdir $out
     set work [file join $build sim ${corner}_[pid]]
     file delete -force $work
@@ -567,7 +444,8 @@ proc main {argv} {
         set base [expr {[dict exists $as $c] ? [dict get $as $c] : $c}]
         set tag "cell $i of $ncell $c[expr {$base ne $c ? " (as $base)" : ""}]"
         if {[catch {
-            set cdl [read_cdl [file join $root cells $base $base.cdl] $base]
+            lassign [read_cdl [file join $root cells $base $base.cdl] $base] pins dir
+            set cdl [dict create pins $pins dir $dir]
             set vec [read_vec [file join $root tests cases vectors $base.vec]]
             check_pins $cdl $vec
             set netlist [file join $netlists $c ${c}_rc.spice]
@@ -577,7 +455,7 @@ proc main {argv} {
             set exp [run_model $base $vfile $vec $work]
         } msg]} {
             puts "$tag: ERROR ($msg)"
-            write_result $out $c $corner ERROR $msg
+            write_result [file join $out $c.sim_$corner] "ERROR $msg"
             continue
         }
         puts "$tag: model ok, [llength $exp] vectors"
@@ -595,34 +473,20 @@ proc main {argv} {
     set data [file join $work sim_$corner.data]
     set log [file join $work sim_$corner.log]
     lassign [write_deck $deck $corner $cfg $benches $data] stop cols
-    set f [open [file join $work .spiceinit] w]
-    puts $f "* written by sim.tcl: the kit's recommended ngspice settings"
-    puts $f "set ngbehavior=hsa"
-    # one thread: make runs the parallel jobs (ngspice otherwise starts an
-    # OpenMP thread per core it may use, and parallel runs starve each other)
-    puts $f "set num_threads=1"
-    puts $f "set ng_nomodcheck"
-    close $f
+    write_spiceinit $work sim.tcl
     puts "sim $corner: ngspice, [llength $benches] benches, [llength $cols] outputs,\
         tran to [format %.3g $stop] s ..."
     set ts [clock milliseconds]
-    set err ""
-    set here [pwd]
-    cd $work
-    if {[catch {exec timeout [dict get $opt -timeout] ngspice -b -o $log $deck >@stdout 2>@1} msg]} {
-        # ngspice may exit non-zero on warnings; the data file decides
-        set err "ngspice: [string trim $msg]"
-    }
-    cd $here
+    set err [ngspice_batch $work $deck $log [dict get $opt -timeout] end >@stdout 2>@1]
     puts "sim $corner: ngspice took [format %.1f [/ [- [clock milliseconds] $ts] 1000.0]] s"
-    if {[catch {read_data $data [llength $cols]} res]} {
+    if {[catch {read_data $data [llength $cols] first} res]} {
         set reason "ngspice failed: $res[expr {$err ne "" ? "; $err" : ""}]"
         set first [log_error $log $benches]
         if {$first ne ""} { append reason "; first error: $first" }
         append reason "; see $log"
         puts "sim $corner: $reason"
         foreach b $benches {
-            write_result $out [dict get $b name] $corner ERROR $reason
+            write_result [file join $out [dict get $b name].sim_$corner] "ERROR $reason"
         }
         puts "sim $corner: work files kept in $work"
         return
@@ -635,7 +499,7 @@ proc main {argv} {
     foreach b $benches {
         incr i
         lassign [compare $b $t $waves $colbase $vdd] status summary details
-        write_result $out [dict get $b name] $corner $status $summary $details
+        write_result [file join $out [dict get $b name].sim_$corner] "$status $summary" $details
         puts "result $i of [llength $benches] [dict get $b name]: $status $summary"
         incr colbase [llength [dict get $b vec outputs]]
     }

@@ -30,25 +30,10 @@ namespace path {::tcl::mathop ::tcl::mathfunc}
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts gdsread.tcl]
 source [file join $root scripts lefread.tcl]
+source [file join $root scripts lib spice.tcl]
+source [file join $root tests lib check.tcl]
 
-set opt [dict create -lef "" -build "" -cells "" -out "" -cdl-root [file join $root cells]]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
-file mkdir [file dirname $out]
-
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "lef pins: $status $summary"
-    foreach l [lrange $lines 0 19] { puts "  $l" }
-    exit 0
-}
+set opt [check_begin "lef pins" [dict create -lef "" -build "" -cells "" -out "" -cdl-root [file join $root cells]] 20]
 
 # ---- geometry helpers (integer nm) -------------------------------------
 proc overlap {a b} {
@@ -152,18 +137,7 @@ proc nets {g} {
 }
 
 proc read_cdl_pins {file cell} {
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text " " text
-    set pins {}; set dir [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> rest]} {
-            foreach tok $rest { if {[regexp {^(.+):([IOB])$} $tok -> p d]} { dict set dir $p $d } }
-        } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest] && $name eq $cell} {
-            set pins [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    if {![llength $pins]} { error "no .subckt $cell in $file" }
-    return [list $pins $dir]
+    return [read_cdl $file $cell -missing "" -none {no .subckt %2$s in %1$s}]
 }
 
 # ---- main ----------------------------------------------------------------

@@ -10,23 +10,9 @@
 # build did not make it). Nothing is compared loosely: the generators
 # round every number themselves (scripts/liberty.tcl, Magic's LEF), so
 # equal inputs give equal text on any machine.
-set opt [dict create -pairs "" -out ""]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
-file mkdir [file dirname $out]
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "views equal: $status $summary"
-    foreach l $lines { puts "  $l" }
-    exit 0
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
+set opt [check_begin "views equal" [dict create -pairs "" -out ""]]
 proc lines {file} { set f [open $file]; set t [read $f]; close $f; return [split $t \n] }
 set pairs [dict get $opt -pairs]
 if {![llength $pairs] || [llength $pairs] % 2} { result ERROR "no pairs of files given" }

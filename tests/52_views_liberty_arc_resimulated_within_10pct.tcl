@@ -39,31 +39,16 @@
 namespace path {::tcl::mathop ::tcl::mathfunc}
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts libread.tcl]
+source [file join $root scripts lib spice.tcl]
+source [file join $root tests lib check.tcl]
 
-set opt [dict create -lib "" -corner "" -build "" -cells "" -out "" -netlists "" -point "2 2"]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
-file mkdir [file dirname $out]
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "views resim: $status $summary"
-    foreach l $lines { puts "  $l" }
-    exit 0
-}
+set opt [check_begin "views resim" [dict create -lib "" -corner "" -build "" -cells "" -out "" -netlists "" -point "2 2"]]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
-if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} [dict get $opt -corner] -> mlib neg tc vi vf]} {
+if {[catch {corner_dict [dict get $opt -corner]} cfg]} {
     result ERROR "bad corner [dict get $opt -corner]"
 }
-set temp [scan $tc %d]; if {$neg eq "n"} { set temp [- $temp] }
-set vdd [double "[scan $vi %d].$vf"]
+set vdd [dict get $cfg vdd]
 set build [file normalize [dict get $opt -build]]
 set netlists [dict get $opt -netlists]
 if {$netlists eq ""} { set netlists [file join $build cells] }
@@ -75,16 +60,6 @@ if {[catch {lib::read [dict get $opt -lib]} lib]} { result ERROR "cannot read [d
 set libcells [dict create]
 foreach c [lib::groups $lib cell] { dict set libcells [lindex [dict get $c args] 0] $c }
 
-proc cdl_pins {file cell} {
-    set text [slurp $file]
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $cell} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    error "no .subckt $cell in $file"
-}
 proc pairs_of {cell} {
     global root
     foreach f [list [file join $root cells $cell $cell.char] [file join $root tests cases char $cell.char]] {
@@ -118,7 +93,7 @@ foreach c [dict get $opt -cells] {
     if {![dict exists $libcells $c]} { lappend lines "$c: not in the Liberty file"; incr bad; continue }
     set cg [dict get $libcells $c]
     if {[catch {
-        set pins [cdl_pins [file join $root cells $c $c.cdl] $c]
+        set pins [read_pins [file join $root cells $c $c.cdl] $c -indent 0 -missing "" -none {no .subckt %2$s in %1$s}]
         set pairs [pairs_of $c]
         set comp [dict create]
         dict for {a b} $pairs { dict set comp $b $a }
@@ -234,10 +209,7 @@ file mkdir $work
 set deck [file join $work resim.spice]
 set f [open $deck w]
 puts $f "* resim deck ([dict get $opt -corner])"
-puts $f ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $mlib"
-puts $f ".param mc_mm_switch=0"
-puts $f ".temp $temp"
-puts $f ".option temp=$temp tnom=25"
+deck_head $f $cfg
 set inc {}
 foreach b $benches { if {[dict get $b netlist] ni $inc} { lappend inc [dict get $b netlist] } }
 foreach n $inc { puts $f ".include $n" }
@@ -311,11 +283,7 @@ puts $f "quit"
 puts $f ".endc"
 puts $f ".end"
 close $f
-set sf [open [file join $work .spiceinit] w]
-puts $sf "set ngbehavior=hsa"
-puts $sf "set num_threads=1"
-puts $sf "set ng_nomodcheck"
-close $sf
+write_spiceinit $work
 set here [pwd]
 cd $work
 set rc [catch {exec timeout 900 ngspice -b $deck 2>@1} log]

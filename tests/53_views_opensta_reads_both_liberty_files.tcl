@@ -10,26 +10,12 @@
 # cell is missing, has no pins, a cell with inputs has no arc, or sta
 # reports an error while reading; warnings are listed in the result.
 # ERROR: sta could not be run.
-set opt [dict create -libs "" -cells "" -out "" -work ""]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
-file mkdir [file dirname $out]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
+set opt [check_begin "views sta" [dict create -libs "" -cells "" -out "" -work ""] 31]
 set work [dict get $opt -work]
 if {$work eq ""} { set work [file join [file dirname $out] views_sta.work] }
 file mkdir $work
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "views sta: $status $summary"
-    foreach l [lrange $lines 0 30] { puts "  $l" }
-    exit 0
-}
 set lines {}
 set fails 0
 foreach lib [dict get $opt -libs] {

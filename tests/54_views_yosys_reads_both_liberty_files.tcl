@@ -8,23 +8,9 @@
 # Per file, one yosys run: read_liberty -lib, then `select -list =*` of
 # the design's modules (the cells, as blackboxes). FAIL: yosys reports an error, or a
 # cell is not imported. ERROR: yosys could not be run.
-set opt [dict create -libs "" -cells "" -out ""]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
-file mkdir [file dirname $out]
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "views yosys: $status $summary"
-    foreach l [lrange $lines 0 30] { puts "  $l" }
-    exit 0
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
+set opt [check_begin "views yosys" [dict create -libs "" -cells "" -out ""] 31]
 set lines {}
 set fails 0
 foreach lib [dict get $opt -libs] {

@@ -11,34 +11,10 @@
 # kit's own LEF draws the same NOWIREEXTENSIONATPIN warning). ERROR:
 # openroad could not be run.
 set root [file dirname [file dirname [file normalize [info script]]]]
-set opt [dict create -lef "" -cells "" -out "" \
-    -techlef [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
-file mkdir [file dirname $out]
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "views openroad: $status $summary"
-    foreach l [lrange $lines 0 30] { puts "  $l" }
-    exit 0
-}
-proc cdl_pins {file cell} {
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> n rest] && $n eq $cell} {
-            return [lsearch -all -inline -not -regexp $rest {=}]
-        }
-    }
-    return {}
-}
+source [file join $root tests lib check.tcl]
+source [file join $root scripts lib spice.tcl]
+set opt [check_begin "views openroad" [dict create -lef "" -cells "" -out "" \
+    -techlef [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]] 31]
 foreach f [list [dict get $opt -lef] [dict get $opt -techlef]] {
     if {![file readable $f]} { result ERROR "no LEF $f" }
 }
@@ -74,7 +50,7 @@ foreach l [split $log \n] {
 foreach c [dict get $opt -cells] {
     if {![dict exists $masters $c]} { incr fails; lappend lines "$c: not a master"; continue }
     lassign [dict get $masters $c] w h site pins
-    set want [lsort [cdl_pins [file join $root cells $c $c.cdl] $c]]
+    set want [lsort [read_pins [file join $root cells $c $c.cdl] $c -indent 0 -missing "" -none ""]]
     set ok 1
     if {$site ne "unithd"} { incr fails; set ok 0; lappend lines "$c: site $site, not unithd" }
     if {$h != round(2.72 * $dbu)} { incr fails; set ok 0; lappend lines "$c: height [expr {double($h) / $dbu}] um, not 2.72" }

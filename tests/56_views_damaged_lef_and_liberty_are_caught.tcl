@@ -25,26 +25,12 @@
 # PASS: every case caught. FAIL: a check passed (or errored) on a damaged
 # copy. ERROR: a copy could not be made.
 set root [file dirname [file dirname [file normalize [info script]]]]
-set opt [dict create -cases "" -lef "" -lef-regen "" -lib "" -lib-regen "" -corner "" -build "" -cells "" -out ""]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
-set out [dict get $opt -out]
+source [file join $root tests lib check.tcl]
+set opt [check_begin "views damage" [dict create -cases "" -lef "" -lef-regen "" -lib "" -lib-regen "" -corner "" -build "" -cells "" -out ""]]
 set dir [file join [file dirname $out] views_damage]
 file delete -force $dir
 foreach f [glob -nocomplain [file join [file dirname $out] views_damage_*.test]] { file delete $f }
 file mkdir $dir
-proc result {status summary {lines {}}} {
-    global out
-    set f [open $out w]
-    puts $f "$status $summary"
-    foreach l $lines { puts $f $l }
-    close $f
-    puts "views damage: $status $summary"
-    foreach l $lines { puts "  $l" }
-    exit 0
-}
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; fconfigure $h -translation lf; puts -nonewline $h $t; close $h }
 

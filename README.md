@@ -19,6 +19,8 @@ arrives as issues (`issues`).
 | `cells/<name>/` | one cell: `<name>.tcl` paint script, `<name>.cdl` hand-written schematic (the one source of pin order, `*.PININFO`), `<name>.v` Verilog model |
 | `cells/row.list` | the row cells; a new cell is a folder and a line here |
 | `scripts/` | Magic batch scripts (build, DRC, extraction, damage copies) and tclsh tools (KLayout DRC, LVS, simulation, margins, summary, report) |
+| `scripts/lib/` | what the tclsh tools share: `spice.tcl` (corner names, SPICE/CDL pins, deck preamble, `.spiceinit`, running ngspice, wrdata files, waveform arithmetic; sourced by the ngspice tools), `result.tcl` (the result file) |
+| `tests/lib/check.tcl` | what the tclsh checks share: options, the result file (`check_begin`, `result`) |
 | `tests/10_rules.tcl` | level-1 test: every rule value is the rule Magic enforces |
 | `tests/cases/` | inputs the project writes: stimulus vectors, damage cases |
 | `lef/occam_row.lef` | the row library's LEF, written by Magic (`make views-update`) |
