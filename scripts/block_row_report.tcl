@@ -18,25 +18,8 @@ set out [dict get $opt -out]
 set top [dict get $opt -top]
 set corners [dict get $opt -corners]
 
-# {status summary kv} of a result file (`key value unit` lines after the first)
-proc res {file} {
-    if {![file readable $file]} { return [list MISSING "no result ($file)" {}] }
-    set f [open $file]
-    set lines [split [string trimright [read $f]] \n]
-    close $f
-    regexp {^(\S+)\s*(.*)$} [lindex $lines 0] -> st sum
-    set kv [dict create]
-    foreach l [lrange $lines 1 end] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] in {2 3}} { dict set kv [lindex $w 0] [lindex $w 1] }
-    }
-    return [list $st $sum $kv]
-}
-proc kv {r k {d -}} {
-    set kv [lindex $r 2]
-    if {[dict exists $kv $k]} { return [dict get $kv $k] }
-    return $d
-}
+source [file join [file dirname [file normalize [info script]]] lib result.tcl]
+interp alias {} res {} read_result
 set fig [dict create]
 if {[file readable [dict get $opt -figures]]} {
     set f [open [dict get $opt -figures]]

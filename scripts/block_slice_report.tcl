@@ -21,28 +21,8 @@ foreach k {-out -report} {
 set out [dict get $opt -out]
 set top [dict get $opt -top]
 
-# {status summary lines kv} of a result file (missing: ERROR)
-proc res {file} {
-    if {![file readable $file]} { return [list MISSING "no result ($file)" {} {}] }
-    set f [open $file]
-    set lines [split [string trimright [read $f]] \n]
-    close $f
-    regexp {^(\S+)\s*(.*)$} [lindex $lines 0] -> st sum
-    set kv [dict create]
-    foreach l [lrange $lines 1 end] {
-        set w [regexp -all -inline {\S+} $l]
-        # `key value [unit]` lines
-        if {[llength $w] in {2 3} && ([string is double -strict [lindex $w 1]] || [lindex $w 1] in {inf -inf})} {
-            dict set kv [lindex $w 0] [lindex $w 1]
-        }
-    }
-    return [list $st $sum [lrange $lines 1 end] $kv]
-}
-proc kv {r k {d -}} {
-    set kv [lindex $r 3]
-    if {[dict exists $kv $k]} { return [dict get $kv $k] }
-    return $d
-}
+source [file join [file dirname [file normalize [info script]]] lib result.tcl]
+interp alias {} res {} read_result
 
 set b [res [file join $out $top.build]]
 set t "# The tiled slice macro\n\n"

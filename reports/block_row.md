@@ -30,8 +30,8 @@ block's pins sit on its left and right sides (blocks/row/config.mk).
 | netgen LVS against the powered netlist, our CDLs, the kit's SPICE | PASS match uniquely |
 | OpenSTA, tt_025C_1v80 | PASS 40 latches, setup WNS 1.739 ns, hold WNS 0.356 ns |
 | OpenSTA, ss_100C_1v60 | PASS 40 latches, setup WNS 1.501 ns, hold WNS 0.661 ns |
-| ngspice shift test on the extraction (C), tt_025C_1v80 | PASS 251 checks of 14 outputs over 36 cycles, CLK->SO 1924.1 ps, 264.2 s |
-| ngspice shift test on the extraction (C), ss_100C_1v60 | PASS 251 checks of 14 outputs over 36 cycles, CLK->SO 3821.5 ps, 286.1 s |
+| ngspice shift test on the extraction (C), tt_025C_1v80 | PASS 251 checks of 14 outputs over 36 cycles, CLK->SO 1924.1 ps, 252.5 s |
+| ngspice shift test on the extraction (C), ss_100C_1v60 | PASS 251 checks of 14 outputs over 36 cycles, CLK->SO 3821.5 ps, 220.9 s |
 
 ## Timing
 

@@ -46,8 +46,8 @@ chain. Pins: CLK (top), SI/SI_N (bottom), SO/SO_N (right), VPWR/VGND
 | Magic full DRC (flattened) | PASS 0 |
 | KLayout deck (sky130A_mr.drc, feol beol offgrid) | PASS 0 |
 | netgen LVS against the generated schematic | PASS match uniquely |
-| ngspice shift test on the extracted netlist, tt_025C_1v80 | PASS 718 checks of 39 latches over 34 cycles, pulse >= 356.8 ps, gap 129.0 ps, CLK->SO 1923.2 ps, 295.5 s |
-| ngspice shift test on the extracted netlist, ss_100C_1v60 | PASS 718 checks of 39 latches over 34 cycles, pulse >= 681.7 ps, gap 262.1 ps, CLK->SO 3678.5 ps, 322.9 s |
+| ngspice shift test on the extracted netlist, tt_025C_1v80 | PASS 718 checks of 39 latches over 34 cycles, pulse >= 356.8 ps, gap 129.0 ps, CLK->SO 1923.2 ps, 233.8 s |
+| ngspice shift test on the extracted netlist, ss_100C_1v60 | PASS 718 checks of 39 latches over 34 cycles, pulse >= 681.7 ps, gap 262.1 ps, CLK->SO 3678.5 ps, 288.9 s |
 | the shift test on the schematic with L1_1's D and D_N swapped (must find it) | PASS the shift test finds L1_1's bit wrong: 7 mismatches |
 
 ## Simulation
@@ -66,8 +66,8 @@ times below are as measured, on a shared machine).
 
 | corner | netlist | result | checks | period ns | narrowest pulse ps | pulses P0..Pk ps | least gap ps | stage rise ps | CLK->SO ps | run s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | extracted (slices R-C, wiring C) | PASS | 718 | 14.00 | 356.8 | 434.7 / 424.6 / 414.6 / 444.8 / 356.8 | 129.0 | 583.2 | 1923.2 | 295.5 |
-| ss_100C_1v60 | extracted (slices R-C, wiring C) | PASS | 718 | 14.00 | 681.7 | 834.4 / 801.3 / 797.0 / 843.9 / 681.7 | 262.1 | 1119.6 | 3678.5 | 322.9 |
+| tt_025C_1v80 | extracted (slices R-C, wiring C) | PASS | 718 | 14.00 | 356.8 | 434.7 / 424.6 / 414.6 / 444.8 / 356.8 | 129.0 | 583.2 | 1923.2 | 233.8 |
+| ss_100C_1v60 | extracted (slices R-C, wiring C) | PASS | 718 | 14.00 | 681.7 | 834.4 / 801.3 / 797.0 / 843.9 / 681.7 | 262.1 | 1119.6 | 3678.5 | 288.9 |
 
 ## Pin access
 
