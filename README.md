@@ -91,7 +91,11 @@ LEF and Liberty and our GDS, then signed off here (`reports/block_row.md`).
   mcon on the pin's li1 whose met1 pad (the larger of an mcon's and a
   via1's, so a pad boxed in by the cell's met1 is reached from met2) keeps
   met1.2 from every other net's met1 and stays inside the cell
-  (`tcl/occam/reach.tcl`). A met1 plate laid over inv_1's A must fail it.
+  (`tcl/occam/reach.tcl`); and every li1 and met1 shape but the rails keeps
+  half of li.3 / met1.2 from the cell's left and right sides, so a
+  neighbour's drawing or a router's wire across the side cannot meet it.
+  A met1 plate laid over inv_1's A, and a met1 wire on inv_1's side, must
+  fail it.
 - **lvs**: netgen with the kit's `sky130A_setup.tcl`, Magic's extraction against
   the hand CDL; a unique match with no property errors.
 - **sim**: the Magic-extracted netlist with parasitic R and C in ngspice at
