@@ -19,7 +19,6 @@ set top [dict get $opt -top]
 set corners [dict get $opt -corners]
 
 source [file join [file dirname [file normalize [info script]]] lib result.tcl]
-interp alias {} res {} read_result
 set fig [dict create]
 if {[file readable [dict get $opt -figures]]} {
     set f [open [dict get $opt -figures]]
@@ -61,15 +60,19 @@ foreach {what f} [list \
     "Magic full DRC (flattened)" $top.drc_magic \
     "KLayout deck (sky130A_mr.drc, feol beol offgrid)" $top.drc_klayout \
     "netgen LVS against the powered netlist, our CDLs, the kit's SPICE" $top.lvs] {
-    lassign [res [file join $out $f]] st sum
+    lassign [read_result [file join $out $f]] st sum
     append t "| $what | $st $sum |\n"
 }
 foreach k $corners {
-    lassign [res [file join $out $top.sta_$k]] st sum
+    set sta($k) [read_result [file join $out $top.sta_$k]]
+    set sim($k) [read_result [file join $out $top.sim_$k]]
+}
+foreach k $corners {
+    lassign $sta($k) st sum
     append t "| OpenSTA, $k | $st $sum |\n"
 }
 foreach k $corners {
-    lassign [res [file join $out $top.sim_$k]] st sum
+    lassign $sim($k) st sum
     append t "| ngspice shift test on the extraction (C), $k | $st $sum |\n"
 }
 append t "\n## Timing\n\n"
@@ -83,8 +86,7 @@ append t "(scripts/block_row_sta.tcl). CLK period and I/O delays: blocks/row/con
 append t "| corner | pulse clocks | latches | unconstrained latch inputs | setup WNS ns | hold WNS ns | shift test CLK->SO ps |\n"
 append t "|---|---|---|---|---|---|---|\n"
 foreach k $corners {
-    set s [res [file join $out $top.sta_$k]]
-    set m [res [file join $out $top.sim_$k]]
+    set s $sta($k) ; set m $sim($k)
     append t "| $k | [kv $s pulse_clocks] | [kv $s latches] | [kv $s unconstrained_latch_pins] | [kv $s setup_wns_ns] | [kv $s hold_wns_ns] | [kv $m clk_to_so_ps] |\n"
 }
 set f [open [dict get $opt -report] w]

@@ -22,9 +22,8 @@ set out [dict get $opt -out]
 set top [dict get $opt -top]
 
 source [file join [file dirname [file normalize [info script]]] lib result.tcl]
-interp alias {} res {} read_result
 
-set b [res [file join $out $top.build]]
+set b [read_result [file join $out $top.build]]
 set t "# The tiled slice macro\n\n"
 append t "Written by scripts/block_slice_report.tcl (`make block-slice-report`) from the\n"
 append t "results of `make block-slice-check`. The macro ($top) is a\n"
@@ -89,7 +88,7 @@ foreach c [dict get $opt -corners] {
 lappend checks "the shift test on the schematic with L1_1's D and D_N swapped (must find it)" \
     "$top.sim_catches_a_swapped_latch"
 foreach {name file} $checks {
-    set r [res [file join $out $file]]
+    set r [read_result [file join $out $file]]
     append t "| $name | [lindex $r 0] [string map {| /} [lindex $r 1]] |\n"
 }
 append t "\n"
@@ -110,7 +109,7 @@ append t "times below are as measured, on a shared machine).\n\n"
 set rows {}
 foreach c [dict get $opt -corners] {
     foreach {kind file} [list "extracted (slices R-C, wiring C)" $top.sim_$c "slices only (pre-layout)" $top.presim_$c] {
-        set r [res [file join $out $file]]
+        set r [read_result [file join $out $file]]
         if {[lindex $r 0] eq "MISSING"} continue
         lappend rows [list $c $kind $r]
     }
